@@ -1,0 +1,35 @@
+.control
+set trim_code_best = -1
+set trim_error_best = 1e30
+foreach trim_index 0 1 2 3 4 5 6 7
+  alterparam trim_code = $trim_index
+  alterparam q_phase = -90
+  reset
+  ac dec 200 300k 8meg
+
+  * clear both crossings first, because a failed meas keeps its last value
+  let trim_low = -1
+  let trim_high = -1
+  let trim_zmag = abs(v(ioutp) - v(ioutn) + j(v(qoutp) - v(qoutn)))/2
+  let trim_zhalf = vecmax(trim_zmag)/sqrt(2)
+  meas ac trim_low when trim_zmag=$&trim_zhalf rise=1
+  meas ac trim_high when trim_zmag=$&trim_zhalf fall=last
+
+  let trim_centre = (trim_low + trim_high)/2
+  let trim_error = abs(trim_centre - 2e6)
+  if trim_low > 0 & trim_high > trim_low & trim_error < $trim_error_best
+    set trim_code_best = $trim_index
+    set trim_error_best = "$&trim_error"
+  end
+  echo "trim_search code $trim_index centre $&trim_centre"
+end
+
+if $trim_code_best < 0
+  echo "trim_search: no code gave a centre frequency"
+  quit 1
+end
+alterparam trim_code = $trim_code_best
+alterparam q_phase = -90
+reset
+echo "code = $trim_code_best"
+.endc

@@ -1,0 +1,31 @@
+.subckt okefa_filter iinp iinn qinp qinn ioutp ioutn qoutp qoutn vcm vreg vss
+
+* input cells, 2 units per branch
+xini1 iinp iinn i1p i1n vreg vss okefa_nauta
+xini2 iinp iinn i1p i1n vreg vss okefa_nauta
+xinq1 qinp qinn q1p q1n vreg vss okefa_nauta
+xinq2 qinp qinn q1p q1n vreg vss okefa_nauta
+
+* node 1: termination and gyrator from the inductor node
+xnode1 i1n i1p iln ilp q1n q1p qln qlp i1p i1n q1p q1n vreg vss okefa_section
+
+* inductor node: from node 1, and from node 3 inverted
+xnodel i1p i1n ioutn ioutp q1p q1n qoutn qoutp ilp iln qlp qln vreg vss okefa_section
+
+* inductor node, second half of its cross cells and capacitors
+xlqi1 qlp qln iln ilp vreg vss okefa_nauta
+xlqi2 qlp qln iln ilp vreg vss okefa_nauta
+xliq1 ilp iln qlp qln vreg vss okefa_nauta
+xliq2 ilp iln qlp qln vreg vss okefa_nauta
+xclip ilp iln cap_cmim w=54.5u l=54.5u $ same as a section, doubles the inductor node
+xclin iln ilp cap_cmim w=54.5u l=54.5u
+xclqp qlp qln cap_cmim w=54.5u l=54.5u
+xclqn qln qlp cap_cmim w=54.5u l=54.5u
+
+* node 3: from the inductor node, and termination
+xnode3 ilp iln ioutn ioutp qlp qln qoutn qoutp ioutp ioutn qoutp qoutn vreg vss okefa_section
+
+* common-mode replica
+xrep_n vcm vcm vss vss sg13_lv_nmos w=1.5u l=3u ng=1 $ input inverter sizing, so vcm is the cells' trip point
+xrep_p vcm vcm vreg vreg sg13_lv_pmos w=6u l=3u ng=2
+.ends

@@ -1,0 +1,45 @@
+.subckt okefa_regulator vref trim2 trim1 trim0 ib vreg vdd vdd33 vss
+
+* bias mirror
+xbias_diode ib ib vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2 $ takes the 10 uA sunk by the bias block
+xbias_copy tail_bias ib vdd33 vdd33 sg13_hv_pmos w=5u l=2u ng=1 $ half copy, 5 uA
+xtail_diode tail_bias tail_bias vss vss sg13_hv_nmos w=10u l=2u ng=2
+xtail tail tail_bias vss vss sg13_hv_nmos w=20u l=2u ng=4 $ 10 uA, gm/id 11, saturated at the 0.3 V tail node of ss_cold
+
+* error amplifier
+xinput_ref gate vref tail vss sg13_hv_nmos w=40u l=1u ng=4 $ weak inversion, gm/id 22 at 5 uA
+xinput_fb mirror feedback tail vss sg13_hv_nmos w=40u l=1u ng=4
+xload_diode mirror mirror vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2 $ gm/id 7, l 2u for output resistance and matching
+xload gate mirror vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
+
+* pass device
+xpass vreg gate vdd33 vdd33 sg13_hv_pmos w=400u l=0.5u ng=40 $ gm/id 6 at 1.5 mA, output pole near 26 MHz on 50 pF
+xgate_pull_up gate vdd33 vss rppd w=0.5u l=96.6u b=19 $ 1 Mohm, holds the pass device off when the bias is off
+xmiller vreg gate cap_cmim w=50u l=50u $ 3.75 pF, start-up slope of tail current over it, 2.7 V/us
+
+* feedback divider
+vprobe vreg divider_top 0 $ loop probe, a wire in the layout
+xtop divider_top feedback vss rppd w=0.5u l=17.3u b=1 $ 18.3 kohm, 0.041 of the 446 kohm unit leg
+xfixed_1 feedback fixed_1 vss rppd w=0.5u l=21u b=9 $ unit of 111 kohm, four in series make G0
+xfixed_2 fixed_1 fixed_2 vss rppd w=0.5u l=21u b=9
+xfixed_3 fixed_2 fixed_3 vss rppd w=0.5u l=21u b=9
+xfixed_4 fixed_3 vss vss rppd w=0.5u l=21u b=9
+
+* trim legs
+xleg0_1 feedback leg0_1 vss rppd w=0.5u l=21u b=9
+xleg0_2 leg0_1 leg0_2 vss rppd w=0.5u l=21u b=9
+xleg0_3 leg0_2 leg0_3 vss rppd w=0.5u l=21u b=9
+xleg0_4 leg0_3 leg0_switch vss rppd w=0.5u l=21u b=9
+xswitch0 leg0_switch trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ widths scale with leg conductance, so ron keeps the steps equal
+xleg1_1 feedback leg1_1 vss rppd w=0.5u l=21u b=9
+xleg1_2 leg1_1 leg1_switch vss rppd w=0.5u l=21u b=9
+xswitch1 leg1_switch trim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xleg2_1 feedback leg2_switch vss rppd w=0.5u l=21u b=9
+xswitch2 leg2_switch trim2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* estimated wire loads
+xwire_gate gate vss cparasitic c=100f
+xwire_feedback feedback vss cparasitic c=30f
+xwire_mirror mirror vss cparasitic c=10f
+
+.ends okefa_regulator

@@ -1,0 +1,128 @@
+Design review of the plan
+=========================
+
+The plan was broken against the requirements before design work started, and read again later for
+cases that the first reading missed. Each row gives the failing case, its severity, the fix taken
+(or why there is none) and the bench or test that covers it. Figures marked "linear model" come from
+a six-node model of the ladder with ideal transconductors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Quarter-size output inverters give the inductor node 600 uS of common-mode load against
+       800 uS of drive from the other branch, so the I and Q ladders latch apart (lowest eigenvalue
+       of the common-mode matrix -1.65 input gm, linear model).
+     - serious
+     - Output inverters of half the input ones in every cell (lowest eigenvalue +1.19), with the
+       power budget redone for G = 90 uS and class-AB TIA outputs.
+     - filter_cm bench (kick at each node), startup cm_error_mv, irr mismatch samples
+   * - 2
+     - Series trim segments shorted near ground gave hyperbolic codes (six within 83 mV, a last
+       step of 200 mV) and a top switch with 0.18 V of drive at ss_cold.
+     - serious
+     - Conductance trim with binary legs from the tap to ground, each switched at its ground end,
+       for equal steps of about 45 mV.
+     - regulator_codes bench (every code printed, step spread), centre_frequency at every corner
+   * - 3
+     - The noise referral read 3 dB low, because each input reaches the I output with half of Z.
+     - serious
+     - The figure is sqrt(2) times the I output noise over abs(Z(+2 MHz)).
+     - test_noise_referral_of_known_input_noise, noise_high
+   * - 4
+     - With the tap at 0 V at enable the pass gate slews fully on and vreg peaks near 2.5 V at
+       ss_cold and code 7.
+     - serious
+     - Miller capacitor from vreg to the pass gate sets the start-up slope.
+     - startup vreg_peak_v at every corner
+   * - 5
+     - Cells of 30 dB gain lose 2.2 dB in band and 2 dB of selectivity (linear model).
+     - serious
+     - Cell DC gain of at least 34 dB at every corner (40 dB target at tt), Rf chosen with the
+       filter loss included.
+     - nauta_cell gain_db row, transimpedance_high
+   * - 6
+     - With vcm at 0.8 V the TIA input pair falls into triode at ss_cold.
+     - serious
+     - Cell n to p ratio puts vcm near 0.45 vreg.
+     - tia_loop, ac and noise at ss_cold
+   * - 7
+     - Minimum-width cells (4.5% gm mismatch) miss the 26 dB mismatch row with a probability of
+       0.14 to 0.28.
+     - serious
+     - At most 2% gm mismatch per unit cell at node 3, a leak budget of -38 dB, and node 3 as the
+       drawn section.
+     - image_rejection_mismatch (16 samples), nauta_cell mismatch run
+   * - 8
+     - A parallel resistor of Rf/10 with 30 MHz of bandwidth gives a range step of 21.06 dB.
+     - serious
+     - Rf/9 through a switch 9 times as wide as the series one, and more than 50 MHz of
+       gain-bandwidth at ss_cold.
+     - range_step at every corner
+   * - 9
+     - The image gain was written as (V_I + j V_Q)/2, which is the mirror term.
+     - minor
+     - Z(-f) = conj(V_I - j V_Q)/2.
+     - test_image_gain_of_a_known_mirror
+   * - 10
+     - A CMFB acting through the input pair leaves the TIA outputs at 0 V while vcm rises from 0 V.
+     - minor
+     - The CMFB pulls the first-stage outputs into range on its own.
+     - startup tia_cm_error_mv in both ranges
+   * - 11
+     - The regulator margin was judged at the trimmed code only, while the load moves from 0.7 to
+       2 mA over the codes.
+     - minor
+     - regulator_loop prints the margin at all eight codes.
+     - regulator_phase_margin
+   * - 12
+     - The TIA common-mode margin was printed once per TIA, while its load differs between ranges.
+     - minor
+     - tia_loop prints it per TIA and range.
+     - tia_cm_phase_margin
+   * - 13
+     - An hv NMOS diode puts ibias near 1.0 V at ss_cold, out of reach of a core-rail source.
+     - minor
+     - lv NMOS diode with an hv cascode.
+     - ibias pin voltage printed by the bias bench at ss_cold
+   * - 14
+     - The cell current was added up wrong (33 uA, not 31 uA).
+     - minor
+     - Power budget redone with half-size outputs, 5.1 mW in all.
+     - power
+   * - 15
+     - Low-range noise of about 50 pA/rtHz against the 40 pA/rtHz stretch row.
+     - minor
+     - None, because the stretch row gates nothing. Its figure is printed.
+     - noise_low (stretch)
+   * - 16
+     - Trim steps of 50 mV are 11 to 14% of gm, not 8%.
+     - minor
+     - None beyond row 2. The nearest code holds the centre within about 7%.
+     - centre_frequency
+   * - 17
+     - The two-tone acceptance run sums to I = 2 cos(wt) and Q = 0, so the Q path carries no signal
+       and an image converted ahead of the filter (TIA or input-cell gain error) is never seen.
+     - serious
+     - The irr bench also runs the image tone alone and prints image_conversion_db, the wanted
+       bin over what the image puts in it, held to 30 dB at every corner and 26 dB over the
+       mismatch samples.
+     - irr image_conversion_db rows
+   * - 18
+     - A latched TIA passes both start-up rows, because the filter passes only a small share of a
+       TIA common-mode shift to node 3.
+     - serious
+     - The startup bench checks each TIA output common mode against vcm in both ranges.
+     - startup tia_cm_error_mv rows
+   * - 19
+     - vreg_peak_v is taken at the trimmed code only, while enabling at code 7 is allowed and code 7
+       sat at exactly 1.5 V.
+     - serious
+     - Code 7 set to about 1.46 V, and the startup bench also enables at code 7.
+     - startup vreg_peak_code7_v row

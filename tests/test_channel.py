@@ -1,0 +1,88 @@
+import os
+
+import numpy as np
+import pytest
+
+from okefa import channel, post, rawfile
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def image_run(image, mirror):
+    """Branch phasors of a run with the Q source at +90 degrees, for a channel whose image gain and mirror are known."""
+    in_phase = np.conj(image) + mirror
+    quadrature = 1j * np.conj(image) - 1j * mirror
+    return in_phase, quadrature
+
+
+def test_image_gain_of_a_known_mirror():
+    image, mirror = 0.3 + 0.4j, 0.01 - 0.02j
+    in_phase, quadrature = image_run(image, mirror)
+    assert channel.image_gain(in_phase, quadrature) == pytest.approx(image, abs=1e-12)
+    assert channel.positive_gain(in_phase, quadrature) == pytest.approx(mirror, abs=1e-12)
+
+
+def test_positive_gain_of_a_matched_channel():
+    gain = 1e4 * np.exp(0.7j)
+    assert channel.positive_gain(gain, -1j * gain) == pytest.approx(gain)
+
+
+def test_noise_referral_of_known_input_noise():
+    gain, density = 1e4, 5e-12
+    output = np.sqrt(2) * density * gain / 2
+    assert channel.input_noise(output, gain) == pytest.approx(density, rel=1e-9)
+
+
+def test_noise_referral_without_gain_fails():
+    with pytest.raises(ValueError):
+        channel.input_noise(1e-8, 0)
+
+
+def band_pass(frequency, centre, quality):
+    return 1 / (1 + 1j * quality * (frequency / centre - centre / frequency))
+
+
+def test_centre_is_mean_of_the_band_edges():
+    frequency = np.logspace(np.log10(3e5), np.log10(8e6), 600)
+    centre, quality = 2e6, 2.0
+    expected = np.sqrt(centre ** 2 + (centre / (2 * quality)) ** 2)
+    assert channel.centre(frequency, band_pass(frequency, centre, quality)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_centre_without_an_upper_edge_fails():
+    frequency = np.logspace(np.log10(3e5), np.log10(8e6), 600)
+    with pytest.raises(ValueError):
+        channel.centre(frequency, frequency / (frequency + 1e6))
+
+
+def ac_record(path, gain, frequency):
+    in_phase = gain
+    rawfile.write(path, {"frequency": frequency, "v(ioutp)": in_phase / 2, "v(ioutn)": -in_phase / 2,
+                         "v(qoutp)": -1j * gain / 2, "v(qoutn)": 1j * gain / 2}, complex_data=True, plotname="AC Analysis")
+
+
+def test_ac_and_noise_figures(monkeypatch, capsys):
+    folder = os.path.join(CASES, "ac_post")
+    os.makedirs(folder, exist_ok=True)
+    frequency = np.logspace(np.log10(3e5), np.log10(8e6), 400)
+    high = 1e4 * band_pass(frequency, 2e6, 1.0)
+    ac_record(os.path.join(folder, "ac_high.raw"), high, frequency)
+    ac_record(os.path.join(folder, "ac_low.raw"), high / 10, frequency)
+    image = 1e4 * band_pass(frequency, 2e6, 1.0) * 0.02
+    rawfile.write(os.path.join(folder, "ac_high_image.raw"),
+                  {"frequency": frequency, "v(ioutp)": np.conj(image) / 2, "v(ioutn)": -np.conj(image) / 2,
+                   "v(qoutp)": 1j * np.conj(image) / 2, "v(qoutn)": -1j * np.conj(image) / 2},
+                  complex_data=True, plotname="AC Analysis")
+    for name, density in (("high", 30e-9), ("low", 20e-9)):
+        rawfile.write(os.path.join(folder, f"noise_{name}.raw"),
+                      {"frequency": frequency, "onoise_spectrum": np.full(frequency.shape, density)}, plotname="Noise Spectral Density Curves")
+    monkeypatch.setenv("SIGNOFF_DIR", folder)
+    post.main(["post", "ac"])
+    post.main(["post", "noise"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["transimpedance_high_dbohm"]) == pytest.approx(80.0, abs=0.01)
+    assert float(figures["range_step_db"]) == pytest.approx(20.0, abs=0.01)
+    assert float(figures["centre_mhz"]) == pytest.approx(np.sqrt(4 + 1), rel=2e-3)
+    assert float(figures["ac_rejection_db"]) == pytest.approx(20 * np.log10(1 / 0.02), abs=0.01)
+    assert float(figures["noise_high_pa"]) == pytest.approx(np.sqrt(2) * 30e-9 / 1e4 * 1e12, rel=1e-3)
+    assert float(figures["noise_low_pa"]) == pytest.approx(np.sqrt(2) * 20e-9 / 1e3 * 1e12, rel=1e-3)

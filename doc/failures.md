@@ -1,0 +1,76 @@
+# Design failures
+
+Each entry is a failure met while the channel was designed, with its cause and the fix now in the
+design.
+
+## Nauta cell and filter
+
+**Filter current 50% over the budget.** Cells sized for G = 90 uS drew 67.7 uA each, and the filter
+took 2.18 mA from vreg (7.2 mW from vdd33 alone). The input inverters reach a gm/Id of only 10.6 per
+volt at vreg = 1.30 V and a trip point of 0.59 V, against the 18 per volt of the budget, and the
+ratio is fixed by vreg and the thresholds whatever the widths. Fix: the unit G is 60 uS (every width
+and capacitor scaled by 2/3). The filter draws 1.46 mA, the channel 5.88 mW at tt, and the
+high-range noise is 6.32 pA/rtHz at tt.
+
+**Cell gain of 29 dB with load inverters larger than the cross-coupled ones.** The gds of all six
+inverters adds about 3 uS of differential output conductance, so the load and cross-coupled pairs
+must not add more. Fix: the cross-coupled inverters are 4% wider than the loads and cancel most of
+the gds. The output conductance stays positive in all 16 mismatch samples (worst 0.28 uS).
+
+**Cell gain of 35.3 dB at ff_hot with L = 2 um.** Fix: L = 3 um, which gives 37.2 dB at ff_hot.
+
+**A parameter named ln broke the kit's model expressions.** It shadowed the ln() function. Fix:
+renamed.
+
+**cap_cmim and cparasitic instances named with a c prefix gave an unknown parameter.** They are
+subcircuits. Fix: x prefix.
+
+**A replica left at an old sizing gave 7 mV of output common-mode error.** Fix: the replica is an
+input inverter of the current sizing.
+
+## TIA
+
+**Common-mode phase margin of 24 to 36 degrees.** The CMFB diode drove loads twice its size, which
+put a pole near 15 MHz. Fix: loads equal to the diode and a 2.5 kOhm zero resistor in series with
+each Miller capacitor.
+
+**Output common-mode error of 20 to 40 mV.** The CMFB tail was in triode and the mirrors differed in
+Vds. Fix: wider references, L = 2 um bias mirrors and a 3.5 to 1 split between the sense device and
+the references.
+
+**Range step of 20.3 to 20.6 dB.** The low range lost gain through feed-through while the amplifier
+DC gain was only about 36 dB. Fix: the class-AB mirror ratio went from 0.5 to 0.83.
+
+**Supply of 361 uA.** Channel-length modulation made the class-AB mirror about 20% high. Fix: the
+fixed sink and the mirror were resized from the operating-point currents.
+
+## Regulator and bias
+
+**31 nA per bias output with en low at ff_hot.** The lv mirror conducts below threshold at 85 C.
+Fix: the cascode gates sit on en, which cuts it to 12 pA.
+
+**Every code sits 9 to 12 mV low.** The 1 MOhm pull-up on the pass gate draws about 1 uA through the
+amplifier, which offsets the tap by about -8 mV. Not fixed, because it is on the safe side of the
+1.5 V rating at code 7 (1.448 V).
+
+## Benches
+
+**Timestep too small at the stop time of a mismatch sample of irr.** ngspice stopped at 20 us exactly
+in sample 10. Fix: the transient stops at 20.05 us, and the last 20 cycles are taken.
+
+**Noise run with no data.** A .save line that limits the saved vectors also dropped the noise
+spectrum. Fix: the noise bench saves everything.
+
+**Control vectors lost between analyses.** A vector made with let belongs to the current plot, so
+the next analysis hides it, and a loop index kept that way expanded to nothing in alterparam. Fix:
+loop state is kept in shell variables (set), and a vector from an earlier run is read through its
+plot name.
+
+**meas lines printed as figures.** meas prints its own name = value lines, which the sign-off reads.
+Fix: loop-gain crossings and trim crossings have names that no row uses.
+
+## Checks made on the way
+
+rppd makes noise in .noise: a 2.62 kOhm rppd (w = 2 um, l = 20 um) into an open circuit gave
+6.5895 nV/rtHz at 27 C against 6.5895 nV/rtHz for 4kTR (a throwaway deck run once through
+`signoff sim` at tt).
