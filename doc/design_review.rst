@@ -1,7 +1,7 @@
-Design review of the plan
-=========================
+Design review of the architecture
+=================================
 
-The plan was broken against the requirements before design work started, and read again later for
+The architecture was broken against the requirements before design work started, and read again later for
 cases that the first reading missed. Each row gives the failing case, its severity, the fix taken
 (or why there is none) and the bench or test that covers it. Figures marked "linear model" come from
 a six-node model of the ladder with ideal transconductors.

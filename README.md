@@ -54,7 +54,7 @@ the series switches of the feedback network, and at ff_hot the lower gain refers
 a larger input current. That is why the high-range noise misses at ff_hot, and the row stands on
 the pending list with its figure. The low-range noise is a stretch row that gates nothing.
 
-The project holds some figures of its own, so that faults found in the plan review stay covered.
+The project holds some figures of its own, so that faults found in the design review stay covered.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
