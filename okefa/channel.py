@@ -32,17 +32,21 @@ def at(frequency, values, point):
 
 
 def centre(frequency, gain):
-    """Mean of the two -3 dB frequencies of |gain| around its peak."""
+    """Mean of the two -3 dB frequencies of abs(gain), the outermost ones around the band.
+
+    A band that already holds at the first point of the sweep is taken to reach DC, so its lower
+    edge is 0 Hz, and sweeps start far below the band for that reason.
+    """
     magnitude = np.abs(gain)
-    peak = int(np.argmax(magnitude))
-    level = magnitude[peak] / np.sqrt(2)
-    below = np.nonzero(magnitude[:peak] < level)[0]
-    above = np.nonzero(magnitude[peak:] < level)[0]
-    if len(below) == 0 or len(above) == 0:
-        raise MeasureError("no -3 dB point on one side of the peak")
-    low_index, high_index = below[-1], peak + above[0]
-    low = np.interp(level, magnitude[low_index:low_index + 2], frequency[low_index:low_index + 2])
-    high = np.interp(-level, -magnitude[high_index - 1:high_index + 1], frequency[high_index - 1:high_index + 1])
+    level = magnitude.max() / np.sqrt(2)
+    inside = np.nonzero(magnitude >= level)[0]
+    first, last = inside[0], inside[-1]
+    if last == len(magnitude) - 1:
+        raise MeasureError("the band runs past the top of the sweep")
+    high = np.interp(-level, -magnitude[last:last + 2], frequency[last:last + 2])
+    if first == 0:
+        return high / 2
+    low = np.interp(level, magnitude[first - 1:first + 1], frequency[first - 1:first + 1])
     return (low + high) / 2
 
 

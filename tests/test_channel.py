@@ -49,6 +49,20 @@ def test_centre_is_mean_of_the_band_edges():
     assert channel.centre(frequency, band_pass(frequency, centre, quality)) == pytest.approx(expected, rel=1e-3)
 
 
+def test_centre_of_a_band_that_reaches_dc():
+    frequency = np.logspace(3, np.log10(8e6), 600)
+    assert channel.centre(frequency, 1 / (1 + 1j * frequency / 1e6)) == pytest.approx(0.5e6, rel=1e-3)
+
+
+def test_centre_takes_the_outermost_edges_of_a_split_band():
+    frequency = np.logspace(3, np.log10(8e6), 2000)
+    gain = band_pass(frequency, 1e6, 8.0) + 0.95 * band_pass(frequency, 2e6, 8.0)
+    magnitude = np.abs(gain)
+    inside = frequency[magnitude >= magnitude.max() / np.sqrt(2)]
+    assert channel.centre(frequency, gain) == pytest.approx((inside[0] + inside[-1]) / 2, rel=2e-3)
+    assert channel.centre(frequency, gain) > 1.2e6
+
+
 def test_centre_without_an_upper_edge_fails():
     frequency = np.logspace(np.log10(3e5), np.log10(8e6), 600)
     with pytest.raises(ValueError):

@@ -32,7 +32,8 @@ def chosen(result):
     return int(codes[0])
 
 
-@pytest.mark.parametrize("case, code", [("trim_centre_rises.sp", 4), ("trim_centre_falls.sp", 3), ("trim_failed_code.sp", 5)])
+@pytest.mark.parametrize("case, code", [("trim_centre_rises.sp", 4), ("trim_centre_falls.sp", 3), ("trim_failed_code.sp", 5),
+                                        ("trim_low_pass_code.sp", 2)])
 def test_search_takes_nearest_valid_code(case, code, tmp_path):
     assert chosen(run_search(case, tmp_path)) == code
 

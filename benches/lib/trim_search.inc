@@ -5,7 +5,7 @@ foreach trim_index 0 1 2 3 4 5 6 7
   alterparam trim_code = $trim_index
   alterparam q_phase = -90
   reset
-  ac dec 200 300k 8meg
+  ac dec 100 1k 8meg
 
   * clear both crossings first, because a failed meas keeps its last value
   let trim_low = -1
@@ -15,9 +15,18 @@ foreach trim_index 0 1 2 3 4 5 6 7
   meas ac trim_low when trim_zmag=$&trim_zhalf rise=1
   meas ac trim_high when trim_zmag=$&trim_zhalf fall=last
 
+  * a band that holds at the first point reaches DC, so its lower edge is 0 Hz
+  * and one that holds at the last point has no upper edge in the sweep
+  if trim_zmag[0] >= trim_zhalf
+    let trim_low = 0
+  end
+  if trim_zmag[length(trim_zmag) - 1] >= trim_zhalf
+    let trim_high = -1
+  end
+
   let trim_centre = (trim_low + trim_high)/2
   let trim_error = abs(trim_centre - 2e6)
-  if trim_low > 0 & trim_high > trim_low & trim_error < $trim_error_best
+  if trim_low >= 0 & trim_high > trim_low & trim_error < $trim_error_best
     set trim_code_best = $trim_index
     set trim_error_best = "$&trim_error"
   end

@@ -24,16 +24,17 @@ cap_cmim). The whole channel is simulated at transistor level in ngspice.
 ## Results
 
 Figures are from the transistor schematic with estimated wire loads. Nothing is drawn or extracted
-yet, and the Verilog-A model does not exist yet. Each figure was made by
-`signoff sim signoff/okefa.toml BENCH --corner CORNER --samples 0` for the bench and corner named,
-and the mismatch figures by the same command at tt with the 16 fixed-seed samples of the row.
-Only SIGNOFF PASS from `signoff run` is a sign-off, and these runs are not one.
+yet, and the Verilog-A model does not exist yet. Every figure below was made by the sign-off run
+that `.ci/run` makes on a clean clone (`signoff run signoff/okefa.toml`, report in
+build/signoff/okefa/spec/table.md), and the mismatch figures by its 16 fixed-seed samples at tt.
+That run ends SIGNOFF OPEN, because the rows on signoff/pending are not met or not built. Only
+SIGNOFF PASS is a sign-off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | image rejection at 2 MHz | at least 30 dB | 35.8 dB | 36.2 dB | 35.6 dB | irr |
-| image rejection, worst of 16 mismatch samples | at least 26 dB | 34.6 dB | | | irr |
-| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 40.8 dB | | | irr |
+| image rejection, worst of 16 mismatch samples | at least 26 dB | 34.6 dB (sample 4) | | | irr |
+| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 40.8 dB (sample 5) | | | irr |
 | centre frequency after trim | 1.8 to 2.2 MHz | 2.038 MHz | 2.017 MHz | 2.034 MHz | ac |
 | trim code chosen | | 4 | 4 | 3 | ac |
 | transimpedance, high range | 78.5 to 81.5 dBOhm at tt | 80.28 dBOhm | 88.37 dBOhm | 78.06 dBOhm | ac |
@@ -63,11 +64,11 @@ The project holds some figures of its own, so that faults found in the design re
 | filter output common mode against vcm | at most 50 mV | 0.7 mV | 2.4 mV | 0.9 mV | startup |
 | TIA output common mode against vcm, both ranges | at most 50 mV | 8.4 mV | 6.3 mV | 13.5 mV | startup |
 | Nauta cell DC gain at the unit-G supply | at least 34 dB | 40.3 dB | 44.1 dB | 37.2 dB | nauta_cell |
-| Nauta cell output conductance, worst of 16 samples | above 0 | 0.28 uS | | | nauta_cell |
+| Nauta cell output conductance, worst of 16 samples | above 0 | 0.28 uS (sample 1) | | | nauta_cell |
 | common mode left 1 us after an I and Q kick | at most 1 mV | below 1e-6 mV | below 1e-6 mV | below 1e-6 mV | filter_cm |
 | trim step, smallest and largest | 35 to 55 mV | 44.5, 44.6 mV | 44.5, 44.6 mV | 44.5, 44.5 mV | regulator_codes |
-| vdd less the ibias pin voltage | at least 0.3 V | 0.80 V | | | reg_bias |
-| TIA input pair Vds above saturation | above 0 | 339 mV | | | tia_alone |
+| vdd less the ibias pin voltage | at least 0.3 V | 0.80 V | 0.62 V | 0.98 V | reg_bias |
+| TIA input pair Vds above saturation | above 0 | 339 mV | 169 mV | 477 mV | tia_alone |
 
 ## Pins
 

@@ -66,6 +66,14 @@ the next analysis hides it, and a loop index kept that way expanded to nothing i
 loop state is kept in shell variables (set), and a vector from an earlier run is read through its
 plot name.
 
+**The planted cross-cell fault crashed the centre measurement instead of failing it.** With one
+cross cell of each section reversed, the channel keeps a large gain down to DC and a second hump
+near 2 MHz. The trim search took the outermost -3 dB crossings while the AC script looked for
+crossings around the highest point, which lay at the start of the sweep, so the script found no
+lower edge and stopped. Fix: both take the outermost crossings, sweeps start at 1 kHz, and a band
+that holds at the first point is taken to reach DC (lower edge 0 Hz). The faulted channel now reads
+1.26 MHz at tt and fails the centre frequency row.
+
 **meas lines printed as figures.** meas prints its own name = value lines, which the sign-off reads.
 Fix: loop-gain crossings and trim crossings have names that no row uses.
 
