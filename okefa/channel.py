@@ -3,16 +3,7 @@
 import numpy as np
 
 from okefa import rawfile
-from okefa.spectrum import OUTPUTS, MeasureError
-
-
-def branch_outputs(vectors):
-    missing = [name for name in ("frequency", *OUTPUTS) if name not in vectors]
-    if missing:
-        raise MeasureError(f"raw file lacks {', '.join(missing)}")
-    in_phase = vectors["v(ioutp)"] - vectors["v(ioutn)"]
-    quadrature = vectors["v(qoutp)"] - vectors["v(qoutn)"]
-    return vectors["frequency"].real, in_phase, quadrature
+from okefa.spectrum import MeasureError, branches
 
 
 def positive_gain(in_phase, quadrature):
@@ -58,7 +49,7 @@ def input_noise(output_density, gain_magnitude):
 
 
 def read_gain(path, image=False):
-    frequency, in_phase, quadrature = branch_outputs(rawfile.read(path))
+    frequency, in_phase, quadrature = branches(rawfile.read(path), "frequency")
     return frequency, (image_gain if image else positive_gain)(in_phase, quadrature)
 
 

@@ -11,14 +11,20 @@ class MeasureError(ValueError):
     pass
 
 
-def complex_output(vectors):
-    """z = I + jQ, with I and Q the differential filter outputs."""
-    missing = [name for name in ("time", *OUTPUTS) if name not in vectors]
+def branches(vectors, scale):
+    """The scale of a run and its differential I and Q outputs."""
+    missing = [name for name in (scale, *OUTPUTS) if name not in vectors]
     if missing:
         raise MeasureError(f"raw file lacks {', '.join(missing)}")
     in_phase = vectors["v(ioutp)"] - vectors["v(ioutn)"]
     quadrature = vectors["v(qoutp)"] - vectors["v(qoutn)"]
-    return vectors["time"].real, in_phase.real + 1j * quadrature.real
+    return vectors[scale].real, in_phase, quadrature
+
+
+def complex_output(vectors):
+    """z = I + jQ of a transient run."""
+    time, in_phase, quadrature = branches(vectors, "time")
+    return time, in_phase.real + 1j * quadrature.real
 
 
 def tone_bins(time, signal, frequency, cycles, points=4096):
