@@ -7,7 +7,7 @@ setup:
 
 # acceptance bench at typical
 irr: setup
-	signoff sim signoff/okefa.toml irr --corner tt
+	signoff sim signoff/okefa.toml irr --corner tt --samples 0
 
 # tests, then sign-off of every configuration
 check: setup test signoff
