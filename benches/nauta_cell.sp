@@ -1,6 +1,6 @@
-nauta cell transconductance and output conductance
-vreg vreg 0 1.3
-vcm cm 0 0.6
+nauta cell transconductance, output conductance and gain at the supply of the unit G
+vreg vreg 0 1.1
+vcm cm 0 0.5
 
 * transconductance
 vid_p inp cm dc 0 ac 0.5
@@ -29,14 +29,15 @@ let idd = 0
 let g_us = 0
 let gout_us = 0
 let idd_ua = 0
+let gm_over_id = 0
 let gain = 0
 let phase = 0
 let vlast = 0
 let glast = 0
-let vfound = 0
+let vfound = -1
 
-* G against vreg, to find the supply that gives the unit G of 60 uS
-let v = 1.10
+* G against vreg, for the supply that gives the unit G
+let v = 0.70
 while v < 1.505
   alter vreg dc = v
   op
@@ -51,19 +52,16 @@ while v < 1.505
   let glast = g
   let v = v + 0.02
 end
+
+* no supply up to the lv rating gives the unit G, so no figure is printed and the run fails
+if vfound < 0
+  echo "nauta_cell: no vreg from 0.70 V to 1.50 V gives the unit G"
+  quit 1
+end
 echo "vreg_unit_g_v = $&vfound"
 
-* dc gain at that supply, the one that the trim picks
+* every figure at that supply, the one that the trim picks
 alter vreg dc = vfound
-op
-let trip_v = v(trip)
-alter vcm dc = trip_v
-ac lin 1 1k 1k
-let gain = 20*log10(real(i(vop) - i(von))/real(i(vod_n) - i(vod_p)))
-echo "gain_db = $&gain"
-
-* every figure at 1.30 V
-alter vreg dc = 1.3
 op
 let trip_v = v(trip)
 alter vcm dc = trip_v
@@ -78,11 +76,13 @@ let phase = 180/pi*cph((i(vop) - i(von))/2)
 let g_us = g*1e6
 let gout_us = gout*1e6
 let idd_ua = idd*1e6
+let gm_over_id = 8*g/idd
+echo "gain_db = $&gain"
 echo "g_us = $&g_us"
 echo "gout_us = $&gout_us"
-echo "gain_1v3_db = $&gain"
 echo "vcm_v = $&trip_v"
 echo "idd_ua = $&idd_ua"
+echo "gm_over_id = $&gm_over_id"
 echo "g_phase_2mhz_deg = $&phase"
 .endc
 .end

@@ -26,6 +26,6 @@ xclqn qln qlp cap_cmim w=54.5u l=54.5u
 xnode3 ilp iln ioutn ioutp qlp qln qoutn qoutp ioutp ioutn qoutp qoutn vreg vss okefa_section
 
 * common-mode replica
-xrep_n vcm vcm vss vss sg13_lv_nmos w=1.5u l=3u ng=1 $ input inverter sizing, so vcm is the cells' trip point
-xrep_p vcm vcm vreg vreg sg13_lv_pmos w=6u l=3u ng=2
+xrep_n vcm vcm vss vss sg13_lv_nmos w=1.75u l=3u ng=1 $ input inverter sizing, so vcm is the cells' trip point
+xrep_p vcm vcm vreg vreg sg13_lv_pmos w=8u l=3u ng=2
 .ends

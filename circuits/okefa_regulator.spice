@@ -18,14 +18,15 @@ xgate_pull_up gate vdd33 vss rppd w=0.5u l=96.6u b=19 $ 1 Mohm, holds the pass d
 xmiller vreg gate cap_cmim w=50u l=50u $ 3.75 pF, start-up slope of tail current over it, 2.7 V/us
 
 * feedback divider
+* vreg = vref (1 + rtop (g_fixed + code g_step)) - i_offset rtop, in steps of 67 mV from 0.94 V.
+* The offset current lets code 0 sit below vref, where the fast and cold cells need their supply.
+* Every resistor is rppd, so that the steps and the offset follow ratios of one material.
 vprobe vreg divider_top 0 $ loop probe, a wire in the layout
-xtop divider_top feedback vss rppd w=0.5u l=17.3u b=1 $ 18.3 kohm, 0.041 of the 446 kohm unit leg
-xfixed_1 feedback fixed_1 vss rppd w=0.5u l=21u b=9 $ unit of 111 kohm, four in series make G0
-xfixed_2 fixed_1 fixed_2 vss rppd w=0.5u l=21u b=9
-xfixed_3 fixed_2 fixed_3 vss rppd w=0.5u l=21u b=9
-xfixed_4 fixed_3 vss vss rppd w=0.5u l=21u b=9
+xtop divider_top feedback vss rppd w=0.5u l=25.9u b=1 $ 26.8 kohm, its 10 uA offset drop is 0.27 V
+xfixed feedback vss vss rppd w=0.5u l=52.4u b=9 $ 273 kohm, 0.11 V above the offset at code 0
+xoffset feedback ib vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2 $ copy of the bench current into the tap
 
-* trim legs
+* trim legs, each leg's unit 110 kohm
 xleg0_1 feedback leg0_1 vss rppd w=0.5u l=21u b=9
 xleg0_2 leg0_1 leg0_2 vss rppd w=0.5u l=21u b=9
 xleg0_3 leg0_2 leg0_3 vss rppd w=0.5u l=21u b=9
