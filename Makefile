@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup irr check test signoff
+.PHONY: setup irr check test signoff crossings
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,3 +19,7 @@ signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# every block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup
+	benches/crossings.sh > doc/crossings.md

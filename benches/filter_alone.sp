@@ -1,7 +1,7 @@
 complex filter alone, quadrature ac drive
 .include ../circuits/okefa_filter.spice
 
-vreg vreg 0 1.3
+vreg vreg 0 1.16
 xdut iinp iinn qinp qinn ioutp ioutn qoutp qoutn vcm vreg 0 okefa_filter
 
 * quadrature drive about vcm, 1 V differential per branch
@@ -31,7 +31,7 @@ echo "out_cm_error_mv = $&out_cm"
 
 * centre at each trim code
 foreach code 0 1 2 3 4 5 6 7
-  alter vreg dc = 1.145 + 0.045*$code
+  alter vreg dc = 0.94 + 0.069*$code
   ac lin 301 0.01meg 6meg
   let hdb = db(((v(ioutp)-v(ioutn)) + j(1)*(v(qoutp)-v(qoutn)))/2)
   let peak = vecmax(hdb)
@@ -40,7 +40,7 @@ foreach code 0 1 2 3 4 5 6 7
   let centre = (f_low + f_high)/2e6
   echo "centre_code{$code}_mhz = $&centre"
 end
-alter vreg dc = 1.3
+alter vreg dc = 1.16
 
 * positive frequencies
 ac lin 601 0.01meg 6meg

@@ -1,7 +1,7 @@
 complex filter common-mode kick
 .include ../circuits/okefa_filter.spice
 
-vreg vreg 0 1.3
+vreg vreg 0 1.16
 xdut iinp iinn qinp qinn ioutp ioutn qoutp qoutn vcm vreg 0 okefa_filter
 vip iinp vcm 0
 vin iinn vcm 0

@@ -25,5 +25,13 @@ foreach code 0 1 2 3 4 5 6 7
   echo "crossover_code{$code}_mhz = $&loop_unity_mhz"
   alter @iinject_vreg[acmag] = 0
 end
+
+* offset loop, voltage injection at the probe, which drives only a gate
+alter @v.xchan.xregulator.vprobe_offset[acmag] = 1
+ac dec 40 1k 1g
+let loop_gain = -v(xchan.xregulator.offset_sense)/v(xchan.xregulator.offset_return)
+.include lib/loop_margin.inc
+echo "offset_phase_margin_deg = $&loop_margin"
+echo "offset_crossover_mhz = $&loop_unity_mhz"
 .endc
 .end

@@ -17,14 +17,30 @@ xpass vreg gate vdd33 vdd33 sg13_hv_pmos w=400u l=0.5u ng=40 $ gm/id 6 at 1.5 mA
 xgate_pull_up gate vdd33 vss rppd w=0.5u l=96.6u b=19 $ 1 Mohm, holds the pass device off when the bias is off
 xmiller vreg gate cap_cmim w=50u l=50u $ 3.75 pF, start-up slope of tail current over it, 2.7 V/us
 
+* offset current
+* A follower loop holds vref across xoffset_resistor, and a mirror feeds that current into the tap.
+* The offset on vreg is then vref times a ratio of two rppd resistors, so it follows no resistor corner.
+xoffset_tail offset_tail tail_bias vss vss sg13_hv_nmos w=10u l=2u ng=2 $ 5 uA
+xoffset_ref offset_mirror vref offset_tail vss sg13_hv_nmos w=20u l=1u ng=2 $ weak inversion, as the error amplifier
+xoffset_sense offset_gate offset_return offset_tail vss sg13_hv_nmos w=20u l=1u ng=2
+vprobe_offset offset_sense offset_return 0 $ loop probe at a gate, a wire in the layout
+xoffset_load_diode offset_mirror offset_mirror vdd33 vdd33 sg13_hv_pmos w=5u l=2u ng=1
+xoffset_load offset_gate offset_mirror vdd33 vdd33 sg13_hv_pmos w=5u l=2u ng=1
+xoffset_follower offset_drain offset_gate offset_sense vss sg13_hv_nmos w=10u l=1u ng=2
+xoffset_resistor offset_sense vss vss rppd w=0.5u l=26.8u b=9 $ 140 kohm, 7.9 uA at vref
+xoffset_compensation offset_gate vss cap_cmim w=25u l=25u $ 0.94 pF, dominant pole of the follower loop
+xoffset_diode offset_drain offset_drain vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
+xoffset feedback offset_drain vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
+
 * feedback divider
-* vreg = vref (1 + rtop (g_fixed + code g_step)) - i_offset rtop, in steps of 67 mV from 0.94 V.
+* vreg = vref (1 + rtop (g_fixed + code g_step)) - i_offset rtop, in steps of 69 mV from 0.94 V.
 * The offset current lets code 0 sit below vref, where the fast and cold cells need their supply.
-* Every resistor is rppd, so that the steps and the offset follow ratios of one material.
 vprobe vreg divider_top 0 $ loop probe, a wire in the layout
-xtop divider_top feedback vss rppd w=0.5u l=25.9u b=1 $ 26.8 kohm, its 10 uA offset drop is 0.27 V
-xfixed feedback vss vss rppd w=0.5u l=52.4u b=9 $ 273 kohm, 0.11 V above the offset at code 0
-xoffset feedback ib vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2 $ copy of the bench current into the tap
+xtop divider_top feedback vss rppd w=0.5u l=27.1u b=1 $ 28.1 kohm, its offset drop is 0.22 V
+xfixed_1 feedback fixed_1 vss rppd w=0.5u l=21u b=9 $ same as the code 0 leg, so that vreg falls to 0 V with the bias off
+xfixed_2 fixed_1 fixed_2 vss rppd w=0.5u l=21u b=9
+xfixed_3 fixed_2 fixed_3 vss rppd w=0.5u l=21u b=9
+xfixed_4 fixed_3 vss vss rppd w=0.5u l=21u b=9
 
 * trim legs, each leg's unit 110 kohm
 xleg0_1 feedback leg0_1 vss rppd w=0.5u l=21u b=9

@@ -126,3 +126,26 @@ a six-node model of the ladder with ideal transconductors.
      - serious
      - Code 7 set to about 1.46 V, and the startup bench also enables at code 7.
      - startup vreg_peak_code7_v row
+   * - 21
+     - At a fixed supply the cell G falls 1.5 times from -40 to 85 C, while the eight codes span
+       1.145 to 1.448 V. ff at -40 C centres at 2.51 MHz at code 0, and ss at 85 C at 1.62 MHz at
+       code 7 and would need more than the 1.5 V rating.
+     - serious
+     - Cells at a lower overdrive (input inverters 1.75u and 8u, l 3u), and an offset current of
+       vref over an rppd resistor into the divider tap, so that the codes run from 0.94 V to
+       1.42 V in steps of 69 mV and follow no resistor corner.
+     - centre_frequency_temperature and ac_rejection_temperature at -40 and 85 C at every corner,
+       crossings with swapped passives (make crossings)
+   * - 22
+     - 5.79 to 5.97 mW over 16 mismatch samples at tt against 6 mW, because the cells ran at a
+       gm/Id of 10.6 per volt.
+     - serious
+     - The lower-overdrive cells run at 13 per volt and draw 36.7 uA instead of 45.9 uA.
+     - power_mismatch (16 samples, at most 5.7 mW)
+   * - 23
+     - The Nauta cell bench printed vreg_unit_g_v = 0 and gain_db = 0 where no supply in its sweep
+       gave the unit G.
+     - minor
+     - The search runs from 0.70 V, and a search that finds nothing prints no figure and exits
+       with code 1, which voids the run.
+     - cell_gain (a void run fails the row), crossings

@@ -17,6 +17,20 @@ inverters adds about 3 uS of differential output conductance, so the load and cr
 must not add more. Fix: the cross-coupled inverters are 4% wider than the loads and cancel most of
 the gds. The output conductance stays positive in all 16 mismatch samples (worst 0.28 uS).
 
+**Trim that could not follow temperature at the process extremes.** At a fixed supply the cell G of
+the first cut (input inverters 1.5u and 6u, l 3u, unit G at 1.30 V) fell 1.5 times from -40 to 85 C,
+because the inverters ran at a high overdrive where mobility sets gm. The supply for the unit G moved
+from 1.07 V (ff, -40 C) to 1.57 V (ss, 85 C), while the codes spanned 1.145 to 1.448 V, and a divider
+from vref can never go below vref. Measured in the channel after trim, ff at -40 C centred at 2.51 MHz
+at code 0 and ss at 85 C at 1.62 MHz at code 7. A sweep of the cell (sizes from l 0.13u to 3u, run
+with a throwaway deck at tt, ss and ff and -40, 27 and 85 C) showed that a lower overdrive cuts the
+temperature spread but widens the process spread by about as much, so that G at a fixed supply
+spans about 2.0 times over process and temperature for every size, 2.5 times with the capacitor
+corner. Fix: input inverters a third wider (1.75u and 8u), which reach the unit G near 1.16 V at tt
+with a spread of about 1.2 times over temperature, and a regulator that reaches below vref (see
+the regulator). The cell current fell from 45.9 uA to 36.7 uA at tt, and the channel from 5.88 mW
+to 4.59 mW.
+
 **Cell gain of 35.3 dB at ff_hot with L = 2 um.** Fix: L = 3 um, which gives 37.2 dB at ff_hot.
 
 **A parameter named ln broke the kit's model expressions.** It shadowed the ln() function. Fix:
@@ -50,10 +64,31 @@ fixed sink and the mirror were resized from the operating-point currents.
 Fix: the cascode gates sit on en, which cuts it to 12 pA.
 
 **Every code sits 9 to 12 mV low.** The 1 MOhm pull-up on the pass gate draws about 1 uA through the
-amplifier, which offsets the tap by about -8 mV. Not fixed, because it is on the safe side of the
-1.5 V rating at code 7 (1.448 V).
+amplifier, which offsets the tap by about -8 mV. Not removed, because it is on the safe side of the
+1.5 V rating. The divider's values are now set with it included (0.94 V at code 0, 1.423 V at code 7).
+
+**Codes that followed the resistor corner.** The first offset current that let code 0 sit below
+vref was a copy of the bench current into the divider tap. Its drop across the top resistor (0.27 V)
+moved with the rppd corner, so every code sat 24 mV low at wcs and 22 mV high at bcs. That is the
+wrong way at ss_cold (wcs) and ff_hot (bcs), and ss at 85 C with wcs passives centred at 1.78 MHz at
+code 7. Fix: a follower loop holds vref across an rppd resistor and a mirror feeds that current into
+the tap, so the offset is vref times a ratio of two rppd resistors. The codes now move by at most
+3 mV over the corners and temperatures, and the centre lies within 4.6% of 2 MHz over the grid of
+tt, ss and ff with either passive corner at -40, 27 and 85 C.
+
+**Trim-step rows re-set to the new steps.** The steps grew from 44.5 mV to 69 mV, because the codes
+now span 0.94 to 1.42 V for the wider process and capacitor spread of the lower-overdrive cells.
+The project's own rows were set to 35 to 55 mV for the old steps and now hold 62 to 76 mV. They
+hold no limit of the specification, which bounds the centre frequency, and the centre rows are
+unchanged.
 
 ## Benches
+
+**The cell bench printed zero when its search found no supply.** With no vreg from 1.10 to 1.50 V
+giving the unit G (ff at -40 C, ss at 85 C), vreg_unit_g_v and gain_db kept their initial zero and
+were printed. Fix: the search starts at 0.70 V, and when nothing is found the deck prints no figure
+and quits with exit code 1, which voids the run. Checked once with a target G of 600 uS, which no
+supply reaches: the row read "not measured" and failed.
 
 **Timestep too small at the stop time of a mismatch sample of irr.** ngspice stopped at 20 us exactly
 in sample 10. Fix: the transient stops at 20.05 us, and the last 20 cycles are taken.
