@@ -2,15 +2,18 @@ okefa_tia alone with the mixer source and the filter input load
 .include ../circuits/okefa_tia.spice
 
 * supplies and fixtures
-* vcm tracks the filter replica over the corners: 0.58 V at typical, 0.65 V at ss_cold, 0.55 V at ff_hot
+* vcm follows the filter replica in the channel: 0.54 V at typical, 0.56 V at ss_cold, 0.50 V at ff_hot
+* The replica moves with process and temperature, not with vdd, so a crossing run sets
+* vcm_level itself (0.42 V for ff at -40 C, 0.64 V for ss at 85 C).
 .param corner_step = {(vdd - 1.2) / 0.12}
-.param vcm_level = {0.58 - 0.05 * corner_step + 0.02 * corner_step * corner_step}
+.param vcm_level = {0.54 - 0.03 * corner_step - 0.01 * corner_step * corner_step}
 vdd vdd 0 {vdd}
+vdd33 vdd33 0 {vdd33}
 vss vss 0 0
 vrange range 0 {vdd}
 vcm vcm 0 dc {vcm_level} pwl(0 0 1u {vcm_level})
 iib ib 0 dc 10u pwl(0 0 1u 10u)
-xtia inp inn outp outn vcm range ib vdd vss okefa_tia
+xtia inp inn outp outn vcm range ib vdd vdd33 vss okefa_tia
 
 * mixer model
 rmix_p inp mix 2k noisy=0
@@ -19,22 +22,43 @@ cmix_p inp 0 1p
 cmix_n inn 0 1p
 iin inn inp dc 0 ac 0
 
-* filter input load
-cload_p outp 0 0.5p
-cload_n outn 0 0.5p
+* filter input load, two input cells of 0.25 pF and the wire
+cload_p outp 0 0.54p
+cload_n outn 0 0.54p
 
 
 * the start-up transient begins latched: outputs and inputs low, first stage high
 .ic v(outp)=0 v(outn)=0 v(inp)=0 v(inn)=0 v(xtia.first_p)={vdd} v(xtia.first_n)={vdd}
 
 .control
-save outp outn vcm vdd xtia.first_p xtia.tail xtia.amp_p xtia.amp_n v.xtia.vprobe_p#branch v.xtia.vprobe_n#branch vdd#branch onoise_spectrum
+save outp outn vcm vdd vdd33 xtia.low_gate xtia.first_p xtia.tail xtia.cmfb_tail xtia.load_gate xtia.amp_p xtia.amp_n v.xtia.vprobe_p#branch v.xtia.vprobe_n#branch vdd#branch onoise_spectrum
 op
 let pair_vds = v(xtia.first_p) - v(xtia.tail)
 let pair_margin = (pair_vds - @n.xtia.xpair_p.nsg13_lv_nmos[vdss]) * 1000
 echo "pair_vds_margin_mv = $&pair_margin"
+
+* the rest of the headroom, outputs 100 mV off vcm for the low-range swing
+let tail_margin = (v(xtia.tail) - @n.xtia.xtail.nsg13_lv_nmos[vdss]) * 1000
+let cmfb_tail_margin = (v(xtia.cmfb_tail) - @n.xtia.xcmfb_tail.nsg13_lv_nmos[vdss]) * 1000
+let sense_margin = (v(xtia.load_gate) - v(xtia.cmfb_tail) - @n.xtia.xcmfb_sense.nsg13_lv_nmos[vdss]) * 1000
+let out_pmos_margin = (v(vdd) - v(outp) - 0.1 - @n.xtia.xout_pmos_p.nsg13_lv_pmos[vdss]) * 1000
+let out_nmos_margin = (v(outp) - 0.1 - @n.xtia.xout_nmos_p.nsg13_lv_nmos[vdss]) * 1000
+echo "tail_vds_margin_mv = $&tail_margin"
+echo "cmfb_tail_vds_margin_mv = $&cmfb_tail_margin"
+echo "cmfb_sense_vds_margin_mv = $&sense_margin"
+echo "out_pmos_vds_margin_mv = $&out_pmos_margin"
+echo "out_nmos_vds_margin_mv = $&out_nmos_margin"
 let vdd_now = v(vdd)
 set vdd_level = "$&vdd_now"
+
+* low-range switch gate from the level shifter, off in the high range and at vdd33 in the low
+let gate_high_range = v(xtia.low_gate)
+echo "switch_gate_high_range_v = $&gate_high_range"
+destroy all
+alter @vrange[dc] = 0
+op
+let gate_low_range = v(vdd33) - v(xtia.low_gate)
+echo "switch_gate_low_range_drop_v = $&gate_low_range"
 destroy all
 
 foreach level 1 0

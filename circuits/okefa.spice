@@ -1,7 +1,7 @@
 .subckt okefa iinp iinn qinp qinn ioutp ioutn qoutp qoutn vdd vdd33 vss vref ibias en range trim2 trim1 trim0 vreg
 xbias ibias en ib_tia_i ib_tia_q ib_reg vdd vss okefa_bias
-xtia_i iinp iinn tia_ip tia_in vcm range ib_tia_i vdd vss okefa_tia
-xtia_q qinp qinn tia_qp tia_qn vcm range ib_tia_q vdd vss okefa_tia
+xtia_i iinp iinn tia_ip tia_in vcm range ib_tia_i vdd vdd33 vss okefa_tia
+xtia_q qinp qinn tia_qp tia_qn vcm range ib_tia_q vdd vdd33 vss okefa_tia
 xfilter tia_ip tia_in tia_qp tia_qn ioutp ioutn qoutp qoutn vcm vreg vss okefa_filter
 xregulator vref trim2 trim1 trim0 ib_reg vreg vdd vdd33 vss okefa_regulator
 

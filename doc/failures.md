@@ -44,6 +44,31 @@ DC gain was only about 36 dB. Fix: the class-AB mirror ratio went from 0.5 to 0.
 **Supply of 361 uA.** Channel-length modulation made the class-AB mirror about 20% high. Fix: the
 fixed sink and the mirror were resized from the operating-point currents.
 
+**Transimpedance of 92.2 dBOhm at ss_cold and 78.0 at ff_hot.** The always-on transmission gate in
+series with Rf had its channel at vcm, so at ss, -40 C and 1.08 V the NMOS had little drive and the
+PMOS sat at threshold (1.5 to 19 kOhm for the 4u/8u gate, against 0.27 to 1.1 kOhm at tt and
+ff_hot). Fix: Rf alone in the high range, and Rf/9 switched in by an sg13_hv NMOS whose gate a level
+shifter drives to vdd33. An hv switch of 20 um in series with Rf, with one nine times wider in the
+low range, gave the same spread of transimpedance, but it put 132 fF on each input in the high range
+against 37 fF and cost 3 degrees of low-range margin.
+
+**TIA output common mode 54 mV above vcm at ss, 85 C and vcm 0.68 V.** The load diode needed 0.74 V of
+Vsg there, which left the CMFB sense device in triode. Fix: loads and diode of 10u, and a CMFB pair at
+l = 0.5u. The error is now at most 13 mV from vcm 0.39 V to 0.67 V.
+
+**Tails near triode at ff, -40 C and vcm 0.42 V.** Fix: the bias diode and the tail copies twice as
+wide at the same current, in 5u fingers, so that the copies keep their ratio. The pair tail keeps
+31 mV above its saturation voltage at vcm 0.39 V. The CMFB tail is 28 mV below its own at vcm 0.42 V,
+which costs some CMFB gain but leaves the output common mode within 6 mV of vcm.
+
+**High-range noise of 8.17 pA/rtHz at ff_hot once the gain was mended.** The filter alone gives
+6.75 pA/rtHz there, and the TIA gave 4.66, mostly from its input pair and loads. Fix: the pair at
+80u/0.5u and 30 uA, paid for by a class-AB quiescent current of 60 uA instead of 78 uA. The TIA gives
+3.53 pA/rtHz and the channel 7.62 at ff_hot, at 27 uA less from vdd than before.
+
+**Output common mode 22 mV off after the pair current rose.** The CMFB tail must carry 0.79 of the
+pair tail for the sense and reference devices to balance at vcm. Fix: the CMFB tail resized to 50u.
+
 ## Regulator and bias
 
 **31 nA per bias output with en low at ff_hot.** The lv mirror conducts below threshold at 85 C.
