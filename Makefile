@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup irr check test signoff
+.PHONY: setup irr check test signoff layout picture
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -9,8 +9,16 @@ setup:
 irr: setup
 	signoff sim signoff/okefa.toml irr --corner tt --samples 0
 
-# tests, then sign-off of every configuration
-check: setup test signoff
+# tests, the drawn section, then sign-off of every configuration
+check: setup test layout signoff
+
+# the section's Magic views, from its script
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/okefa_section.tcl
+
+# picture of the section for the docs, not run by CI
+picture: layout
+	QT_QPA_PLATFORM=offscreen klayout -zz -r layout/picture.py -rd gds=layout/okefa_section.gds -rd png=doc/okefa_section.png
 
 test:
 	python3 -m pytest -q tests

@@ -16,15 +16,25 @@ xqi2 qp qn in ip vreg vss okefa_nauta
 xiq1 ip in qp qn vreg vss okefa_nauta
 xiq2 ip in qp qn vreg vss okefa_nauta
 
-* node capacitors, halves with opposite plates
-xcip ip in cap_cmim w=54.5u l=54.5u $ 4.46 pF, with cell and wire loads 9.55 pF across the pair
-xcin in ip cap_cmim w=54.5u l=54.5u
-xcqp qp qn cap_cmim w=54.5u l=54.5u
-xcqn qn qp cap_cmim w=54.5u l=54.5u
+* node capacitors, halves with opposite plates, each of four units as drawn
+* A half is 4.46 pF, and with cell and wire loads 9.55 pF lie across the pair. Four 27.22 um
+* units give 4.463 pF against 4.464 pF for one 54.5 um plate, because the extra edge
+* (0.04 fF/um) makes up for the smaller area.
+xcip1 ip in cap_cmim w=27.22u l=27.22u
+xcip2 ip in cap_cmim w=27.22u l=27.22u
+xcip3 ip in cap_cmim w=27.22u l=27.22u
+xcip4 ip in cap_cmim w=27.22u l=27.22u
+xcin1 in ip cap_cmim w=27.22u l=27.22u
+xcin2 in ip cap_cmim w=27.22u l=27.22u
+xcin3 in ip cap_cmim w=27.22u l=27.22u
+xcin4 in ip cap_cmim w=27.22u l=27.22u
+xcqp1 qp qn cap_cmim w=27.22u l=27.22u
+xcqp2 qp qn cap_cmim w=27.22u l=27.22u
+xcqp3 qp qn cap_cmim w=27.22u l=27.22u
+xcqp4 qp qn cap_cmim w=27.22u l=27.22u
+xcqn1 qn qp cap_cmim w=27.22u l=27.22u
+xcqn2 qn qp cap_cmim w=27.22u l=27.22u
+xcqn3 qn qp cap_cmim w=27.22u l=27.22u
+xcqn4 qn qp cap_cmim w=27.22u l=27.22u
 
-* estimated wire loads
-xcwip ip vss cparasitic c=30f $ guess for the routing to six cells
-xcwin in vss cparasitic c=30f
-xcwqp qp vss cparasitic c=30f
-xcwqn qn vss cparasitic c=30f
 .ends

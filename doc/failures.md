@@ -71,11 +71,48 @@ cross cell of each section reversed, the channel keeps a large gain down to DC a
 near 2 MHz. The trim search took the outermost -3 dB crossings while the AC script looked for
 crossings around the highest point, which lay at the start of the sweep, so the script found no
 lower edge and stopped. Fix: both take the outermost crossings, sweeps start at 1 kHz, and a band
-that holds at the first point is taken to reach DC (lower edge 0 Hz). The faulted channel now reads
-1.26 MHz at tt and fails the centre frequency row.
+that holds at the first point is taken to reach DC (lower edge 0 Hz). The faulted channel then read
+1.26 MHz at tt on the schematic section and failed the centre frequency row.
 
 **meas lines printed as figures.** meas prints its own name = value lines, which the sign-off reads.
 Fix: loop-gain crossings and trim crossings have names that no row uses.
+
+## Layout
+
+**Contact bars where device rings met.** Devices that abut share a guard-ring line, and the contact
+arrays that two generated devices put in that line were offset from each other. The KLayout deck
+read their union as contact bars (CntB.a1, CntB.b, CntB.b2 and CntB.h1, 60 errors in one Nauta
+cell). Fix: only the right-hand device of an abutting pair draws contacts in the shared line.
+
+**LVS found no okefa_nauta.** The section's schematic instantiates the Nauta cell but does not hold
+it. Fix: okefa_nauta is a cell of the section's configuration with its own drawn layout, so it gets
+DRC and LVS of its own. Its ports then needed labels in the subcell.
+
+**LVS refused the estimated wire loads.** The cparasitic lines of the section are ideal elements
+that no layout can hold. Fix: removed, and the extracted netlist carries the wiring capacitance
+(1.23 pF in all, 110 to 125 fF from each node to vss).
+
+**Node capacitors larger than the MIM generator draws.** The kit's cap_cmim generator stops at 30 um
+a side, and netgen compares the summed area and perimeter of parallel MIMs within 1%. Fix: each
+54.5 um capacitor is four 27.22 um units in the layout and in the schematic. The capacitance moves
+by 0.03%, because the longer edge makes up for the smaller area.
+
+**Side coupling from I to Q of 111 fF.** The first extraction gave 111 fF from ip to qp and from in to
+qn, but only 18 fF from ip to qn and from in to qp, because the buses ran in the same order in
+every channel. Unbalanced coupling turns part of the wanted signal into image. Fix: the bus order
+alternates between the two capacitor channels and between the two track sets of the cell channel,
+which leaves 72 fF against 53 fF.
+
+**Planted cross-cell fault no longer caught.** Once the channel benches ran on the extracted
+section, the cross_cell_sign patch to the section's schematic changed nothing that was simulated,
+and the centre stayed at 2.04 to 2.10 MHz. Fix: the patch makes the same slip in the layout script
+(LVS still matches) and remakes the layout. The channel then reads 1.40 to 1.47 MHz at the three
+corners and fails the centre frequency row.
+
+**Widths off the 5 nm grid.** The generator centres each device, so the schematic's 0.858 and
+0.893 um NMOS widths are drawn as 0.86 and 0.89 um, and the cross-coupled NMOS are 3.5% wider than
+the loads in place of 4.1%. Not changed, because the cell sizes are fixed and LVS holds them within
+1%. The extracted section, which the channel benches simulate, has the drawn widths.
 
 ## Checks made on the way
 
