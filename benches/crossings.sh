@@ -3,7 +3,7 @@
 # specification's ranges, through signoff sim on benches/crossings.toml. The output is generated.
 
 corners=ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs
-benches="tia_alone nauta_cell filter_cm regulator_codes reg_alone reg_bias ac"
+benches="nauta_cell filter_cm regulator_codes reg_alone reg_bias ac"
 out=build/crossings
 
 cat <<TEXT
@@ -25,17 +25,32 @@ them, are recorded in doc/failures.md and doc/design_review.rst.
 | ss_bcs | ss | 1.08 V | 3.0 V | -40 C | bcs |
 | ff_wcs | ff | 1.32 V | 3.6 V | 85 C | wcs |
 
+The TIA alone takes vcm from a fixture, which follows vdd at the sign-off corners. Here it is set
+to the replica's trip point at the supply of the unit G (the nauta_cell runs below) at each corner.
+
 Below is what signoff printed, run by run. A row reads "met" or "missed" against its limit in
 signoff/okefa.toml, and "not measured" where the run gave no figure.
 TEXT
 
-for bench in $benches; do
-    command="signoff sim benches/crossings.toml $bench --corner $corners --samples 0 -j ${JOBS:-4} --out $out/$bench"
-    printf '\n## %s\n\nRun: `%s`\n\n```\n' "$bench" "$command"
+run() {
+    name=$1
+    shift
+    command="signoff sim benches/crossings.toml $* --samples 0 -j ${JOBS:-4} --out $out/$name"
+    printf '\n## %s\n\nRun: `%s`\n\n```\n' "$name" "$command"
     mkdir -p $out
-    $command > $out/$bench.log 2>&1
+    $command > $out/$name.log 2>&1
     status=$?
-    grep -v '^$' $out/$bench.log
+    grep -v '^$' $out/$name.log
     printf '```\n'
     [ "$status" -eq 0 ] || printf '\nsignoff sim ended with exit code %s.\n' "$status"
+}
+
+# the tia alone takes vcm from a fixture, set here to the replica's trip point at each corner
+for case in ss_cold_high:0.52 ff_hot_low:0.54 ff_cold:0.43 ss_hot:0.64 ss_bcs:0.52 ff_wcs:0.54; do
+    corner=${case%%:*}
+    run tia_alone_$corner tia_alone --corner $corner --at vcm_level=${case##*:}
+done
+
+for bench in $benches; do
+    run $bench $bench --corner $corners
 done

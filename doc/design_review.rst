@@ -126,6 +126,15 @@ a six-node model of the ladder with ideal transconductors.
      - serious
      - Code 7 set to about 1.46 V, and the startup bench also enables at code 7.
      - startup vreg_peak_code7_v row
+   * - 20
+     - The always-on gate in series with Rf has its channel at vcm, so at ss, -40 C and 1.08 V the
+       NMOS has little drive and the PMOS sits at threshold. The channel reads 88.4 dBOhm at ss_cold
+       against 80.3 at tt and 78.1 at ff_hot, and the high-range noise is 8.81 pA/rtHz at ff_hot.
+     - serious
+     - No switch in the high-range path. The low range adds Rf/9 through an sg13_hv NMOS whose gate
+       a level shifter drives to vdd33 (11 to 26 Ohm over the corners and crossings, 2 to 4% of
+       Rf/9).
+     - transimpedance_high_corners (78 to 82 dBOhm at every corner), range_step, noise_high
    * - 21
      - At a fixed supply the cell G falls 1.5 times from -40 to 85 C, while the eight codes span
        1.145 to 1.448 V. ff at -40 C centres at 2.51 MHz at code 0, and ss at 85 C at 1.62 MHz at
