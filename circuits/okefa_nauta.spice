@@ -10,16 +10,17 @@ xip_n outp inn vss vss sg13_lv_nmos w=1.75u l=3u ng=1
 xip_p outp inn vreg vreg sg13_lv_pmos w=8u l=3u ng=2
 
 * output inverters as loads
-xlp_n outp outp vss vss sg13_lv_nmos w=0.858u l=3u ng=1 $ half size less 2 percent
-xlp_p outp outp vreg vreg sg13_lv_pmos w=3.92u l=3u ng=1
-xln_n outn outn vss vss sg13_lv_nmos w=0.858u l=3u ng=1
-xln_p outn outn vreg vreg sg13_lv_pmos w=3.92u l=3u ng=1
+xlp_n outp outp vss vss sg13_lv_nmos w=0.86u l=3u ng=1 $ half size less 1.7 percent
+xlp_p outp outp vreg vreg sg13_lv_pmos w=3.94u l=3u ng=1
+xln_n outn outn vss vss sg13_lv_nmos w=0.86u l=3u ng=1
+xln_p outn outn vreg vreg sg13_lv_pmos w=3.94u l=3u ng=1
 
 * cross-coupled output inverters
-* These are made 4 percent wider than the loads, so that their negative conductance cancels
-* most of the gds of all six inverters. About 0.6 uS is left at tt, 3.4 sigma of its mismatch spread.
-xcp_n outp outn vss vss sg13_lv_nmos w=0.893u l=3u ng=1 $ half size plus 2 percent
-xcp_p outp outn vreg vreg sg13_lv_pmos w=4.08u l=3u ng=1
-xcn_n outn outp vss vss sg13_lv_nmos w=0.893u l=3u ng=1
-xcn_p outn outp vreg vreg sg13_lv_pmos w=4.08u l=3u ng=1
+* These are made 3 to 3.5 percent wider than the loads, so that their negative conductance cancels
+* most of the gds of all six inverters. About 0.8 uS is left at tt and 0.6 uS at ss_cold, where the
+* gds is least, so that every mismatch sample keeps a positive output conductance.
+xcp_n outp outn vss vss sg13_lv_nmos w=0.89u l=3u ng=1 $ half size plus 1.7 percent
+xcp_p outp outn vreg vreg sg13_lv_pmos w=4.06u l=3u ng=1
+xcn_n outn outp vss vss sg13_lv_nmos w=0.89u l=3u ng=1
+xcn_p outn outp vreg vreg sg13_lv_pmos w=4.06u l=3u ng=1
 .ends

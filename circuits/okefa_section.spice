@@ -17,24 +17,23 @@ xiq1 ip in qp qn vreg vss okefa_nauta
 xiq2 ip in qp qn vreg vss okefa_nauta
 
 * node capacitors, halves with opposite plates, each of four units as drawn
-* A half is 4.46 pF, and with cell and wire loads 9.55 pF lie across the pair. Four 27.22 um
-* units give 4.463 pF against 4.464 pF for one 54.5 um plate, because the extra edge
-* (0.04 fF/um) makes up for the smaller area.
-xcip1 ip in cap_cmim w=27.22u l=27.22u
-xcip2 ip in cap_cmim w=27.22u l=27.22u
-xcip3 ip in cap_cmim w=27.22u l=27.22u
-xcip4 ip in cap_cmim w=27.22u l=27.22u
-xcin1 in ip cap_cmim w=27.22u l=27.22u
-xcin2 in ip cap_cmim w=27.22u l=27.22u
-xcin3 in ip cap_cmim w=27.22u l=27.22u
-xcin4 in ip cap_cmim w=27.22u l=27.22u
-xcqp1 qp qn cap_cmim w=27.22u l=27.22u
-xcqp2 qp qn cap_cmim w=27.22u l=27.22u
-xcqp3 qp qn cap_cmim w=27.22u l=27.22u
-xcqp4 qp qn cap_cmim w=27.22u l=27.22u
-xcqn1 qn qp cap_cmim w=27.22u l=27.22u
-xcqn2 qn qp cap_cmim w=27.22u l=27.22u
-xcqn3 qn qp cap_cmim w=27.22u l=27.22u
-xcqn4 qn qp cap_cmim w=27.22u l=27.22u
+* A half is four 26.8 um units, 4.33 pF, sized so that the extracted section and the wiring
+* between sections put the centre at 2 MHz near code 3 at tt.
+xcip1 ip in cap_cmim w=26.8u l=26.8u
+xcip2 ip in cap_cmim w=26.8u l=26.8u
+xcip3 ip in cap_cmim w=26.8u l=26.8u
+xcip4 ip in cap_cmim w=26.8u l=26.8u
+xcin1 in ip cap_cmim w=26.8u l=26.8u
+xcin2 in ip cap_cmim w=26.8u l=26.8u
+xcin3 in ip cap_cmim w=26.8u l=26.8u
+xcin4 in ip cap_cmim w=26.8u l=26.8u
+xcqp1 qp qn cap_cmim w=26.8u l=26.8u
+xcqp2 qp qn cap_cmim w=26.8u l=26.8u
+xcqp3 qp qn cap_cmim w=26.8u l=26.8u
+xcqp4 qp qn cap_cmim w=26.8u l=26.8u
+xcqn1 qn qp cap_cmim w=26.8u l=26.8u
+xcqn2 qn qp cap_cmim w=26.8u l=26.8u
+xcqn3 qn qp cap_cmim w=26.8u l=26.8u
+xcqn4 qn qp cap_cmim w=26.8u l=26.8u
 
 .ends

@@ -1,6 +1,6 @@
-.subckt okefa_tia inp inn outp outn vcm range ib vdd vdd33 vss unit_length=13.76u
+.subckt okefa_tia inp inn outp outn vcm range ib vdd vdd33 vss unit_length=14.16u
 * unit_length trims rf in both ranges at once. It is centred for 80 dBOhm at the filter output at tt,
-* which is 0.5 dB below the tia's own transimpedance.
+* which is about 0.9 dB below the tia's own transimpedance.
 
 * bias
 xbias_diode ib ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
@@ -60,7 +60,7 @@ xshift_up_high range_high33 low_gate vdd33 vdd33 sg13_hv_pmos w=0.5u l=2u ng=1
 xshift_up_low low_gate range_high33 vdd33 vdd33 sg13_hv_pmos w=0.5u l=2u ng=1
 
 * high range, rf alone with no switch
-xrf_p1 inp rf_p1 vss rppd w=2u l={unit_length} b=0 $ 1.81 kohm unit, three in series
+xrf_p1 inp rf_p1 vss rppd w=2u l={unit_length} b=0 $ 1.86 kohm unit, three in series
 xrf_p2 rf_p1 rf_p2 vss rppd w=2u l={unit_length} b=0
 xrf_p3 rf_p2 outn vss rppd w=2u l={unit_length} b=0
 xrf_n1 inn rf_n1 vss rppd w=2u l={unit_length} b=0

@@ -1,6 +1,6 @@
 # capacitor units per schematic capacitor, which circuits/okefa_section.spice must repeat
 # The count must be the square of an even number for the centroids to coincide exactly.
-set cap_unit 27.22
+set cap_unit 26.8
 set cap_units 4
 
 cd [file dirname [file normalize [info script]]]
@@ -35,8 +35,7 @@ proc port_label {name layer x y} {
 }
 
 # drawn half width of a device, on the 5 nm grid
-# The generator centres each device, so widths come out on a 10 nm step: the schematic's
-# 0.858 and 0.893 um are drawn as 0.86 and 0.89 um.
+# The generator centres each device, so every width must be on a 10 nm step.
 proc half_width {w} { return [expr {round($w / 0.01) * 0.005}] }
 
 # nauta cell geometry
@@ -44,12 +43,12 @@ set cell_width 33.16
 set cell_height 12.4
 set pmos_top 11.2
 set columns {
-    {lp 2.2   0.858 L 3.92 1 L}
-    {cp 6.6   0.893 R 4.08 1 R}
+    {lp 2.2   0.86 L 3.94 1 L}
+    {cp 6.6   0.89 R 4.06 1 R}
     {ip 12.69 1.75  R 4    2 M}
     {in 20.47 1.75  L 4    2 M}
-    {cn 26.56 0.893 L 4.08 1 L}
-    {ln 30.96 0.858 R 3.92 1 R}
+    {cn 26.56 0.89 L 4.06 1 L}
+    {ln 30.96 0.86 R 3.94 1 R}
 }
 
 # source tie from a diffusion strip to the guard ring on that side
@@ -285,14 +284,14 @@ for {set k 0} {$k < 4} {incr k} {
 # row end dummies
 set pmos_a_bottom [expr {$row_a_top - $pmos_top}]
 set right_dummy [expr {$row_right - $dummy_width}]
-draw_dummy dn_b_left sg13_lv_nmos 0.858 $row_left 0 0
-draw_dummy dn_b_right sg13_lv_nmos 0.858 $right_dummy 0 1
-draw_dummy dp_b_left sg13_lv_pmos 3.92 $row_left [expr {$pmos_top - 5.1}] 0
-draw_dummy dp_b_right sg13_lv_pmos 3.92 $right_dummy [expr {$pmos_top - 5.1}] 1
-draw_dummy dn_a_left sg13_lv_nmos 0.858 $row_left [expr {$row_a_top - 2.04}] 0
-draw_dummy dn_a_right sg13_lv_nmos 0.858 $right_dummy [expr {$row_a_top - 2.04}] 1
-draw_dummy dp_a_left sg13_lv_pmos 3.92 $row_left $pmos_a_bottom 0
-draw_dummy dp_a_right sg13_lv_pmos 3.92 $right_dummy $pmos_a_bottom 1
+draw_dummy dn_b_left sg13_lv_nmos 0.86 $row_left 0 0
+draw_dummy dn_b_right sg13_lv_nmos 0.86 $right_dummy 0 1
+draw_dummy dp_b_left sg13_lv_pmos 3.94 $row_left [expr {$pmos_top - 5.1}] 0
+draw_dummy dp_b_right sg13_lv_pmos 3.94 $right_dummy [expr {$pmos_top - 5.1}] 1
+draw_dummy dn_a_left sg13_lv_nmos 0.86 $row_left [expr {$row_a_top - 2.04}] 0
+draw_dummy dn_a_right sg13_lv_nmos 0.86 $right_dummy [expr {$row_a_top - 2.04}] 1
+draw_dummy dp_a_left sg13_lv_pmos 3.94 $row_left $pmos_a_bottom 0
+draw_dummy dp_a_right sg13_lv_pmos 3.94 $right_dummy $pmos_a_bottom 1
 
 # supplies: ring rails out to metal2 risers beside the rows
 set vss_left [expr {$row_left - 2.5}]
@@ -327,7 +326,8 @@ box values [um $guard_left] [um [expr {$guard_y - 0.2}]] [um $guard_right] [um [
 sg13g2::subconn_draw
 paint_box metal2 $guard_left [expr {$guard_y - 0.3}] $guard_right [expr {$guard_y + 0.3}]
 for {set x [expr {$guard_left + 1.0}]} {$x < $guard_right - 0.5} {set x [expr {$x + 4.0}]} {
-    via via1 $x $guard_y
+    # clear of the riser vias
+    if {abs($x - $vss_left) > 0.6 && abs($x - $vss_right) > 0.6} { via via1 $x $guard_y }
 }
 foreach x [list $vss_left $vss_right] { via via1 $x $guard_y }
 
