@@ -29,6 +29,7 @@ xoffset_load offset_gate offset_mirror vdd33 vdd33 sg13_hv_pmos w=5u l=2u ng=1
 xoffset_follower offset_drain offset_gate offset_sense vss sg13_hv_nmos w=10u l=1u ng=2
 xoffset_resistor offset_sense vss vss rppd w=0.5u l=26.8u b=9 $ 140 kohm, 7.9 uA at vref
 xoffset_compensation offset_gate vss cap_cmim w=25u l=25u $ 0.94 pF, dominant pole of the follower loop
+xoffset_pull_down offset_gate offset_gate offset_sense vss sg13_hv_nmos w=0.5u l=20u ng=1 $ 20 nA in use, a dc path for the follower gate with the bias off
 xoffset_diode offset_drain offset_drain vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
 xoffset feedback offset_drain vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
 

@@ -101,6 +101,13 @@ the tap, so the offset is vref times a ratio of two rppd resistors. The codes no
 3 mV over the corners and temperatures, and the centre lies within 4.6% of 2 MHz over the grid of
 tt, ss and ff with either passive corner at -40, 27 and 85 C.
 
+**Start-up run void at ss_cold.** With the bias off, the follower gate of the offset loop had no DC
+path, and the operating point of the disabled channel failed (timestep too small at the transient's
+operating point, startup bench, code 7 in the low range). A 1 MOhm rppd from that gate to the
+follower's source fixed the operating point but moved every code up by 31 mV, because the loop had
+to source its current. Fix: a diode-connected hv NMOS of w = 0.5u and l = 20u in that place, which
+carries about 20 nA in use and leaves the codes within 1 mV of their values without it.
+
 **Trim-step rows re-set to the new steps.** The steps grew from 44.5 mV to 69 mV, because the codes
 now span 0.94 to 1.42 V for the wider process and capacitor spread of the lower-overdrive cells.
 The project's own rows were set to 35 to 55 mV for the old steps and now hold 62 to 76 mV. They
@@ -170,9 +177,15 @@ and the centre stayed at 2.04 to 2.10 MHz. Fix: the patch makes the same slip in
 corners and fails the centre frequency row.
 
 **Widths off the 5 nm grid.** The generator centres each device, so the schematic's 0.858 and
-0.893 um NMOS widths are drawn as 0.86 and 0.89 um, and the cross-coupled NMOS are 3.5% wider than
-the loads in place of 4.1%. Not changed, because the cell sizes are fixed and LVS holds them within
-1%. The extracted section, which the channel benches simulate, has the drawn widths.
+0.893 um NMOS widths were drawn as 0.86 and 0.89 um. Fix: the schematic takes the drawn widths,
+and the PMOS loads and cross-coupled devices became 3.94 and 4.06 um, so that the output
+conductance stays positive in every sample at ss_cold (0.20 uS in the worst of 16) while the cell
+gain is 35.0 dB at ff_hot.
+
+**Centre frequency 3% low on the extracted section.** The extracted wiring and the estimated wiring
+between the sections added capacitance at every node, and the section alone read 1.814 MHz at
+code 7 at ss, 85 C with wcs passives (make crossings). Fix: node capacitor units of 26.8 um in
+place of 27.22 um, in the section and at the inductor node, which centres tt at code 3.
 
 ## Checks made on the way
 
