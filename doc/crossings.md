@@ -26,67 +26,67 @@ the configuration, and "not measured" where the run gave no figure.
 
 ## tia_alone_ss_cold_high
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vcm_level=0.52 --samples 0 -j 6 --out build/crossings/tia_alone_ss_cold_high`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vcm_level=0.52 --samples 0 -j 8 --out build/crossings/tia_alone_ss_cold_high`
 
 ```
-tia_alone ss_cold_high vcm_level=0.52: pair_vds_margin_mv=558.47, tail_vds_margin_mv=54.714, cmfb_tail_vds_margin_mv=-28.197, cmfb_sense_vds_margin_mv=456.35, out_pmos_vds_margin_mv=590.84, out_nmos_vds_margin_mv=312.72, switch_gate_high_range_v=2.932e-12, switch_gate_low_range_drop_v=2.5669e-10, loop_unity_hz=1.9649e+07..1.214e+08, loop_phase_deg=-120.78..-95.548, supply_a=-0.0002167..-0.0002167, output_cm_v=0.52583, vcm_v=0.52, transimpedance_high_dbohm=81.325, transimpedance_low_dbohm=61.284, range_step_db=20.04, noise_out_high_nv=27.714, noise_out_low_nv=9.086, noise_in_high_pa=2.3794, noise_in_low_pa=7.8372, dm_phase_margin_high_deg=84.451, dm_phase_margin_low_deg=67.718, dm_unity_high_mhz=34.223, dm_unity_low_mhz=121.4, dm_loop_dc_high_db=37.957, dm_loop_dc_low_db=40.144, cm_phase_margin_high_deg=68.746, cm_phase_margin_low_deg=59.218, cm_unity_high_mhz=20.058, cm_unity_low_mhz=19.649 and 5 more
+tia_alone ss_cold_high vcm_level=0.52: pair_vds_margin_mv=558.47, tail_vds_margin_mv=54.714, cmfb_tail_vds_margin_mv=-28.197, cmfb_sense_vds_margin_mv=456.35, out_pmos_vds_margin_mv=590.84, out_nmos_vds_margin_mv=312.72, switch_gate_high_range_v=2.932e-12, switch_gate_low_range_drop_v=2.5665e-10, loop_unity_hz=1.9644e+07..1.2037e+08, loop_phase_deg=-120.74..-95.479, supply_a=-0.0002167..-0.0002167, output_cm_v=0.52583, vcm_v=0.52, transimpedance_high_dbohm=81.568, transimpedance_low_dbohm=61.531, range_step_db=20.037, noise_out_high_nv=28.262, noise_out_low_nv=9.1576, noise_in_high_pa=2.3594, noise_in_low_pa=7.6776, dm_phase_margin_high_deg=84.521, dm_phase_margin_low_deg=67.888, dm_unity_high_mhz=33.468, dm_unity_low_mhz=120.38, dm_loop_dc_high_db=37.896, dm_loop_dc_low_db=40.136, cm_phase_margin_high_deg=68.95, cm_phase_margin_low_deg=59.261, cm_unity_high_mhz=20.099, cm_unity_low_mhz=19.644 and 5 more
 row tia_pair_headroom, met on the schematic: 558.474 mV (at least 0) at ss_cold_high vcm_level=0.52
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_cold_high/spec
 ```
 
 ## tia_alone_ff_hot_low
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_level=0.54 --samples 0 -j 6 --out build/crossings/tia_alone_ff_hot_low`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_level=0.54 --samples 0 -j 8 --out build/crossings/tia_alone_ff_hot_low`
 
 ```
-tia_alone ff_hot_low vcm_level=0.54: pair_vds_margin_mv=243.3, tail_vds_margin_mv=182.51, cmfb_tail_vds_margin_mv=64.885, cmfb_sense_vds_margin_mv=90.274, out_pmos_vds_margin_mv=270.36, out_nmos_vds_margin_mv=266.02, switch_gate_high_range_v=4.0027e-09, switch_gate_low_range_drop_v=3.5301e-06, loop_unity_hz=1.6391e+07..8.8969e+07, loop_phase_deg=-116.41..-101.8, supply_a=-0.00029656..-0.00029655, output_cm_v=0.54986, vcm_v=0.54, transimpedance_high_dbohm=79.611, transimpedance_low_dbohm=59.372, range_step_db=20.239, noise_out_high_nv=34.428, noise_out_low_nv=12.302, noise_in_high_pa=3.6004, noise_in_low_pa=13.224, dm_phase_margin_high_deg=78.203, dm_phase_margin_low_deg=68.358, dm_unity_high_mhz=33.312, dm_unity_low_mhz=88.969, dm_loop_dc_high_db=31.187, dm_loop_dc_low_db=33.281, cm_phase_margin_high_deg=70.381, cm_phase_margin_low_deg=63.592, cm_unity_high_mhz=16.515, cm_unity_low_mhz=16.391 and 5 more
+tia_alone ff_hot_low vcm_level=0.54: pair_vds_margin_mv=243.3, tail_vds_margin_mv=182.51, cmfb_tail_vds_margin_mv=64.885, cmfb_sense_vds_margin_mv=90.274, out_pmos_vds_margin_mv=270.36, out_nmos_vds_margin_mv=266.02, switch_gate_high_range_v=4.0027e-09, switch_gate_low_range_drop_v=3.5301e-06, loop_unity_hz=1.6387e+07..8.8426e+07, loop_phase_deg=-116.38..-101.66, supply_a=-0.00029656..-0.00029655, output_cm_v=0.54986, vcm_v=0.54, transimpedance_high_dbohm=79.855, transimpedance_low_dbohm=59.626, range_step_db=20.229, noise_out_high_nv=35.084, noise_out_low_nv=12.384, noise_in_high_pa=3.5676, noise_in_low_pa=12.929, dm_phase_margin_high_deg=78.338, dm_phase_margin_low_deg=68.379, dm_unity_high_mhz=32.7, dm_unity_low_mhz=88.426, dm_loop_dc_high_db=31.128, dm_loop_dc_low_db=33.273, cm_phase_margin_high_deg=70.563, cm_phase_margin_low_deg=63.62, cm_unity_high_mhz=16.533, cm_unity_low_mhz=16.387 and 5 more
 row tia_pair_headroom, met on the schematic: 243.296 mV (at least 0) at ff_hot_low vcm_level=0.54
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_hot_low/spec
 ```
 
 ## tia_alone_ff_cold
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_level=0.43 --samples 0 -j 6 --out build/crossings/tia_alone_ff_cold`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_level=0.43 --samples 0 -j 8 --out build/crossings/tia_alone_ff_cold`
 
 ```
-tia_alone ff_cold vcm_level=0.43: pair_vds_margin_mv=531.65, tail_vds_margin_mv=56.862, cmfb_tail_vds_margin_mv=-23.035, cmfb_sense_vds_margin_mv=418.88, out_pmos_vds_margin_mv=555.13, out_nmos_vds_margin_mv=219.43, switch_gate_high_range_v=3.3631e-10, switch_gate_low_range_drop_v=5.3929e-10, loop_unity_hz=2.2911e+07..1.2054e+08, loop_phase_deg=-124.08..-107.14, supply_a=-0.00022815, output_cm_v=0.43507, vcm_v=0.43, transimpedance_high_dbohm=79.619, transimpedance_low_dbohm=59.527, range_step_db=20.092, noise_out_high_nv=23.887, noise_out_low_nv=8.4867, noise_in_high_pa=2.4958, noise_in_low_pa=8.9614, dm_phase_margin_high_deg=72.858, dm_phase_margin_low_deg=58.629, dm_unity_high_mhz=45.566, dm_unity_low_mhz=120.54, dm_loop_dc_high_db=37.751, dm_loop_dc_low_db=39.76, cm_phase_margin_high_deg=65.628, cm_phase_margin_low_deg=55.921, cm_unity_high_mhz=23.49, cm_unity_low_mhz=22.911 and 5 more
+tia_alone ff_cold vcm_level=0.43: pair_vds_margin_mv=531.65, tail_vds_margin_mv=56.862, cmfb_tail_vds_margin_mv=-23.035, cmfb_sense_vds_margin_mv=418.88, out_pmos_vds_margin_mv=555.13, out_nmos_vds_margin_mv=219.43, switch_gate_high_range_v=3.3631e-10, switch_gate_low_range_drop_v=5.3893e-10, loop_unity_hz=2.2906e+07..1.1978e+08, loop_phase_deg=-124.03..-106.95, supply_a=-0.00022815, output_cm_v=0.43507, vcm_v=0.43, transimpedance_high_dbohm=79.862, transimpedance_low_dbohm=59.775, range_step_db=20.088, noise_out_high_nv=24.334, noise_out_low_nv=8.5461, noise_in_high_pa=2.4723, noise_in_low_pa=8.7709, dm_phase_margin_high_deg=73.049, dm_phase_margin_low_deg=58.685, dm_unity_high_mhz=44.688, dm_unity_low_mhz=119.78, dm_loop_dc_high_db=37.694, dm_loop_dc_low_db=39.753, cm_phase_margin_high_deg=65.835, cm_phase_margin_low_deg=55.965, cm_unity_high_mhz=23.537, cm_unity_low_mhz=22.905 and 5 more
 row tia_pair_headroom, met on the schematic: 531.655 mV (at least 0) at ff_cold vcm_level=0.43
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_cold/spec
 ```
 
 ## tia_alone_ss_hot
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_level=0.64 --samples 0 -j 6 --out build/crossings/tia_alone_ss_hot`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_level=0.64 --samples 0 -j 8 --out build/crossings/tia_alone_ss_hot`
 
 ```
-tia_alone ss_hot vcm_level=0.64: pair_vds_margin_mv=258.69, tail_vds_margin_mv=185.24, cmfb_tail_vds_margin_mv=64.169, cmfb_sense_vds_margin_mv=115.36, out_pmos_vds_margin_mv=298.03, out_nmos_vds_margin_mv=366.77, switch_gate_high_range_v=4.3194e-10, switch_gate_low_range_drop_v=1.9042e-07, loop_unity_hz=1.4124e+07..8.3079e+07, loop_phase_deg=-115.76..-92.837, supply_a=-0.00028324..-0.00028324, output_cm_v=0.64787, vcm_v=0.64, transimpedance_high_dbohm=81.323, transimpedance_low_dbohm=61.192, range_step_db=20.131, noise_out_high_nv=40.139, noise_out_low_nv=13.175, noise_in_high_pa=3.447, noise_in_low_pa=11.486, dm_phase_margin_high_deg=87.163, dm_phase_margin_low_deg=79.642, dm_unity_high_mhz=24.331, dm_unity_low_mhz=83.079, dm_loop_dc_high_db=31.368, dm_loop_dc_low_db=33.649, cm_phase_margin_high_deg=70.968, cm_phase_margin_low_deg=64.242, cm_unity_high_mhz=14.189, cm_unity_low_mhz=14.124 and 5 more
+tia_alone ss_hot vcm_level=0.64: pair_vds_margin_mv=258.69, tail_vds_margin_mv=185.24, cmfb_tail_vds_margin_mv=64.169, cmfb_sense_vds_margin_mv=115.36, out_pmos_vds_margin_mv=298.03, out_nmos_vds_margin_mv=366.77, switch_gate_high_range_v=4.3194e-10, switch_gate_low_range_drop_v=1.9042e-07, loop_unity_hz=1.4121e+07..8.2343e+07, loop_phase_deg=-115.73..-92.797, supply_a=-0.00028324..-0.00028324, output_cm_v=0.64787, vcm_v=0.64, transimpedance_high_dbohm=81.566, transimpedance_low_dbohm=61.444, range_step_db=20.122, noise_out_high_nv=40.947, noise_out_low_nv=13.275, noise_in_high_pa=3.4191, noise_in_low_pa=11.242, dm_phase_margin_high_deg=87.203, dm_phase_margin_low_deg=79.731, dm_unity_high_mhz=23.806, dm_unity_low_mhz=82.343, dm_loop_dc_high_db=31.304, dm_loop_dc_low_db=33.64, cm_phase_margin_high_deg=71.147, cm_phase_margin_low_deg=64.269, cm_unity_high_mhz=14.203, cm_unity_low_mhz=14.121 and 5 more
 row tia_pair_headroom, met on the schematic: 258.686 mV (at least 0) at ss_hot vcm_level=0.64
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_hot/spec
 ```
 
 ## tia_alone_ss_bcs
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_bcs --at vcm_level=0.52 --samples 0 -j 6 --out build/crossings/tia_alone_ss_bcs`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_bcs --at vcm_level=0.52 --samples 0 -j 8 --out build/crossings/tia_alone_ss_bcs`
 
 ```
-tia_alone ss_bcs vcm_level=0.52: pair_vds_margin_mv=316.48, tail_vds_margin_mv=50.836, cmfb_tail_vds_margin_mv=-32.947, cmfb_sense_vds_margin_mv=220.8, out_pmos_vds_margin_mv=347.13, out_nmos_vds_margin_mv=314.73, switch_gate_high_range_v=4.0113e-12, switch_gate_low_range_drop_v=1.6712e-10, loop_unity_hz=2.2051e+07..1.1218e+08, loop_phase_deg=-125..-105.97, supply_a=-0.00021701, output_cm_v=0.52856, vcm_v=0.52, transimpedance_high_dbohm=79.572, transimpedance_low_dbohm=59.443, range_step_db=20.128, noise_out_high_nv=24.726, noise_out_low_nv=8.8205, noise_in_high_pa=2.5975, noise_in_low_pa=9.4042, dm_phase_margin_high_deg=74.026, dm_phase_margin_low_deg=61.15, dm_unity_high_mhz=42.29, dm_unity_low_mhz=112.18, dm_loop_dc_high_db=35.29, dm_loop_dc_low_db=37.317, cm_phase_margin_high_deg=64.608, cm_phase_margin_low_deg=55.003, cm_unity_high_mhz=22.437, cm_unity_low_mhz=22.051 and 5 more
+tia_alone ss_bcs vcm_level=0.52: pair_vds_margin_mv=316.48, tail_vds_margin_mv=50.836, cmfb_tail_vds_margin_mv=-32.947, cmfb_sense_vds_margin_mv=220.8, out_pmos_vds_margin_mv=347.13, out_nmos_vds_margin_mv=314.73, switch_gate_high_range_v=4.0113e-12, switch_gate_low_range_drop_v=1.6926e-10, loop_unity_hz=2.2046e+07..1.1152e+08, loop_phase_deg=-124.95..-105.81, supply_a=-0.00021701, output_cm_v=0.52856, vcm_v=0.52, transimpedance_high_dbohm=79.815, transimpedance_low_dbohm=59.692, range_step_db=20.123, noise_out_high_nv=25.19, noise_out_low_nv=8.8812, noise_in_high_pa=2.5732, noise_in_low_pa=9.2016, dm_phase_margin_high_deg=74.186, dm_phase_margin_low_deg=61.191, dm_unity_high_mhz=41.531, dm_unity_low_mhz=111.52, dm_loop_dc_high_db=35.233, dm_loop_dc_low_db=37.31, cm_phase_margin_high_deg=64.819, cm_phase_margin_low_deg=55.045, cm_unity_high_mhz=22.48, cm_unity_low_mhz=22.046 and 5 more
 row tia_pair_headroom, met on the schematic: 316.478 mV (at least 0) at ss_bcs vcm_level=0.52
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_bcs/spec
 ```
 
 ## tia_alone_ff_wcs
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_wcs --at vcm_level=0.54 --samples 0 -j 6 --out build/crossings/tia_alone_ff_wcs`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_wcs --at vcm_level=0.54 --samples 0 -j 8 --out build/crossings/tia_alone_ff_wcs`
 
 ```
-tia_alone ff_wcs vcm_level=0.54: pair_vds_margin_mv=483.19, tail_vds_margin_mv=189.94, cmfb_tail_vds_margin_mv=73.203, cmfb_sense_vds_margin_mv=323.88, out_pmos_vds_margin_mv=513.83, out_nmos_vds_margin_mv=265.51, switch_gate_high_range_v=6.1141e-09, switch_gate_low_range_drop_v=4.0119e-06, loop_unity_hz=1.4407e+07..9.0936e+07, loop_phase_deg=-114.16..-93.187, supply_a=-0.00029267..-0.00029266, output_cm_v=0.54765, vcm_v=0.54, transimpedance_high_dbohm=81.377, transimpedance_low_dbohm=61.255, range_step_db=20.121, noise_out_high_nv=38.797, noise_out_low_nv=12.691, noise_in_high_pa=3.3111, noise_in_low_pa=10.983, dm_phase_margin_high_deg=86.813, dm_phase_margin_low_deg=77.142, dm_unity_high_mhz=26.092, dm_unity_low_mhz=90.936, dm_loop_dc_high_db=33.127, dm_loop_dc_low_db=35.374, cm_phase_margin_high_deg=72.584, cm_phase_margin_low_deg=65.842, cm_unity_high_mhz=14.56, cm_unity_low_mhz=14.408 and 5 more
+tia_alone ff_wcs vcm_level=0.54: pair_vds_margin_mv=483.19, tail_vds_margin_mv=189.94, cmfb_tail_vds_margin_mv=73.203, cmfb_sense_vds_margin_mv=323.88, out_pmos_vds_margin_mv=513.83, out_nmos_vds_margin_mv=265.51, switch_gate_high_range_v=6.1141e-09, switch_gate_low_range_drop_v=4.0119e-06, loop_unity_hz=1.4405e+07..9.0102e+07, loop_phase_deg=-114.13..-93.151, supply_a=-0.00029267..-0.00029266, output_cm_v=0.54765, vcm_v=0.54, transimpedance_high_dbohm=81.62, transimpedance_low_dbohm=61.506, range_step_db=20.114, noise_out_high_nv=39.576, noise_out_low_nv=12.788, noise_in_high_pa=3.2841, noise_in_low_pa=10.752, dm_phase_margin_high_deg=86.85, dm_phase_margin_low_deg=77.268, dm_unity_high_mhz=25.537, dm_unity_low_mhz=90.102, dm_loop_dc_high_db=33.064, dm_loop_dc_low_db=35.366, cm_phase_margin_high_deg=72.762, cm_phase_margin_low_deg=65.87, cm_unity_high_mhz=14.576, cm_unity_low_mhz=14.405 and 5 more
 row tia_pair_headroom, met on the schematic: 483.195 mV (at least 0) at ff_wcs vcm_level=0.54
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_wcs/spec
 ```
 
 ## nauta_cell
 
-Run: `signoff sim benches/crossings.toml nauta_cell --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 6 --out build/crossings/nauta_cell`
+Run: `signoff sim benches/crossings.toml nauta_cell --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/nauta_cell`
 
 ```
 nauta_cell ss_cold_high: vreg_unit_g_v=1.1591, gain_db=39.523, g_us=60, gout_us=0.63385, vcm_v=0.52383, idd_ua=26.649, gm_over_id=18.012, g_phase_2mhz_deg=-0.52339
@@ -101,52 +101,52 @@ Not a sign-off. Schematic of okefa_nauta; runs in build/crossings/nauta_cell/spe
 
 ## filter_cm
 
-Run: `signoff sim benches/crossings.toml filter_cm --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 6 --out build/crossings/filter_cm`
+Run: `signoff sim benches/crossings.toml filter_cm --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/filter_cm`
 
 ```
-filter_cm ss_cold_high: peak_1=0.034929, peak_l=0.071078, peak_3=0.052926, fall_1=5.3473e-07, fall_l=1.5719e-06, fall_3=2.5533e-06, end_1=-1.4616e-12, end_l=5.9014e-10, end_3=-2.7911e-10, cm_kick_mv=34.929..71.078, cm_decay_us=0.034733..0.071905, cm_residual_mv=1.4616e-09..5.9014e-07
-filter_cm ff_hot_low: peak_1=0.033078, peak_l=0.064843, peak_3=0.050219, fall_1=5.3399e-07, fall_l=1.5661e-06, fall_3=2.5504e-06, end_1=-3.897e-11, end_l=4.8582e-10, end_3=-2.0741e-10, cm_kick_mv=33.078..64.843, cm_decay_us=0.033993..0.066124, cm_residual_mv=3.8969e-08..4.8582e-07
-filter_cm ff_cold: peak_1=0.023559, peak_l=0.053488, peak_3=0.038334, fall_1=5.3094e-07, fall_l=1.5547e-06, fall_3=2.5432e-06, end_1=-1.9531e-11, end_l=1.8557e-10, end_3=-9.4223e-11, cm_kick_mv=23.559..53.488, cm_decay_us=0.030942..0.054675, cm_residual_mv=1.9531e-08..1.8557e-07
-filter_cm ss_hot: peak_1=0.045193, peak_l=0.07978, peak_3=0.063584, fall_1=5.3766e-07, fall_l=1.5826e-06, fall_3=2.5602e-06, end_1=-1.7683e-10, end_l=9.9183e-11, end_3=-7.0377e-11, cm_kick_mv=45.193..79.78, cm_decay_us=0.037657..0.082622, cm_residual_mv=7.0377e-08..1.7683e-07
-filter_cm ss_bcs: peak_1=0.034937, peak_l=0.071149, peak_3=0.052958, fall_1=5.3471e-07, fall_l=1.5718e-06, fall_3=2.5532e-06, end_1=-5.1935e-11, end_l=5.0401e-10, end_3=-3.7429e-10, cm_kick_mv=34.937..71.149, cm_decay_us=0.034707..0.071817, cm_residual_mv=5.1935e-08..5.0401e-07
-filter_cm ff_wcs: peak_1=0.033072, peak_l=0.064785, peak_3=0.05019, fall_1=5.3402e-07, fall_l=1.5662e-06, fall_3=2.5504e-06, end_1=-2.1258e-12, end_l=4.0839e-10, end_3=-2.4643e-10, cm_kick_mv=33.072..64.785, cm_decay_us=0.034017..0.066197, cm_residual_mv=2.1258e-09..4.0839e-07
-row filter_cm_kick, met on the schematic: 5.9014e-07 mV (at most 1) at ss_cold_high; 18 values from 1.4616e-09 to 5.9014e-07
+filter_cm ss_cold_high: peak_1=0.034936, peak_l=0.071138, peak_3=0.052954, fall_1=5.3471e-07, fall_l=1.5718e-06, fall_3=2.5532e-06, end_1=1.3824e-10, end_l=7.6214e-11, end_3=-1.2254e-10, cm_kick_mv=34.936..71.138, cm_decay_us=0.034711..0.071831, cm_residual_mv=7.6214e-08..1.3824e-07
+filter_cm ff_hot_low: peak_1=0.033083, peak_l=0.064892, peak_3=0.050243, fall_1=5.3397e-07, fall_l=1.5661e-06, fall_3=2.5503e-06, end_1=-3.9715e-11, end_l=-5.0453e-11, end_3=-3.0818e-11, cm_kick_mv=33.083..64.892, cm_decay_us=0.033973..0.066061, cm_residual_mv=3.0818e-08..5.0453e-08
+filter_cm ff_cold: peak_1=0.023561, peak_l=0.05352, peak_3=0.038347, fall_1=5.3093e-07, fall_l=1.5546e-06, fall_3=2.5432e-06, end_1=3.509e-11, end_l=-8.3771e-11, end_3=9.8971e-12, cm_kick_mv=23.561..53.52, cm_decay_us=0.030927..0.054628, cm_residual_mv=9.8971e-09..8.3771e-08
+filter_cm ss_hot: peak_1=0.045206, peak_l=0.079856, peak_3=0.063627, fall_1=5.3763e-07, fall_l=1.5825e-06, fall_3=2.5601e-06, end_1=5.7198e-11, end_l=2.4136e-10, end_3=8.6223e-11, cm_kick_mv=45.206..79.856, cm_decay_us=0.037628..0.082529, cm_residual_mv=5.7198e-08..2.4136e-07
+filter_cm ss_bcs: peak_1=0.034943, peak_l=0.071209, peak_3=0.052986, fall_1=5.3468e-07, fall_l=1.5717e-06, fall_3=2.5532e-06, end_1=-1.7925e-11, end_l=-2.2712e-10, end_3=9.7523e-11, cm_kick_mv=34.943..71.209, cm_decay_us=0.034684..0.071742, cm_residual_mv=1.7925e-08..2.2712e-07
+filter_cm ff_wcs: peak_1=0.033077, peak_l=0.064834, peak_3=0.050215, fall_1=5.34e-07, fall_l=1.5661e-06, fall_3=2.5504e-06, end_1=-5.8353e-11, end_l=-1.2998e-11, end_3=-6.6951e-11, cm_kick_mv=33.077..64.834, cm_decay_us=0.033997..0.066135, cm_residual_mv=1.2997e-08..6.6951e-08
+row filter_cm_kick, met on the schematic: 2.41359e-07 mV (at most 1) at ss_hot; 18 values from 9.8971e-09 to 2.4136e-07
 Not a sign-off. Schematic of okefa_nauta; runs in build/crossings/filter_cm/spec
 ```
 
 ## regulator_codes
 
-Run: `signoff sim benches/crossings.toml regulator_codes --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 6 --out build/crossings/regulator_codes`
+Run: `signoff sim benches/crossings.toml regulator_codes --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/regulator_codes`
 
 ```
-regulator_codes ss_cold_high: vreg_code0_v=0.93986, quiescent_code0_ua=39.289, vreg_code1_v=1.0091, quiescent_code1_ua=41.561, vreg_code2_v=1.0783, quiescent_code2_ua=43.832, vreg_code3_v=1.1475, quiescent_code3_ua=46.103, vreg_code4_v=1.2168, quiescent_code4_ua=48.375, vreg_code5_v=1.2859, quiescent_code5_ua=50.644, vreg_code6_v=1.3551, quiescent_code6_ua=52.914, vreg_code7_v=1.4243, quiescent_code7_ua=55.182, step_largest_mv=69.248, step_smallest_mv=69.154
-regulator_codes ff_hot_low: vreg_code0_v=0.93923, quiescent_code0_ua=41.933, vreg_code1_v=1.0081, quiescent_code1_ua=44.643, vreg_code2_v=1.0771, quiescent_code2_ua=47.352, vreg_code3_v=1.146, quiescent_code3_ua=50.06, vreg_code4_v=1.2149, quiescent_code4_ua=52.769, vreg_code5_v=1.2837, quiescent_code5_ua=55.474, vreg_code6_v=1.3526, quiescent_code6_ua=58.18, vreg_code7_v=1.4214, quiescent_code7_ua=60.884, step_largest_mv=68.935, step_smallest_mv=68.814
-regulator_codes ff_cold: vreg_code0_v=0.94011, quiescent_code0_ua=42.028, vreg_code1_v=1.0093, quiescent_code1_ua=44.802, vreg_code2_v=1.0786, quiescent_code2_ua=47.576, vreg_code3_v=1.1478, quiescent_code3_ua=50.349, vreg_code4_v=1.217, quiescent_code4_ua=53.123, vreg_code5_v=1.2862, quiescent_code5_ua=55.894, vreg_code6_v=1.3554, quiescent_code6_ua=58.666, vreg_code7_v=1.4246, quiescent_code7_ua=61.436, step_largest_mv=69.253, step_smallest_mv=69.159
-regulator_codes ss_hot: vreg_code0_v=0.93874, quiescent_code0_ua=39.368, vreg_code1_v=1.0077, quiescent_code1_ua=41.588, vreg_code2_v=1.0767, quiescent_code2_ua=43.807, vreg_code3_v=1.1456, quiescent_code3_ua=46.026, vreg_code4_v=1.2146, quiescent_code4_ua=48.246, vreg_code5_v=1.2835, quiescent_code5_ua=50.462, vreg_code6_v=1.3524, quiescent_code6_ua=52.679, vreg_code7_v=1.4212, quiescent_code7_ua=54.895, step_largest_mv=68.993, step_smallest_mv=68.857
-regulator_codes ss_bcs: vreg_code0_v=0.93921, quiescent_code0_ua=41.155, vreg_code1_v=1.0082, quiescent_code1_ua=43.92, vreg_code2_v=1.0772, quiescent_code2_ua=46.686, vreg_code3_v=1.1462, quiescent_code3_ua=49.45, vreg_code4_v=1.2153, quiescent_code4_ua=52.218, vreg_code5_v=1.2842, quiescent_code5_ua=54.981, vreg_code6_v=1.3532, quiescent_code6_ua=57.744, vreg_code7_v=1.4221, quiescent_code7_ua=60.505, step_largest_mv=69.1, step_smallest_mv=68.912
-regulator_codes ff_wcs: vreg_code0_v=0.94008, quiescent_code0_ua=41.181, vreg_code1_v=1.0092, quiescent_code1_ua=43.405, vreg_code2_v=1.0783, quiescent_code2_ua=45.63, vreg_code3_v=1.1474, quiescent_code3_ua=47.853, vreg_code4_v=1.2166, quiescent_code4_ua=50.076, vreg_code5_v=1.2856, quiescent_code5_ua=52.298, vreg_code6_v=1.3547, quiescent_code6_ua=54.52, vreg_code7_v=1.4237, quiescent_code7_ua=56.741, step_largest_mv=69.13, step_smallest_mv=69.043
+regulator_codes ss_cold_high: vreg_code0_v=0.94028, quiescent_code0_ua=39.288, vreg_code1_v=1.0095, quiescent_code1_ua=41.559, vreg_code2_v=1.0787, quiescent_code2_ua=43.831, vreg_code3_v=1.1479, quiescent_code3_ua=46.102, vreg_code4_v=1.2172, quiescent_code4_ua=48.373, vreg_code5_v=1.2864, quiescent_code5_ua=50.643, vreg_code6_v=1.3555, quiescent_code6_ua=52.912, vreg_code7_v=1.4247, quiescent_code7_ua=55.181, step_largest_mv=69.248, step_smallest_mv=69.154
+regulator_codes ff_hot_low: vreg_code0_v=0.93992, quiescent_code0_ua=41.929, vreg_code1_v=1.0088, quiescent_code1_ua=44.639, vreg_code2_v=1.0778, quiescent_code2_ua=47.348, vreg_code3_v=1.1466, quiescent_code3_ua=50.056, vreg_code4_v=1.2156, quiescent_code4_ua=52.765, vreg_code5_v=1.2844, quiescent_code5_ua=55.471, vreg_code6_v=1.3533, quiescent_code6_ua=58.176, vreg_code7_v=1.4221, quiescent_code7_ua=60.88, step_largest_mv=68.935, step_smallest_mv=68.814
+regulator_codes ff_cold: vreg_code0_v=0.94054, quiescent_code0_ua=42.026, vreg_code1_v=1.0098, quiescent_code1_ua=44.8, vreg_code2_v=1.079, quiescent_code2_ua=47.574, vreg_code3_v=1.1482, quiescent_code3_ua=50.347, vreg_code4_v=1.2175, quiescent_code4_ua=53.121, vreg_code5_v=1.2866, quiescent_code5_ua=55.892, vreg_code6_v=1.3558, quiescent_code6_ua=58.664, vreg_code7_v=1.425, quiescent_code7_ua=61.434, step_largest_mv=69.253, step_smallest_mv=69.159
+regulator_codes ss_hot: vreg_code0_v=0.93942, quiescent_code0_ua=39.365, vreg_code1_v=1.0084, quiescent_code1_ua=41.585, vreg_code2_v=1.0773, quiescent_code2_ua=43.805, vreg_code3_v=1.1463, quiescent_code3_ua=46.023, vreg_code4_v=1.2152, quiescent_code4_ua=48.243, vreg_code5_v=1.2841, quiescent_code5_ua=50.46, vreg_code6_v=1.3531, quiescent_code6_ua=52.677, vreg_code7_v=1.4219, quiescent_code7_ua=54.892, step_largest_mv=68.993, step_smallest_mv=68.857
+regulator_codes ss_bcs: vreg_code0_v=0.93966, quiescent_code0_ua=41.153, vreg_code1_v=1.0087, quiescent_code1_ua=43.918, vreg_code2_v=1.0777, quiescent_code2_ua=46.684, vreg_code3_v=1.1466, quiescent_code3_ua=49.448, vreg_code4_v=1.2158, quiescent_code4_ua=52.216, vreg_code5_v=1.2847, quiescent_code5_ua=54.978, vreg_code6_v=1.3537, quiescent_code6_ua=57.742, vreg_code7_v=1.4226, quiescent_code7_ua=60.503, step_largest_mv=69.1, step_smallest_mv=68.912
+regulator_codes ff_wcs: vreg_code0_v=0.94073, quiescent_code0_ua=41.178, vreg_code1_v=1.0099, quiescent_code1_ua=43.403, vreg_code2_v=1.079, quiescent_code2_ua=45.627, vreg_code3_v=1.1481, quiescent_code3_ua=47.85, vreg_code4_v=1.2172, quiescent_code4_ua=50.074, vreg_code5_v=1.2863, quiescent_code5_ua=52.296, vreg_code6_v=1.3553, quiescent_code6_ua=54.517, vreg_code7_v=1.4244, quiescent_code7_ua=56.738, step_largest_mv=69.13, step_smallest_mv=69.043
 row trim_step_smallest, met on the schematic: 68.8145 mV (at least 62) at ff_hot_low; 6 values from 68.814 to 69.159
-row trim_step_largest, met on the schematic: 69.2531 mV (at most 76) at ff_cold; 6 values from 68.935 to 69.253
+row trim_step_largest, met on the schematic: 69.253 mV (at most 76) at ff_cold; 6 values from 68.935 to 69.253
 Not a sign-off. Schematic of okefa_bias, okefa_regulator; runs in build/crossings/regulator_codes/spec
 ```
 
 ## reg_alone
 
-Run: `signoff sim benches/crossings.toml reg_alone --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 6 --out build/crossings/reg_alone`
+Run: `signoff sim benches/crossings.toml reg_alone --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/reg_alone`
 
 ```
-reg_alone ss_cold_high: phase_margin_code0_load1857_deg=60.652, phase_margin_code1_load1857_deg=64.034, phase_margin_code2_load1857_deg=65.699, phase_margin_code3_load1857_deg=68.511, phase_margin_code4_load1857_deg=68.722, phase_margin_code5_load1857_deg=71.096, phase_margin_code6_load1857_deg=71.982, phase_margin_code7_load1857_deg=73.978, phase_margin_code0_deg=65.89, crossover_code0_mhz=3.6385, loop_gain_code0_db=52.763, phase_margin_code1_deg=68.947, crossover_code1_mhz=3.5321, loop_gain_code1_db=52.592, phase_margin_code2_deg=70.213, crossover_code2_mhz=3.3434, loop_gain_code2_db=52.423, phase_margin_code3_deg=72.734, crossover_code3_mhz=3.2402, loop_gain_code3_db=52.256, phase_margin_code4_deg=72.627, crossover_code4_mhz=3.0691, loop_gain_code4_db=52.093, phase_margin_code5_deg=74.766, crossover_code5_mhz=2.9758, loop_gain_code5_db=51.932, phase_margin_code6_deg=75.395, crossover_code6_mhz=2.8431, loop_gain_code6_db=51.775, phase_margin_code7_deg=77.178 and 16 more
-reg_alone ff_hot_low: phase_margin_code0_load1857_deg=61.501, phase_margin_code1_load1857_deg=64.727, phase_margin_code2_load1857_deg=66.247, phase_margin_code3_load1857_deg=68.868, phase_margin_code4_load1857_deg=69.193, phase_margin_code5_load1857_deg=71.392, phase_margin_code6_load1857_deg=72.243, phase_margin_code7_load1857_deg=74.058, phase_margin_code0_deg=67.296, crossover_code0_mhz=3.366, loop_gain_code0_db=49.308, phase_margin_code1_deg=70.124, crossover_code1_mhz=3.2487, loop_gain_code1_db=49.146, phase_margin_code2_deg=71.227, crossover_code2_mhz=3.0868, loop_gain_code2_db=48.985, phase_margin_code3_deg=73.523, crossover_code3_mhz=2.9792, loop_gain_code3_db=48.825, phase_margin_code4_deg=73.522, crossover_code4_mhz=2.8357, loop_gain_code4_db=48.666, phase_margin_code5_deg=75.433, crossover_code5_mhz=2.7402, loop_gain_code5_db=48.509, phase_margin_code6_deg=76.019, crossover_code6_mhz=2.625, loop_gain_code6_db=48.352, phase_margin_code7_deg=77.602 and 16 more
-reg_alone ff_cold: phase_margin_code0_load1857_deg=56.387, phase_margin_code1_load1857_deg=59.943, phase_margin_code2_load1857_deg=61.861, phase_margin_code3_load1857_deg=64.854, phase_margin_code4_load1857_deg=65.268, phase_margin_code5_load1857_deg=67.806, phase_margin_code6_load1857_deg=68.881, phase_margin_code7_load1857_deg=71.029, phase_margin_code0_deg=62.443, crossover_code0_mhz=4.6166, loop_gain_code0_db=52.476, phase_margin_code1_deg=65.666, crossover_code1_mhz=4.4916, loop_gain_code1_db=52.306, phase_margin_code2_deg=67.162, crossover_code2_mhz=4.2548, loop_gain_code2_db=52.139, phase_margin_code3_deg=69.847, crossover_code3_mhz=4.1309, loop_gain_code3_db=51.974, phase_margin_code4_deg=69.903, crossover_code4_mhz=3.9134, loop_gain_code4_db=51.811, phase_margin_code5_deg=72.187, crossover_code5_mhz=3.7995, loop_gain_code5_db=51.652, phase_margin_code6_deg=72.968, crossover_code6_mhz=3.6309, loop_gain_code6_db=51.495, phase_margin_code7_deg=74.891 and 16 more
-reg_alone ss_hot: phase_margin_code0_load1857_deg=65.269, phase_margin_code1_load1857_deg=68.295, phase_margin_code2_load1857_deg=69.593, phase_margin_code3_load1857_deg=72.027, phase_margin_code4_load1857_deg=72.183, phase_margin_code5_load1857_deg=74.211, phase_margin_code6_load1857_deg=74.91, phase_margin_code7_load1857_deg=76.574, phase_margin_code0_deg=70.233, crossover_code0_mhz=2.6626, loop_gain_code0_db=49.768, phase_margin_code1_deg=72.879, crossover_code1_mhz=2.5657, loop_gain_code1_db=49.603, phase_margin_code2_deg=73.8, crossover_code2_mhz=2.4363, loop_gain_code2_db=49.439, phase_margin_code3_deg=75.933, crossover_code3_mhz=2.3485, loop_gain_code3_db=49.277, phase_margin_code4_deg=75.811, crossover_code4_mhz=2.235, loop_gain_code4_db=49.117, phase_margin_code5_deg=77.581, crossover_code5_mhz=2.1578, loop_gain_code5_db=48.958, phase_margin_code6_deg=78.049, crossover_code6_mhz=2.0666, loop_gain_code6_db=48.801, phase_margin_code7_deg=79.512 and 16 more
-reg_alone ss_bcs: phase_margin_code0_load1857_deg=57.791, phase_margin_code1_load1857_deg=61.279, phase_margin_code2_load1857_deg=63.075, phase_margin_code3_load1857_deg=65.976, phase_margin_code4_load1857_deg=66.351, phase_margin_code5_load1857_deg=68.809, phase_margin_code6_load1857_deg=69.813, phase_margin_code7_load1857_deg=71.882, phase_margin_code0_deg=63.746, crossover_code0_mhz=4.3031, loop_gain_code0_db=51.678, phase_margin_code1_deg=66.885, crossover_code1_mhz=4.1766, loop_gain_code1_db=51.5, phase_margin_code2_deg=68.266, crossover_code2_mhz=3.9588, loop_gain_code2_db=51.324, phase_margin_code3_deg=70.858, crossover_code3_mhz=3.8364, loop_gain_code3_db=51.151, phase_margin_code4_deg=70.886, crossover_code4_mhz=3.6384, loop_gain_code4_db=50.98, phase_margin_code5_deg=73.083, crossover_code5_mhz=3.5273, loop_gain_code5_db=50.813, phase_margin_code6_deg=73.804, crossover_code6_mhz=3.3725, loop_gain_code6_db=50.647, phase_margin_code7_deg=75.636 and 16 more
-reg_alone ff_wcs: phase_margin_code0_load1857_deg=63.704, phase_margin_code1_load1857_deg=66.858, phase_margin_code2_load1857_deg=68.265, phase_margin_code3_load1857_deg=70.838, phase_margin_code4_load1857_deg=71.017, phase_margin_code5_load1857_deg=73.156, phase_margin_code6_load1857_deg=73.913, phase_margin_code7_load1857_deg=75.691, phase_margin_code0_deg=68.845, crossover_code0_mhz=2.9109, loop_gain_code0_db=50.513, phase_margin_code1_deg=71.642, crossover_code1_mhz=2.8113, loop_gain_code1_db=50.359, phase_margin_code2_deg=72.658, crossover_code2_mhz=2.6679, loop_gain_code2_db=50.206, phase_margin_code3_deg=74.914, crossover_code3_mhz=2.5759, loop_gain_code3_db=50.054, phase_margin_code4_deg=74.793, crossover_code4_mhz=2.4489, loop_gain_code4_db=49.904, phase_margin_code5_deg=76.688, crossover_code5_mhz=2.3674, loop_gain_code5_db=49.755, phase_margin_code6_deg=77.198, crossover_code6_mhz=2.2664, loop_gain_code6_db=49.609, phase_margin_code7_deg=78.759 and 16 more
+reg_alone ss_cold_high: phase_margin_code0_load1857_deg=60.655, phase_margin_code1_load1857_deg=64.037, phase_margin_code2_load1857_deg=65.701, phase_margin_code3_load1857_deg=68.513, phase_margin_code4_load1857_deg=68.724, phase_margin_code5_load1857_deg=71.097, phase_margin_code6_load1857_deg=71.984, phase_margin_code7_load1857_deg=73.98, phase_margin_code0_deg=65.892, crossover_code0_mhz=3.6386, loop_gain_code0_db=52.765, phase_margin_code1_deg=68.948, crossover_code1_mhz=3.5322, loop_gain_code1_db=52.594, phase_margin_code2_deg=70.215, crossover_code2_mhz=3.3435, loop_gain_code2_db=52.425, phase_margin_code3_deg=72.734, crossover_code3_mhz=3.2403, loop_gain_code3_db=52.258, phase_margin_code4_deg=72.627, crossover_code4_mhz=3.0692, loop_gain_code4_db=52.094, phase_margin_code5_deg=74.767, crossover_code5_mhz=2.9758, loop_gain_code5_db=51.934, phase_margin_code6_deg=75.396, crossover_code6_mhz=2.8432, loop_gain_code6_db=51.776, phase_margin_code7_deg=77.179 and 16 more
+reg_alone ff_hot_low: phase_margin_code0_load1857_deg=61.505, phase_margin_code1_load1857_deg=64.731, phase_margin_code2_load1857_deg=66.25, phase_margin_code3_load1857_deg=68.871, phase_margin_code4_load1857_deg=69.196, phase_margin_code5_load1857_deg=71.394, phase_margin_code6_load1857_deg=72.245, phase_margin_code7_load1857_deg=74.06, phase_margin_code0_deg=67.298, crossover_code0_mhz=3.3663, loop_gain_code0_db=49.312, phase_margin_code1_deg=70.126, crossover_code1_mhz=3.2489, loop_gain_code1_db=49.15, phase_margin_code2_deg=71.228, crossover_code2_mhz=3.087, loop_gain_code2_db=48.988, phase_margin_code3_deg=73.525, crossover_code3_mhz=2.9794, loop_gain_code3_db=48.828, phase_margin_code4_deg=73.523, crossover_code4_mhz=2.8359, loop_gain_code4_db=48.669, phase_margin_code5_deg=75.434, crossover_code5_mhz=2.7403, loop_gain_code5_db=48.511, phase_margin_code6_deg=76.02, crossover_code6_mhz=2.6251, loop_gain_code6_db=48.355, phase_margin_code7_deg=77.603 and 16 more
+reg_alone ff_cold: phase_margin_code0_load1857_deg=56.39, phase_margin_code1_load1857_deg=59.945, phase_margin_code2_load1857_deg=61.864, phase_margin_code3_load1857_deg=64.856, phase_margin_code4_load1857_deg=65.27, phase_margin_code5_load1857_deg=67.807, phase_margin_code6_load1857_deg=68.883, phase_margin_code7_load1857_deg=71.031, phase_margin_code0_deg=62.445, crossover_code0_mhz=4.6168, loop_gain_code0_db=52.478, phase_margin_code1_deg=65.668, crossover_code1_mhz=4.4917, loop_gain_code1_db=52.308, phase_margin_code2_deg=67.164, crossover_code2_mhz=4.255, loop_gain_code2_db=52.14, phase_margin_code3_deg=69.848, crossover_code3_mhz=4.1311, loop_gain_code3_db=51.975, phase_margin_code4_deg=69.904, crossover_code4_mhz=3.9135, loop_gain_code4_db=51.813, phase_margin_code5_deg=72.188, crossover_code5_mhz=3.7996, loop_gain_code5_db=51.653, phase_margin_code6_deg=72.969, crossover_code6_mhz=3.631, loop_gain_code6_db=51.496, phase_margin_code7_deg=74.891 and 16 more
+reg_alone ss_hot: phase_margin_code0_load1857_deg=65.273, phase_margin_code1_load1857_deg=68.298, phase_margin_code2_load1857_deg=69.596, phase_margin_code3_load1857_deg=72.029, phase_margin_code4_load1857_deg=72.185, phase_margin_code5_load1857_deg=74.213, phase_margin_code6_load1857_deg=74.911, phase_margin_code7_load1857_deg=76.576, phase_margin_code0_deg=70.234, crossover_code0_mhz=2.6628, loop_gain_code0_db=49.772, phase_margin_code1_deg=72.88, crossover_code1_mhz=2.5659, loop_gain_code1_db=49.606, phase_margin_code2_deg=73.801, crossover_code2_mhz=2.4364, loop_gain_code2_db=49.442, phase_margin_code3_deg=75.934, crossover_code3_mhz=2.3487, loop_gain_code3_db=49.28, phase_margin_code4_deg=75.812, crossover_code4_mhz=2.2351, loop_gain_code4_db=49.119, phase_margin_code5_deg=77.582, crossover_code5_mhz=2.1578, loop_gain_code5_db=48.96, phase_margin_code6_deg=78.049, crossover_code6_mhz=2.0667, loop_gain_code6_db=48.804, phase_margin_code7_deg=79.513 and 16 more
+reg_alone ss_bcs: phase_margin_code0_load1857_deg=57.794, phase_margin_code1_load1857_deg=61.282, phase_margin_code2_load1857_deg=63.078, phase_margin_code3_load1857_deg=65.978, phase_margin_code4_load1857_deg=66.353, phase_margin_code5_load1857_deg=68.811, phase_margin_code6_load1857_deg=69.814, phase_margin_code7_load1857_deg=71.883, phase_margin_code0_deg=63.748, crossover_code0_mhz=4.3034, loop_gain_code0_db=51.68, phase_margin_code1_deg=66.886, crossover_code1_mhz=4.1768, loop_gain_code1_db=51.502, phase_margin_code2_deg=68.268, crossover_code2_mhz=3.959, loop_gain_code2_db=51.326, phase_margin_code3_deg=70.859, crossover_code3_mhz=3.8365, loop_gain_code3_db=51.153, phase_margin_code4_deg=70.887, crossover_code4_mhz=3.6385, loop_gain_code4_db=50.982, phase_margin_code5_deg=73.084, crossover_code5_mhz=3.5274, loop_gain_code5_db=50.814, phase_margin_code6_deg=73.805, crossover_code6_mhz=3.3726, loop_gain_code6_db=50.648, phase_margin_code7_deg=75.637 and 16 more
+reg_alone ff_wcs: phase_margin_code0_load1857_deg=63.707, phase_margin_code1_load1857_deg=66.861, phase_margin_code2_load1857_deg=68.268, phase_margin_code3_load1857_deg=70.84, phase_margin_code4_load1857_deg=71.019, phase_margin_code5_load1857_deg=73.158, phase_margin_code6_load1857_deg=73.915, phase_margin_code7_load1857_deg=75.692, phase_margin_code0_deg=68.847, crossover_code0_mhz=2.9111, loop_gain_code0_db=50.517, phase_margin_code1_deg=71.643, crossover_code1_mhz=2.8114, loop_gain_code1_db=50.363, phase_margin_code2_deg=72.659, crossover_code2_mhz=2.6681, loop_gain_code2_db=50.209, phase_margin_code3_deg=74.915, crossover_code3_mhz=2.576, loop_gain_code3_db=50.057, phase_margin_code4_deg=74.794, crossover_code4_mhz=2.449, loop_gain_code4_db=49.907, phase_margin_code5_deg=76.689, crossover_code5_mhz=2.3675, loop_gain_code5_db=49.758, phase_margin_code6_deg=77.199, crossover_code6_mhz=2.2664, loop_gain_code6_db=49.611, phase_margin_code7_deg=78.76 and 16 more
 Not a sign-off. Schematic of okefa_bias, okefa_regulator; runs in build/crossings/reg_alone/spec
 ```
 
 ## reg_bias
 
-Run: `signoff sim benches/crossings.toml reg_bias --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 6 --out build/crossings/reg_bias`
+Run: `signoff sim benches/crossings.toml reg_bias --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/reg_bias`
 
 ```
 reg_bias ss_cold_high: ib_tia_i_on_ua=10.054, ib_tia_q_on_ua=10.054, ib_reg_on_ua=10.121, ibias_pin_v=0.45616, ibias_headroom_v=0.86384, ib_tia_i_off_na=8.6757e-07, ib_tia_q_off_na=8.6757e-07, ib_reg_off_na=3.1975e-06, ibias_pin_off_v=0.0057338
@@ -161,47 +161,66 @@ Not a sign-off. Schematic of okefa_bias; runs in build/crossings/reg_bias/spec
 
 ## ac
 
-Run: `signoff sim benches/crossings.toml ac --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 6 --out build/crossings/ac`
+Run: `signoff sim benches/crossings.toml ac --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/ac`
 
 ```
-ac ss_cold_high: trim_low=4.4058e+05..1.4856e+06, trim_high=1.2743e+06..4.2859e+06, code=4, centre_mhz=2.0197, transimpedance_high_dbohm=80.786, transimpedance_low_dbohm=60.752, range_step_db=20.035, ac_rejection_db=35.945
-ac ff_hot_low: trim_low=7.795e+05..1.4709e+06, trim_high=2.2169e+06..4.1747e+06, code=3, centre_mhz=2.0863, transimpedance_high_dbohm=78.556, transimpedance_low_dbohm=58.318, range_step_db=20.238, ac_rejection_db=35.174
-ac ff_cold: trim_low=1.017e+06..2.2697e+06, trim_high=2.8971e+06..6.4426e+06, code=0, centre_mhz=1.957, transimpedance_high_dbohm=78.848, transimpedance_low_dbohm=58.757, range_step_db=20.092, ac_rejection_db=36.238
-ac ss_hot: trim_low=4.1041e+05..9.7353e+05, trim_high=1.1822e+06..2.8056e+06, code=7, centre_mhz=1.8896, transimpedance_high_dbohm=80.654, transimpedance_low_dbohm=60.533, range_step_db=20.12, ac_rejection_db=36.724
-ac ss_bcs: trim_low=5.2972e+05..1.7861e+06, trim_high=1.5236e+06..5.1056e+06, code=3, centre_mhz=2.0578, transimpedance_high_dbohm=79.038, transimpedance_low_dbohm=58.909, range_step_db=20.129, ac_rejection_db=35.784
-ac ff_wcs: trim_low=6.4898e+05..1.2243e+06, trim_high=1.8562e+06..3.5031e+06, code=5, centre_mhz=2.0627, transimpedance_high_dbohm=80.346, transimpedance_low_dbohm=60.254, range_step_db=20.092, ac_rejection_db=35.235
-ac ss_cold_high temp=-40: trim_low=4.4058e+05..1.4856e+06, trim_high=1.2743e+06..4.2859e+06, code=4, centre_mhz=2.0197, transimpedance_high_dbohm=80.786, transimpedance_low_dbohm=60.752, range_step_db=20.035, ac_rejection_db=35.945
-ac ss_cold_high temp=85: trim_low=4.0988e+05..9.7348e+05, trim_high=1.1807e+06..2.8051e+06, code=7, centre_mhz=1.8893, transimpedance_high_dbohm=80.699, transimpedance_low_dbohm=60.608, range_step_db=20.091, ac_rejection_db=36.727
-ac ff_hot_low temp=-40: trim_low=1.0183e+06..2.2695e+06, trim_high=2.9012e+06..6.4429e+06, code=0, centre_mhz=1.9597, transimpedance_high_dbohm=78.826, transimpedance_low_dbohm=58.705, range_step_db=20.121, ac_rejection_db=36.219
-ac ff_hot_low temp=85: trim_low=7.795e+05..1.4709e+06, trim_high=2.2169e+06..4.1747e+06, code=3, centre_mhz=2.0863, transimpedance_high_dbohm=78.556, transimpedance_low_dbohm=58.318, range_step_db=20.238, ac_rejection_db=35.174
-ac ff_cold temp=-40: trim_low=1.017e+06..2.2697e+06, trim_high=2.8971e+06..6.4426e+06, code=0, centre_mhz=1.957, transimpedance_high_dbohm=78.848, transimpedance_low_dbohm=58.757, range_step_db=20.092, ac_rejection_db=36.238
-ac ff_cold temp=85: trim_low=7.7889e+05..1.471e+06, trim_high=2.2151e+06..4.1748e+06, code=3, centre_mhz=2.0857, transimpedance_high_dbohm=78.596, transimpedance_low_dbohm=58.39, range_step_db=20.206, ac_rejection_db=35.178
-ac ss_hot temp=-40: trim_low=4.4169e+05..1.4859e+06, trim_high=1.2775e+06..4.2874e+06, code=4, centre_mhz=2.0214, transimpedance_high_dbohm=80.763, transimpedance_low_dbohm=60.706, range_step_db=20.057, ac_rejection_db=35.933
-ac ss_hot temp=85: trim_low=4.1041e+05..9.7353e+05, trim_high=1.1822e+06..2.8056e+06, code=7, centre_mhz=1.8896, transimpedance_high_dbohm=80.654, transimpedance_low_dbohm=60.533, range_step_db=20.12, ac_rejection_db=36.724
-ac ss_bcs temp=-40: trim_low=5.2972e+05..1.7861e+06, trim_high=1.5236e+06..5.1056e+06, code=3, centre_mhz=2.0578, transimpedance_high_dbohm=79.038, transimpedance_low_dbohm=58.909, range_step_db=20.129, ac_rejection_db=35.784
-ac ss_bcs temp=85: trim_low=4.9218e+05..1.1691e+06, trim_high=1.4114e+06..3.3424e+06, code=6, centre_mhz=2.0719, transimpedance_high_dbohm=78.855, transimpedance_low_dbohm=58.624, range_step_db=20.231, ac_rejection_db=35.548
-ac ff_wcs temp=-40: trim_low=8.4706e+05..1.8863e+06, trim_high=2.4299e+06..5.4074e+06, code=1, centre_mhz=1.946, transimpedance_high_dbohm=80.55, transimpedance_low_dbohm=60.514, range_step_db=20.035, ac_rejection_db=36.218
-ac ff_wcs temp=85: trim_low=6.4898e+05..1.2243e+06, trim_high=1.8562e+06..3.5031e+06, code=5, centre_mhz=2.0627, transimpedance_high_dbohm=80.346, transimpedance_low_dbohm=60.254, range_step_db=20.092, ac_rejection_db=35.235
-row centre_frequency, met on the schematic: 1.88956 MHz (at least 1.8, at most 2.2) at ss_hot; 6 values from 1.8896 to 2.0863
-row transimpedance_high, met on the schematic: 78.5564 dBOhm (at least 78.5, at most 81.5) at ff_hot_low; 6 values from 78.556 to 80.786
-row range_step, met on the schematic: 20.238 dB (at least 19, at most 21) at ff_hot_low; 6 values from 20.035 to 20.238
-row transimpedance_high_corners, met on the schematic: 78.5564 dBOhm (at least 78, at most 82) at ff_hot_low; 6 values from 78.556 to 80.786
-row centre_frequency_temperature, met on the schematic: 1.88931 MHz (at least 1.8, at most 2.2) at ss_cold_high temp=85; 12 values from 1.8893 to 2.0863
-row ac_rejection_temperature, met on the schematic: 35.1737 dB (at least 30) at ff_hot_low temp=85; 12 values from 35.174 to 36.727
+ac ss_cold_high: trim_low=4.5472e+05..1.5311e+06, trim_high=1.3143e+06..4.4133e+06, code=4, centre_mhz=2.081, transimpedance_high_dbohm=81.017, transimpedance_low_dbohm=60.985, range_step_db=20.032, ac_rejection_db=35.558
+ac ff_hot_low: trim_low=8.0357e+05..1.5151e+06, trim_high=2.2834e+06..4.2964e+06, code=2, centre_mhz=1.9489, transimpedance_high_dbohm=78.822, transimpedance_low_dbohm=58.572, range_step_db=20.251, ac_rejection_db=36.117
+ac ff_cold: trim_low=1.0487e+06..2.3379e+06, trim_high=2.9832e+06..6.6279e+06, code=0, centre_mhz=2.0159, transimpedance_high_dbohm=79.073, transimpedance_low_dbohm=58.985, range_step_db=20.088, ac_rejection_db=35.845
+ac ss_hot: trim_low=4.2351e+05..1.0036e+06, trim_high=1.2194e+06..2.8897e+06, code=7, centre_mhz=1.9466, transimpedance_high_dbohm=80.88, transimpedance_low_dbohm=60.768, range_step_db=20.112, ac_rejection_db=36.323
+ac ss_bcs: trim_low=5.4697e+05..1.8417e+06, trim_high=1.5707e+06..5.2536e+06, code=3, centre_mhz=2.1198, transimpedance_high_dbohm=79.266, transimpedance_low_dbohm=59.143, range_step_db=20.124, ac_rejection_db=35.402
+ac ff_wcs: trim_low=6.6933e+05..1.2616e+06, trim_high=1.913e+06..3.6067e+06, code=4, centre_mhz=1.9636, transimpedance_high_dbohm=80.609, transimpedance_low_dbohm=60.511, range_step_db=20.098, ac_rejection_db=35.922
+ac ss_cold_high temp=-40: trim_low=4.5472e+05..1.5311e+06, trim_high=1.3143e+06..4.4133e+06, code=4, centre_mhz=2.081, transimpedance_high_dbohm=81.017, transimpedance_low_dbohm=60.985, range_step_db=20.032, ac_rejection_db=35.558
+ac ss_cold_high temp=85: trim_low=4.2293e+05..1.0036e+06, trim_high=1.2178e+06..2.8892e+06, code=7, centre_mhz=1.9464, transimpedance_high_dbohm=80.926, transimpedance_low_dbohm=60.841, range_step_db=20.085, ac_rejection_db=36.325
+ac ff_hot_low temp=-40: trim_low=1.0501e+06..2.3378e+06, trim_high=2.9873e+06..6.6283e+06, code=0, centre_mhz=2.0187, transimpedance_high_dbohm=79.051, transimpedance_low_dbohm=58.935, range_step_db=20.116, ac_rejection_db=35.826
+ac ff_hot_low temp=85: trim_low=8.0357e+05..1.5151e+06, trim_high=2.2834e+06..4.2964e+06, code=2, centre_mhz=1.9489, transimpedance_high_dbohm=78.822, transimpedance_low_dbohm=58.572, range_step_db=20.251, ac_rejection_db=36.117
+ac ff_cold temp=-40: trim_low=1.0487e+06..2.3379e+06, trim_high=2.9832e+06..6.6279e+06, code=0, centre_mhz=2.0159, transimpedance_high_dbohm=79.073, transimpedance_low_dbohm=58.985, range_step_db=20.088, ac_rejection_db=35.845
+ac ff_cold temp=85: trim_low=8.0286e+05..1.5152e+06, trim_high=2.2815e+06..4.2965e+06, code=2, centre_mhz=1.948, transimpedance_high_dbohm=78.862, transimpedance_low_dbohm=58.645, range_step_db=20.217, ac_rejection_db=36.124
+ac ss_hot temp=-40: trim_low=4.5595e+05..1.5315e+06, trim_high=1.3176e+06..4.415e+06, code=4, centre_mhz=2.0828, transimpedance_high_dbohm=80.993, transimpedance_low_dbohm=60.941, range_step_db=20.053, ac_rejection_db=35.546
+ac ss_hot temp=85: trim_low=4.2351e+05..1.0036e+06, trim_high=1.2194e+06..2.8897e+06, code=7, centre_mhz=1.9466, transimpedance_high_dbohm=80.88, transimpedance_low_dbohm=60.768, range_step_db=20.112, ac_rejection_db=36.323
+ac ss_bcs temp=-40: trim_low=5.4697e+05..1.8417e+06, trim_high=1.5707e+06..5.2536e+06, code=3, centre_mhz=2.1198, transimpedance_high_dbohm=79.266, transimpedance_low_dbohm=59.143, range_step_db=20.124, ac_rejection_db=35.402
+ac ss_bcs temp=85: trim_low=5.0799e+05..1.2051e+06, trim_high=1.455e+06..3.4406e+06, code=5, centre_mhz=1.9421, transimpedance_high_dbohm=79.118, transimpedance_low_dbohm=58.876, range_step_db=20.241, ac_rejection_db=36.441
+ac ff_wcs temp=-40: trim_low=8.7325e+05..1.943e+06, trim_high=2.5035e+06..5.5662e+06, code=1, centre_mhz=2.0051, transimpedance_high_dbohm=80.778, transimpedance_low_dbohm=60.745, range_step_db=20.033, ac_rejection_db=35.823
+ac ff_wcs temp=85: trim_low=6.6933e+05..1.2616e+06, trim_high=1.913e+06..3.6067e+06, code=4, centre_mhz=1.9636, transimpedance_high_dbohm=80.609, transimpedance_low_dbohm=60.511, range_step_db=20.098, ac_rejection_db=35.922
+row centre_frequency, met on the schematic: 2.11977 MHz (at least 1.8, at most 2.2) at ss_bcs; 6 values from 1.9466 to 2.1198
+row transimpedance_high, met on the schematic: 78.8224 dBOhm (at least 78.5, at most 81.5) at ff_hot_low; 6 values from 78.822 to 81.017
+row range_step, met on the schematic: 20.2508 dB (at least 19, at most 21) at ff_hot_low; 6 values from 20.032 to 20.251
+row transimpedance_high_corners, met on the schematic: 78.8224 dBOhm (at least 78, at most 82) at ff_hot_low; 6 values from 78.822 to 81.017
+row centre_frequency_temperature, met on the schematic: 2.11977 MHz (at least 1.8, at most 2.2) at ss_bcs temp=-40; 12 values from 1.9421 to 2.1198
+row ac_rejection_temperature, met on the schematic: 35.4021 dB (at least 30) at ss_bcs temp=-40; 12 values from 35.402 to 36.441
 Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_nauta; runs in build/crossings/ac/spec
+```
+
+## startup
+
+Run: `signoff sim benches/crossings.toml startup --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/startup`
+
+```
+startup ss_cold_high: trim_low=4.5472e+05..1.5311e+06, trim_high=1.3143e+06..4.4133e+06, code=4, cm_i_final=0.55259..0.65338, cm_q_final=0.55259..0.65338, settle_i=2.2062e-06..2.3947e-06, settle_q=2.2062e-06..2.3947e-06, vcm_final=0.55021..0.65066, tia_cm_i_final=0.55285..0.65191, tia_cm_q_final=0.55285..0.65191, vreg_peak=1.2175..1.423, cm_settle_us=1.2062..1.2062, vreg_peak_v=1.2175, cm_error_mv=2.383, tia_cm_error_mv=1.2537..2.6381, vreg_peak_code7_v=1.423
+startup ff_hot_low: trim_low=8.0357e+05..1.5151e+06, trim_high=2.2834e+06..4.2964e+06, code=2, cm_i_final=0.50264..0.67978, cm_q_final=0.50264..0.67978, settle_i=1.8618e-06..2.1062e-06, settle_q=1.8618e-06..2.1062e-06, vcm_final=0.50298..0.68, tia_cm_i_final=0.51344..0.69128, tia_cm_q_final=0.51344..0.69128, vreg_peak=1.0772..1.4181, cm_settle_us=0.86177..0.8618, vreg_peak_v=1.0773, cm_error_mv=0.3366, tia_cm_error_mv=10.459..11.278, vreg_peak_code7_v=1.4181
+startup ff_cold: trim_low=1.0487e+06..2.3379e+06, trim_high=2.9832e+06..6.6279e+06, code=0, cm_i_final=0.41966..0.64926, cm_q_final=0.41966..0.64926, settle_i=1.7609e-06..2.1156e-06, settle_q=1.761e-06..2.1156e-06, vcm_final=0.41945..0.6484, tia_cm_i_final=0.42657..0.64946, tia_cm_q_final=0.42657..0.64946, vreg_peak=0.94104..1.4208, cm_settle_us=0.76094..0.76096, vreg_peak_v=0.94104, cm_error_mv=0.2057, tia_cm_error_mv=1.0541..7.1144, vreg_peak_code7_v=1.4208
+startup ss_hot: trim_low=4.2351e+05..1.0036e+06, trim_high=1.2194e+06..2.8897e+06, code=7, cm_i_final=0.67189, cm_q_final=0.67189, settle_i=2.3763e-06..2.3763e-06, settle_q=2.3763e-06..2.3763e-06, vcm_final=0.67022, tia_cm_i_final=0.67797, tia_cm_q_final=0.67797, vreg_peak=1.4207, cm_settle_us=1.3763..1.3763, vreg_peak_v=1.4207, cm_error_mv=1.6682, tia_cm_error_mv=7.7486, vreg_peak_code7_v=1.4207
+startup ss_bcs: trim_low=5.4697e+05..1.8417e+06, trim_high=1.5707e+06..5.2536e+06, code=3, cm_i_final=0.51811..0.65223, cm_q_final=0.51811..0.65223, settle_i=1.9776e-06..2.1954e-06, settle_q=1.9775e-06..2.1954e-06, vcm_final=0.51586..0.64952, tia_cm_i_final=0.52531..0.652, tia_cm_q_final=0.52531..0.652, vreg_peak=1.1476..1.4206, cm_settle_us=0.97753..0.97756, vreg_peak_v=1.1476, cm_error_mv=2.2508, tia_cm_error_mv=2.4803..9.4483, vreg_peak_code7_v=1.4206
+startup ff_wcs: trim_low=6.6933e+05..1.2616e+06, trim_high=1.913e+06..3.6067e+06, code=4, cm_i_final=0.57478..0.68125, cm_q_final=0.57478..0.68125, settle_i=2.0828e-06..2.2508e-06, settle_q=2.0828e-06..2.2508e-06, vcm_final=0.57506..0.68145, tia_cm_i_final=0.58287..0.68832, tia_cm_q_final=0.58287..0.68832, vreg_peak=1.2157..1.4209, cm_settle_us=1.0828..1.0828, vreg_peak_v=1.2157, cm_error_mv=0.2845, tia_cm_error_mv=6.8677..7.8059, vreg_peak_code7_v=1.4209
+row startup_cm_settle, met on the schematic: 1.37635 us (at most 5) at ss_hot; 12 values from 0.76094 to 1.3763
+row vreg_peak, met on the schematic: 1.42069 V (at most 1.5) at ss_hot; 6 values from 0.94104 to 1.4207
+row vreg_peak_code7, met on the schematic: 1.42297 V (at most 1.5) at ss_cold_high; 6 values from 1.4181 to 1.423
+row filter_cm_error, met on the schematic: 2.383 mV (at most 50) at ss_cold_high; 6 values from 0.2057 to 2.383
+row tia_cm_error, met on the schematic: 11.2777 mV (at most 50) at ff_hot_low; 11 values from 1.0541 to 11.278
+Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_nauta; runs in build/crossings/startup/spec
 ```
 
 ## section
 
-Run: `signoff sim benches/section_crossings.toml section --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 6 --out build/crossings/section`
+Run: `signoff sim benches/section_crossings.toml section --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/section`
 
 ```
-section ss_cold_high: trim_low=3.9983e+05..1.3541e+06, trim_high=1.2456e+06..4.1835e+06, code=4, vreg_v=1.2199, section_low=9.4605e+05, section_high=2.9283e+06, centre_mhz=1.9372, peak_db=-0.23693
-section ff_hot_low: trim_low=6.7405e+05..1.2776e+06, trim_high=2.171e+06..4.0853e+06, code=3, vreg_v=1.1495, section_low=9.4291e+05, section_high=3.0193e+06, centre_mhz=1.9811, peak_db=-0.45025
-section ff_cold: trim_low=8.942e+05..1.9949e+06, trim_high=2.82e+06..6.2714e+06, code=0, vreg_v=0.94266, section_low=8.9448e+05, section_high=2.8195e+06, centre_mhz=1.857, peak_db=-0.35391
-section ss_hot: trim_low=3.6492e+05..8.7749e+05, trim_high=1.1625e+06..2.7506e+06, code=7, vreg_v=1.4257, section_low=8.7778e+05, section_high=2.7501e+06, centre_mhz=1.8139, peak_db=-0.304
-section ss_bcs: trim_low=4.7584e+05..1.607e+06, trim_high=1.4766e+06..4.9415e+06, code=3, vreg_v=1.1499, section_low=9.5725e+05, section_high=2.953e+06, centre_mhz=1.9551, peak_db=-0.22058
-section ff_wcs: trim_low=5.6666e+05..1.0761e+06, trim_high=1.834e+06..3.4577e+06, code=5, vreg_v=1.2886, section_low=9.3879e+05, section_high=3.0162e+06, centre_mhz=1.9775, peak_db=-0.46464
-row section_centre_frequency, met: 1.81393 MHz (at least 1.8, at most 2.2) at ss_hot; 6 values from 1.8139 to 1.9811
+section ss_cold_high: trim_low=4.1173e+05..1.3927e+06, trim_high=1.2824e+06..4.2997e+06, code=4, vreg_v=1.2203, section_low=9.7335e+05, section_high=3.0107e+06, centre_mhz=1.992, peak_db=-0.23348
+section ff_hot_low: trim_low=6.9328e+05..1.3135e+06, trim_high=2.2315e+06..4.1948e+06, code=3, vreg_v=1.1502, section_low=9.6949e+05, section_high=3.1017e+06, centre_mhz=2.0356, peak_db=-0.44617
+section ff_cold: trim_low=9.1981e+05..2.0494e+06, trim_high=2.8974e+06..6.439e+06, code=0, vreg_v=0.94308, section_low=9.1988e+05, section_high=2.8972e+06, centre_mhz=1.9086, peak_db=-0.34994
+section ss_hot: trim_low=3.7579e+05..9.0298e+05, trim_high=1.1968e+06..2.8274e+06, code=7, vreg_v=1.4263, section_low=9.0307e+05, section_high=2.8273e+06, centre_mhz=1.8652, peak_db=-0.3005
+section ss_bcs: trim_low=4.8998e+05..1.6514e+06, trim_high=1.5191e+06..5.0756e+06, code=3, vreg_v=1.1503, section_low=9.8449e+05, section_high=3.0347e+06, centre_mhz=2.0096, peak_db=-0.21665
+section ff_wcs: trim_low=5.8335e+05..1.1064e+06, trim_high=1.8863e+06..3.5537e+06, code=5, vreg_v=1.2892, section_low=9.6566e+05, section_high=3.1002e+06, centre_mhz=2.033, peak_db=-0.4611
+row section_centre_frequency, met: 1.86516 MHz (at least 1.8, at most 2.2) at ss_hot; 6 values from 1.8652 to 2.0356
 Not a sign-off. Extracted netlists; runs in build/crossings/section/spec
 ```
