@@ -19,56 +19,91 @@ is what sets this design apart.
 ```
 
 Every block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv, sg13_hv, rppd,
-cap_cmim). The whole channel is simulated at transistor level in ngspice.
+cap_cmim). The complex-pole section (okefa_section: four ladder cells, four cross-coupling cells
+and the node capacitors) is drawn in Magic by layout/okefa_section.tcl, and its extracted netlist
+stands in for all three sections of the filter in every channel bench. The other blocks are
+simulated as schematics with estimated wire loads. The whole channel is simulated at transistor
+level in ngspice.
+
+The trim covers process and temperature with the cells at a low overdrive, where G at a fixed
+supply moves about 1.2 times from -40 to 85 C. The regulator reaches below its 1.1 V reference,
+because a follower loop holds vref across an rppd resistor and feeds that current into the divider
+tap, so the eight codes run from 0.94 V to 1.42 V in steps of 69 mV and follow no resistor corner.
+The TIAs have no switch in the high-range feedback path, and the low range adds Rf/9 through a
+thick-oxide switch whose gate a level shifter drives to vdd33.
 
 ## Results
 
-Figures are from the transistor schematic with estimated wire loads. Nothing is drawn or extracted
-yet, and the Verilog-A model does not exist yet. Every figure below was made by the sign-off run
-that `.ci/run` makes on a clean clone (`signoff run signoff/okefa.toml`, report in
-build/signoff/okefa/spec/table.md), and the mismatch figures by its 16 fixed-seed samples at tt.
-That run ends SIGNOFF OPEN, because the rows on signoff/pending are not met or not built. Only
-SIGNOFF PASS is a sign-off.
+Every figure in the tables below was made by the sign-off run of `.ci/run` on a clean clone of
+commit 591dfe1 with an empty HOME (`signoff run signoff/okefa.toml`, report in
+build/signoff/okefa/spec/table.md). The mismatch figures come from its 16 fixed-seed samples at tt.
+Each channel figure is from transistors, with the extracted section and the other blocks as
+schematics. The report's netlist column reads "schematic" for them, because the other blocks are.
+The run ends SIGNOFF OPEN, because the Verilog-A model and its rows are not built yet (signoff/pending).
+Only SIGNOFF PASS is a sign-off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection at 2 MHz | at least 30 dB | 35.8 dB | 36.2 dB | 35.6 dB | irr |
-| image rejection, worst of 16 mismatch samples | at least 26 dB | 34.6 dB (sample 4) | | | irr |
-| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 40.8 dB (sample 5) | | | irr |
-| centre frequency after trim | 1.8 to 2.2 MHz | 2.038 MHz | 2.017 MHz | 2.034 MHz | ac |
-| trim code chosen | | 4 | 4 | 3 | ac |
-| transimpedance, high range | 78.5 to 81.5 dBOhm at tt | 80.28 dBOhm | 88.37 dBOhm | 78.06 dBOhm | ac |
-| range step | 19 to 21 dB | 20.23 dB | 19.94 dB | 20.40 dB | ac |
-| input noise, high range | at most 8 pA/rtHz | 6.32 | 3.06 | **8.81, missed** | noise |
-| input noise, low range (stretch) | at most 40 pA/rtHz | 53.7 | 17.7 | 80.6 | noise |
-| TIA phase margin, high range | at least 50 deg | 82.3 deg | 86.8 deg | 79.0 deg | tia_loop |
-| TIA phase margin, low range | at least 50 deg | 82.3 deg | 85.7 deg | 77.6 deg | tia_loop |
-| TIA common-mode phase margin | at least 50 deg | 60.8 deg | 62.9 deg | 62.9 deg | tia_loop |
-| regulator phase margin, worst code | at least 50 deg | 81.6 deg | 81.1 deg | 81.7 deg | regulator_loop |
-| output common mode settled after enable | at most 5 us | 1.10 us | 1.26 us | 0.90 us | startup |
-| total power | at most 6 mW at tt | 5.88 mW | | | power |
+| image rejection at 2 MHz | at least 30 dB | 36.25 dB | 35.72 dB | 36.04 dB | irr |
+| image rejection, worst of 16 mismatch samples | at least 26 dB | 35.16 dB (sample 13) | | | irr |
+| centre frequency after trim | 1.8 to 2.2 MHz | 1.949 MHz | 2.085 MHz | 1.947 MHz | ac |
+| trim code chosen | | 3 | 4 | 2 | ac |
+| transimpedance, high range | 78.5 to 81.5 dBOhm at tt | 80.01 dBOhm | 80.96 dBOhm | 78.89 dBOhm | ac |
+| range step | 19 to 21 dB | 20.12 dB | 20.07 dB | 20.19 dB | ac |
+| input noise, high range | at most 8 pA/rtHz | 5.95 | 4.51 | 7.52 | noise |
+| input noise, low range (stretch) | at most 40 pA/rtHz | 53.2 | 39.1 | 69.4 | noise |
+| TIA phase margin, high range | at least 50 deg | 81.2 deg | 85.4 deg | 76.8 deg | tia_loop |
+| TIA phase margin, low range | at least 50 deg | 69.6 deg | 69.9 deg | 65.2 deg | tia_loop |
+| TIA common-mode phase margin, both ranges | at least 50 deg | 59.9 deg | 60.8 deg | 62.2 deg | tia_loop |
+| regulator phase margin, worst code | at least 50 deg | 79.1 deg | 77.5 deg | 79.6 deg | regulator_loop |
+| output common mode settled after enable | at most 5 us | 1.03 us | 1.22 us | 0.82 us | startup |
+| total power | at most 6 mW at tt | 4.57 mW | | | power |
 | model against transistors | at most 2 dB | not built | | | model |
 | output 1 dB compression (stretch) | at least 400 mVpp | not built | | | model_linearity |
 
-The transimpedance row holds at tt only. It moves with the rppd corner (10% each way) and with
-the series switches of the feedback network, and at ff_hot the lower gain refers the filter noise to
-a larger input current. That is why the high-range noise misses at ff_hot, and the row stands on
-the pending list with its figure. The low-range noise is a stretch row that gates nothing.
+The low-range noise is a stretch row that gates nothing. The filter's noise referred to a tenth of
+the transimpedance keeps it above 40 pA/rtHz except at ss_cold.
 
-The project holds some figures of its own, so that faults found in the design review stay covered.
+The project holds figures of its own, so that the faults found in the design review stay covered.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vreg peak at enable, trimmed code | at most 1.5 V | 1.314 V | 1.316 V | 1.269 V | startup |
-| vreg peak at enable, code 7 | at most 1.5 V | 1.447 V | 1.448 V | 1.446 V | startup |
-| filter output common mode against vcm | at most 50 mV | 0.7 mV | 2.4 mV | 0.9 mV | startup |
-| TIA output common mode against vcm, both ranges | at most 50 mV | 8.4 mV | 6.3 mV | 13.5 mV | startup |
-| Nauta cell DC gain at the unit-G supply | at least 34 dB | 40.3 dB | 44.1 dB | 37.2 dB | nauta_cell |
-| Nauta cell output conductance, worst of 16 samples | above 0 | 0.28 uS (sample 1) | | | nauta_cell |
+| transimpedance, high range, every corner | 78 to 82 dBOhm | 80.01 dBOhm | 80.96 dBOhm | 78.89 dBOhm | ac |
+| centre frequency after trim at -40 C | 1.8 to 2.2 MHz | 2.051 MHz | 2.085 MHz | 2.014 MHz | ac |
+| centre frequency after trim at 85 C | 1.8 to 2.2 MHz | 2.038 MHz | 1.947 MHz | 1.947 MHz | ac |
+| AC image rejection at -40 C and 85 C, worst | at least 30 dB | 35.61 dB | 35.53 dB | 35.86 dB | ac |
+| wanted over converted image | at least 30 dB | 58.1 dB | 59.4 dB | 57.3 dB | irr |
+| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 46.5 dB (sample 11) | | | irr |
+| total power, worst of 16 mismatch samples | at most 5.7 mW | 4.70 mW (sample 3) | | | power |
+| vreg peak at enable, trimmed code | at most 1.5 V | 1.147 V | 1.218 V | 1.077 V | startup |
+| vreg peak at enable, code 7 | at most 1.5 V | 1.421 V | 1.423 V | 1.418 V | startup |
+| filter output common mode against vcm | at most 50 mV | 1.0 mV | 2.4 mV | 0.3 mV | startup |
+| TIA output common mode against vcm, both ranges | at most 50 mV | 5.5 mV | 4.4 mV | 8.7 mV | startup |
+| Nauta cell DC gain at the unit-G supply | at least 34 dB | 37.1 dB | 39.5 dB | 35.0 dB | nauta_cell |
+| Nauta cell output conductance, worst of 16 samples | above 0 | 0.52 uS (sample 2) | | | nauta_cell |
 | common mode left 1 us after an I and Q kick | at most 1 mV | below 1e-6 mV | below 1e-6 mV | below 1e-6 mV | filter_cm |
-| trim step, smallest and largest | 35 to 55 mV | 44.5, 44.6 mV | 44.5, 44.6 mV | 44.5, 44.5 mV | regulator_codes |
+| trim step, smallest and largest | 62 to 76 mV | 69.0, 69.1 mV | 69.0, 69.2 mV | 68.9, 69.0 mV | regulator_codes |
+| offset loop phase margin | at least 50 deg | 84.6 deg | 85.0 deg | 84.1 deg | regulator_loop |
 | vdd less the ibias pin voltage | at least 0.3 V | 0.80 V | 0.62 V | 0.98 V | reg_bias |
-| TIA input pair Vds above saturation | above 0 | 339 mV | 169 mV | 477 mV | tia_alone |
+| TIA input pair Vds above saturation | above 0 | 386 mV | 280 mV | 524 mV | tia_alone |
+
+The drawn section is signed off on its own in signoff/okefa_section.toml by the same run, which
+ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
+extraction for the section and the Nauta cell it places, and the planted layout fault caught.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| centre of the section alone after trim, extracted | 1.8 to 2.2 MHz | 2.082 MHz | 1.996 MHz | 2.034 MHz | section |
+| section area, drawn | | 41,795 um2 | | | layout |
+| Nauta cell area, drawn | | 428.7 um2 | | | layout |
+
+Six crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low
+supplies, fast and cold, slow and hot, and each process corner with the other corner's passives)
+were run outside CI by `make crossings`, and every row there is met. doc/crossings.md holds every
+figure and the command that made it. The centre after trim lies from 1.94 to 2.12 MHz over those
+crossings at -40 C and 85 C, and the section alone from 1.87 to 2.04 MHz.
+
+![Layout of okefa_section](doc/okefa_section.png)
 
 ## Pins
 
@@ -79,12 +114,12 @@ The project holds some figures of its own, so that faults found in the design re
 | vdd | supply | 1.08 to 1.32 V | core supply of the TIAs and the bias |
 | vdd33 | supply | 3.0 to 3.6 V | regulator supply |
 | vss | ground | 0 V | |
-| vref | input | 1.1 V | regulator reference, draws no DC current |
+| vref | input | 1.1 V | regulator reference, draws no DC current (gates only) |
 | ibias | input | below vdd - 0.3 V | bias current of 10 uA into the pin |
 | en | input | 0 or vdd | high enables the channel |
 | range | input | 0 or vdd | high selects the high range (80 dBOhm), low the low range (60 dBOhm) |
 | trim2, trim1, trim0 | input | 0 or vdd | trim code 0 to 7, a higher code gives a higher vreg and centre frequency |
-| vreg | output | 1.14 to 1.45 V | filter supply, for observation only |
+| vreg | output | 0.94 to 1.42 V | filter supply, for observation only |
 
 The complex output is z = I + jQ with I = v(ioutp) - v(ioutn) and Q = v(qoutp) - v(qoutn). A tone at
 positive frequency has I leading Q by 90 degrees.
@@ -97,19 +132,29 @@ imports (numpy and pytest) first.
 | Command | What it does |
 |---|---|
 | `make irr` | trim search and the acceptance transient at typical, printing the trim code and the rejection |
-| `make check` | the tests of the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make check` | the tests of the measurement code, the drawn section's Magic views from its script, then `signoff run` on every configuration in signoff/ |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints signoff/pending, the list of
 what is not met or not built yet, before the sign-off. `signoff run` ends with SIGNOFF OPEN while
 that list has rows, and only SIGNOFF PASS is signed off.
 
+Other targets, not run by CI:
+
+| Command | What it does |
+|---|---|
+| `make layout` | the section's Magic views (layout/*.mag, layout/okefa_section.gds) from layout/okefa_section.tcl |
+| `make picture` | doc/okefa_section.png from the section's GDS, through KLayout |
+| `make crossings` | every block's shortest bench at the crossings, written to doc/crossings.md |
+
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off of every row over corners, mismatch and planted faults; required |
+| signoff | sign-off of every row over corners, mismatch and planted faults, and DRC, LVS and extraction of the drawn section; required |
 | ngspice 45 | every simulation |
-| IHP SG13G2 PDK under $PDK_ROOT | device models |
+| Magic | the section's layout from its script, and its extraction through signoff |
+| KLayout, netgen | DRC with the kit's deck and LVS, through signoff; the layout picture |
+| IHP SG13G2 PDK under $PDK_ROOT | device models, device generators and rule decks |
 | Python 3 with numpy and pytest | measurement code and its tests |
 | GNU make, patch | the two commands, and planted faults |
 
@@ -118,8 +163,9 @@ that list has rows, and only SIGNOFF PASS is signed off.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit per block, and the channel okefa |
-| benches/ | ngspice testbenches, and in lib/ the channel harness, the trim search and the loop-gain margin |
+| benches/ | ngspice testbenches, in lib/ the channel harness, the trim search and the loop-gain margin, and the crossings configurations and script |
 | okefa/ | measurement code: raw-file reader, complex FFT, AC and noise arithmetic |
 | tests/ | tests of the measurement code and the trim search, their cases, and the planted faults |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table and the record of design failures |
+| layout/ | the section's Magic script and the script of its picture |
+| signoff/ | the configurations of the channel and the drawn section, the copies of the locked limits and the pending list |
+| doc/ | design review table, record of design failures, crossings run and the layout picture |
