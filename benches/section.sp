@@ -1,8 +1,5 @@
 okefa drawn section alone, complex pole centre after trim
 .param trim_code=3 q_phase=-90
-.param trim_bit0={trim_code-2*floor(trim_code/2)}
-.param trim_bit1={floor(trim_code/2)-2*floor(trim_code/4)}
-.param trim_bit2={floor(trim_code/4)}
 
 .include ../circuits/okefa_bias.spice
 .include ../circuits/okefa_regulator.spice
@@ -25,13 +22,7 @@ xregulator vref trim2 trim1 trim0 ib_reg vreg vdd vdd33 0 okefa_regulator
 rtia_i vdd ib_tia_i 1k
 rtia_q vdd ib_tia_q 1k
 
-* trim pins through 1 kohm
-vtrim0 trim0_drive 0 {vdd*trim_bit0}
-rtrim0 trim0_drive trim0 1k
-vtrim1 trim1_drive 0 {vdd*trim_bit1}
-rtrim1 trim1_drive trim1 1k
-vtrim2 trim2_drive 0 {vdd*trim_bit2}
-rtrim2 trim2_drive trim2 1k
+.include lib/trim_pins.inc
 
 * input common mode from a replica of the input inverter, as the filter makes vcm
 xrep_n vcm vcm 0 0 sg13_lv_nmos w=1.75u l=3u ng=1

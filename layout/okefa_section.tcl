@@ -298,18 +298,13 @@ set vss_left [expr {$row_left - 2.5}]
 set vss_right [expr {$row_right + 2.5}]
 set vreg_left [expr {$row_left - 1.5}]
 set vreg_right [expr {$row_right + 1.5}]
-foreach y [list 0 $row_a_top] {
-    paint_box metal1 [expr {$vss_left - 0.3}] [expr {$y - 0.08}] [expr {$vss_right + 0.3}] [expr {$y + 0.08}]
-    foreach x [list $vss_left $vss_right] {
-        paint_box metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        via via1 $x $y
-    }
-}
-foreach y [list $pmos_top $pmos_a_bottom] {
-    paint_box metal1 [expr {$vreg_left - 0.3}] [expr {$y - 0.08}] [expr {$vreg_right + 0.3}] [expr {$y + 0.08}]
-    foreach x [list $vreg_left $vreg_right] {
-        paint_box metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        via via1 $x $y
+foreach {left right rails} [list $vss_left $vss_right [list 0 $row_a_top] $vreg_left $vreg_right [list $pmos_top $pmos_a_bottom]] {
+    foreach y $rails {
+        paint_box metal1 [expr {$left - 0.3}] [expr {$y - 0.08}] [expr {$right + 0.3}] [expr {$y + 0.08}]
+        foreach x [list $left $right] {
+            paint_box metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            via via1 $x $y
+        }
     }
 }
 foreach x [list $vss_left $vss_right] {

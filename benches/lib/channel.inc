@@ -1,9 +1,6 @@
 * channel under test with its bench source, load and pin drivers
 .param trim_code=3 range_high=1 q_phase=-90 ac_i=1 ac_q=1 tone_pos=0 tone_neg=0 f_if=2e6
 .param en_low={vdd} en_delay=1u
-.param trim_bit0={trim_code-2*floor(trim_code/2)}
-.param trim_bit1={floor(trim_code/2)-2*floor(trim_code/4)}
-.param trim_bit2={floor(trim_code/4)}
 
 .include ../../circuits/okefa_filter.spice
 .include ../../circuits/okefa.spice
@@ -22,12 +19,7 @@ ven en_drive 0 pulse({en_low} {vdd} {en_delay} 10n 10n 1 2)
 ren en_drive en 1k
 vrange range_drive 0 {vdd*range_high}
 rrange range_drive range 1k
-vtrim0 trim0_drive 0 {vdd*trim_bit0}
-rtrim0 trim0_drive trim0 1k
-vtrim1 trim1_drive 0 {vdd*trim_bit1}
-rtrim1 trim1_drive trim1 1k
-vtrim2 trim2_drive 0 {vdd*trim_bit2}
-rtrim2 trim2_drive trim2 1k
+.include trim_pins.inc
 
 * mixer model per branch, floating, 2 kohm per pin to a common node, noiseless
 rmixer_ip iinp mixer_i 2k noisy=0
