@@ -36,7 +36,8 @@ thick-oxide switch whose gate a level shifter drives to vdd33.
 
 Every figure in the tables below was made by the sign-off run of `.ci/run` on a clean clone of
 commit 591dfe1 with an empty HOME (`signoff run signoff/okefa.toml`, report in
-build/signoff/okefa/spec/table.md). The mismatch figures come from its 16 fixed-seed samples at tt.
+build/signoff/okefa/spec/table.md). The same run on bd9fe68, whose changes since touch no circuit,
+gave every figure the same. The mismatch figures come from its 16 fixed-seed samples at tt.
 Each channel figure is from transistors, with the extracted section and the other blocks as
 schematics. The report's netlist column reads "schematic" for them, because the other blocks are.
 The run ends SIGNOFF OPEN, because the Verilog-A model and its rows are not built yet (signoff/pending).
