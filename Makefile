@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup irr check test signoff layout picture crossings
+.PHONY: setup irr check test signoff layout model picture crossings
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -9,12 +9,21 @@ setup:
 irr: setup
 	signoff sim signoff/okefa.toml irr --corner tt --samples 0
 
-# tests, the drawn section, then sign-off of every configuration
-check: setup test layout signoff
+# tests, the drawn section and the model, then sign-off of every configuration
+check: setup test layout model signoff
 
 # the section's Magic views, from its script
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/okefa_section.tcl
+
+# the Verilog-A model, compiled from source
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # picture of the section for the docs, not run by CI
 picture: layout

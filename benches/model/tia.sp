@@ -1,0 +1,50 @@
+okefa_tia characterised for the model: transimpedance, input and output impedance, swing
+* The deck above this body sets vcm_level, the filter's trip point at the chosen supply.
+.param range_high=1
+vdd vdd 0 {vdd}
+vdd33 vdd33 0 {vdd33}
+vrange range 0 {vdd*range_high}
+vcm vcm 0 {vcm_level}
+iib ib 0 10u
+xtia inp inn outp outn vcm range ib vdd vdd33 0 okefa_tia
+
+* a current pushed into inp and drawn from inn, and one into the outputs for their impedance
+iin inn inp dc 0 ac 1
+iout outn outp dc 0 ac 0
+
+* filter input load, two input cells and the wire
+cload_p outp 0 0.54p
+cload_n outn 0 0.54p
+
+.control
+foreach level 1 0
+  alterparam range_high = $level
+  reset
+  alter @iin[acmag] = 1
+  alter @iout[acmag] = 0
+  ac lin 1 2meg 2meg
+  let zt = v(outp) - v(outn)
+  let zin = v(inp) - v(inn)
+  let zt_re = real(zt)
+  let zt_im = imag(zt)
+  let zin_re = real(zin)
+  let zin_im = imag(zin)
+  echo "tia range_high $level zt_re $&zt_re zt_im $&zt_im zin_re $&zin_re zin_im $&zin_im"
+  alter @iin[acmag] = 0
+  alter @iout[acmag] = 1
+  ac lin 1 2meg 2meg
+  let zout = mag(v(outp) - v(outn))
+  echo "tia range_high $level zout $&zout"
+
+  * differential output against a slow input current, out to where the output stage runs out
+  alter @iout[acmag] = 0
+  dc iin -300u 300u 5u
+  let swing = v(outp) - v(outn)
+  if $level = 1
+    wrdata tia_swing_high.txt swing
+  else
+    wrdata tia_swing_low.txt swing
+  end
+end
+.endc
+.end

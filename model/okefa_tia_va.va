@@ -1,0 +1,44 @@
+// Transimpedance amplifier of the okefa channel, as its equations.
+//
+// The closed loop takes the input current iin through its input resistance rin, and gives a
+// differential output of rt iin behind the loop's dominant pole fp. The output stage runs out of
+// current at an input of ilim. The outputs sit about vcm behind the
+// closed-loop output resistance. Each figure has a value for each gain range, measured by the
+// TIA bench at the corner.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module okefa_tia_va(inp, inn, outp, outn, vcm, range, vss);
+    inout inp, inn, outp, outn, vcm, range, vss;
+    electrical inp, inn, outp, outn, vcm, range, vss;
+    electrical x;
+
+    parameter real vswitch = 0.6;                        // range threshold, V
+    parameter real rt_high = 11e3, rt_low = 1.1e3;       // transimpedance, Ohm
+    parameter real fp_high = 100e6, fp_low = 60e6;       // dominant pole, Hz
+    parameter real rin_high = 80, rin_low = 55;          // input resistance, Ohm
+    parameter real ilim_high = 100e-6, ilim_low = 85e-6; // input current at the output's limit, A
+    parameter real sharp_high = 8, sharp_low = 8;        // how sharply the output stage limits
+    parameter real rout = 28;                            // output resistance per side, Ohm
+
+    real rt, fp, rin, ilim, sharp, iin, limited;
+
+    analog begin
+        if (V(range, vss) > vswitch) begin
+            rt = rt_high; fp = fp_high; rin = rin_high; ilim = ilim_high; sharp = sharp_high;
+        end else begin
+            rt = rt_low; fp = fp_low; rin = rin_low; ilim = ilim_low; sharp = sharp_low;
+        end
+
+        iin = V(inp, inn)/rin;
+        I(inp, inn) <+ iin;
+
+        // V(x) (1 + s/(2 pi fp)) = rt iin, limited where the output stage runs out of current
+        limited = iin/pow(1 + pow(abs(iin/ilim), sharp), 1/sharp);
+        I(x, vss) <+ V(x, vss) - rt*limited;
+        I(x, vss) <+ ddt(V(x, vss))/(2*`M_PI*fp);
+
+        I(outp, vss) <+ (V(outp, vss) - V(vcm, vss) - V(x, vss)/2)/rout;
+        I(outn, vss) <+ (V(outn, vss) - V(vcm, vss) + V(x, vss)/2)/rout;
+    end
+endmodule
