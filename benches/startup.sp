@@ -47,6 +47,7 @@ foreach startup_case 1 2
     echo "tia_cm_error_mv = $&tia_error_i"
     echo "tia_cm_error_mv = $&tia_error_q"
   else
+    write startup.raw v(vreg) cm_i cm_q
     echo "cm_settle_us = $&cm_settle_i"
     echo "cm_settle_us = $&cm_settle_q"
     echo "vreg_peak_v = $&vreg_peak"
