@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup irr check test signoff layout picture crossings
+.PHONY: setup irr check test signoff layout picture crossings datasheet
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,3 +31,8 @@ signoff:
 # every block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup layout
 	benches/crossings.sh > doc/crossings.md
+
+# datasheet curves from the last sign-off run, and the area estimate, outside CI
+datasheet: setup
+	python3 doc/plots.py
+	python3 -m okefa.area
