@@ -1,10 +1,3 @@
-// Transimpedance amplifier of the okefa channel, as its equations.
-//
-// The closed loop takes the input current iin through its input resistance rin, and gives a
-// differential output of rt iin behind the loop's dominant pole fp. The output stage runs out of
-// current at an input of ilim. The outputs sit about vcm behind the
-// closed-loop output resistance. Each figure has a value for each gain range, measured by the
-// TIA bench at the corner.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -13,13 +6,13 @@ module okefa_tia_va(inp, inn, outp, outn, vcm, range, vss);
     electrical inp, inn, outp, outn, vcm, range, vss;
     electrical x;
 
-    parameter real vswitch = 0.6;                        // range threshold, V
-    parameter real rt_high = 11e3, rt_low = 1.1e3;       // transimpedance, Ohm
-    parameter real fp_high = 100e6, fp_low = 60e6;       // dominant pole, Hz
-    parameter real rin_high = 80, rin_low = 55;          // input resistance, Ohm
-    parameter real ilim_high = 100e-6, ilim_low = 85e-6; // input current at the output's limit, A
-    parameter real sharp_high = 8, sharp_low = 8;        // how sharply the output stage limits
-    parameter real rout = 28;                            // output resistance per side, Ohm
+    parameter real vswitch = 0.6;
+    parameter real rt_high = 11e3, rt_low = 1.1e3;
+    parameter real fp_high = 100e6, fp_low = 60e6;
+    parameter real rin_high = 80, rin_low = 55;
+    parameter real ilim_high = 100e-6, ilim_low = 85e-6;
+    parameter real sharp_high = 8, sharp_low = 8;
+    parameter real rout = 28;
 
     real rt, fp, rin, ilim, sharp, iin, limited;
 
@@ -33,8 +26,10 @@ module okefa_tia_va(inp, inn, outp, outn, vcm, range, vss);
         iin = V(inp, inn)/rin;
         I(inp, inn) <+ iin;
 
-        // V(x) (1 + s/(2 pi fp)) = rt iin, limited where the output stage runs out of current
+        // the output stage stops following at an input of ilim
         limited = iin/pow(1 + pow(abs(iin/ilim), sharp), 1/sharp);
+
+        // dominant pole: V(x) (1 + s/(2 pi fp)) = rt limited
         I(x, vss) <+ V(x, vss) - rt*limited;
         I(x, vss) <+ ddt(V(x, vss))/(2*`M_PI*fp);
 

@@ -187,6 +187,33 @@ between the sections added capacitance at every node, and the section alone read
 code 7 at ss, 85 C with wcs passives (make crossings). Fix: node capacitor units of 26.8 um in
 place of 27.22 um, in the section and at the inductor node, which centres tt at code 3.
 
+## Model
+
+**Operating point of the model channel all NaN.** The fifth-order output term was written as
+pow(vo, 5), which OpenVAF evaluates as exp(5 ln vo), so every negative vo gave NaN. Fix: the
+term is a plain product.
+
+**Model trim search stuck on one code.** The cells' supply current was a constant sink on vreg, so
+during the Newton iterations of an operating point vreg could be pulled below ground and the
+search at some codes failed silently and kept the previous code's response. Fix: the fitted
+figures hold inside the fitted supply range only, and the supply current falls to zero with vreg
+below it. Every code then converges, and the model centres at 1.950 MHz at code 3 at tt against
+1.949 MHz on the transistors.
+
+**A .control section that arrives through .include ran out of order.** The model bench first
+included benches/irr.sp's trim search by .include from a deck written in its run folder, and
+ngspice ran the loop with the same code eight times and the search again after the transient.
+Fix: the bench writes the project's includes in place, as the sign-off does for its own decks.
+
+**Output compression of the low range at 172 mVpp.** The stretch row asks for 400 mVpp. The TIA's
+DC transfer folds at an input of 78 uA in the low range (105 uA in the high range), where its
+class-AB output stage stops following, and the low range needs about 180 uA per side at the
+output for 400 mVpp across Rf/9. The model carries this as an input current limit fitted to the
+TIA bench's DC sweep. Not fixed, because the row gates nothing. The fix would be a TIA output
+stage that follows to 180 uA per side. The high range reaches 480 mVpp at tt, 709 at ss_cold and
+350 at ff_hot, where the filter's cells compress first (`signoff sim signoff/okefa.toml
+model_linearity` at each corner on a9c2fb6).
+
 ## Checks made on the way
 
 rppd makes noise in .noise: a 2.62 kOhm rppd (w = 2 um, l = 20 um) into an open circuit gave
