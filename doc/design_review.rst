@@ -158,3 +158,13 @@ a six-node model of the ladder with ideal transconductors.
      - The search runs from 0.70 V, and a search that finds nothing prints no figure and exits
        with code 1, which voids the run.
      - cell_gain (a void run fails the row), crossings
+   * - 24
+     - At enable, vreg dips to -0.22 V at tt, -0.29 V at ss_cold and -0.12 V at ff_hot for about
+       0.2 us, because the 3.75 pF Miller capacitor couples the pass gate's fall from 3.3 V to
+       2.77 V into vreg before the pass device conducts (startup bench, trimmed code; vreg and
+       the gate read from a rerun of its deck at tt).
+     - minor
+     - None yet. The dip forward biases the n-well of the filter cells by at most 0.29 V for
+       0.2 us, and the current that it passes was not simulated. A fix would hold vreg at ground
+       until the pass gate has fallen.
+     - startup.png of the datasheet; no row holds it
