@@ -222,8 +222,10 @@ def model_parameters(folder):
     return model_netlist(folder, cell, tia)
 
 
-def channel_run(folder, name, netlist, deck):
-    output = ngspice(folder, name, f"okefa {name}\n{header()}.include {netlist}\n" + body(deck))
+def channel_run(folder, name, netlist, deck, control=""):
+    """Run a channel deck on a netlist, with the control lines given ahead of its own."""
+    preamble = f".control\n{control}.endc\n" if control else ""
+    output = ngspice(folder, name, f"okefa {name}\n{header()}.include {netlist}\n{preamble}" + body(deck))
     codes = [line.split("=")[1] for line in output.splitlines() if line.startswith("code =")]
     if len(codes) != 1:
         raise BenchError(f"{name}: the trim search chose no code")
@@ -267,23 +269,28 @@ def compression(levels, outputs):
     return 10 ** ((output_db[0] + fraction * (output_db[1] - output_db[0])) / 20)
 
 
+def wanted_levels(run, range_level):
+    """Wanted tone levels of a linearity run in one range, and the wanted bin at each, in rising order."""
+    levels, outputs = [], []
+    for path in sorted(glob.glob(os.path.join(run, f"linearity_{range_level}_*.raw"))):
+        amplitude = float(path.rsplit("_", 1)[1].removesuffix("u.raw")) * 1e-6
+        time, output = spectrum.complex_output(rawfile.read(path))
+        wanted, _ = spectrum.tone_bins(time, output, 2e6, 10)
+        levels.append(amplitude)
+        outputs.append(abs(wanted))
+    order = np.argsort(levels)
+    if len(levels) < 5:
+        raise BenchError(f"the linearity run wrote {len(levels)} levels with range_high={range_level}")
+    return np.array(levels)[order], np.array(outputs)[order]
+
+
 def linearity(folder):
     netlist = model_parameters(folder)
     run = os.path.join(folder, "linearity")
     code, _ = channel_run(run, "linearity", netlist, os.path.join(BENCHES, "model", "linearity.sp"))
     show("code", code)
     for range_level, name in ((1, "high"), (0, "low")):
-        levels, outputs = [], []
-        for path in sorted(glob.glob(os.path.join(run, f"linearity_{range_level}_*.raw"))):
-            amplitude = float(path.rsplit("_", 1)[1].removesuffix("u.raw")) * 1e-6
-            time, output = spectrum.complex_output(rawfile.read(path))
-            wanted, _ = spectrum.tone_bins(time, output, 2e6, 10)
-            levels.append(amplitude)
-            outputs.append(abs(wanted))
-        order = np.argsort(levels)
-        levels, outputs = np.array(levels)[order], np.array(outputs)[order]
-        if len(levels) < 5:
-            raise BenchError(f"the {name} range wrote {len(levels)} levels")
+        levels, outputs = wanted_levels(run, range_level)
 
         # the complex amplitude of the wanted bin is the differential peak, so twice it is peak to peak
         show("p1db_out_mvpp", 2 * compression(levels, outputs) * 1e3)
