@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup irr check test signoff layout model picture crossings
+.PHONY: setup irr check test signoff layout model picture crossings records
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,3 +40,11 @@ signoff:
 # every block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup layout
 	benches/crossings.sh > doc/crossings.md
+
+# long records on the model at three corners, written to doc/records.md, outside CI
+RECORD_CORNERS := tt ss_cold ff_hot
+
+records: setup layout model
+	python3 benches/records.py run $(RECORD_CORNERS)
+	python3 doc/record_plots.py $(RECORD_CORNERS)
+	python3 benches/records.py write $(RECORD_CORNERS)

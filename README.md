@@ -128,7 +128,7 @@ positive frequency has I leading Q by 90 degrees.
 ## Use
 
 Two commands do all the set-up and the work. Both install the Python packages that the project
-imports (numpy and pytest) first.
+imports (numpy, pytest and matplotlib) first.
 
 | Command | What it does |
 |---|---|
@@ -146,6 +146,7 @@ Other targets, not run by CI:
 | `make layout` | the section's Magic views (layout/*.mag, layout/okefa_section.gds) from layout/okefa_section.tcl |
 | `make picture` | doc/okefa_section.png from the section's GDS, through KLayout |
 | `make crossings` | every block's shortest bench at the crossings, written to doc/crossings.md |
+| `make records` | selectivity, two-tone, blocking and compression on the model at tt, ss_cold and ff_hot, and one two-tone level on the transistors at tt, written to doc/records.md with its plots |
 
 ## Tools
 
@@ -156,7 +157,7 @@ Other targets, not run by CI:
 | Magic | the section's layout from its script, and its extraction through signoff |
 | KLayout, netgen | DRC with the kit's deck and LVS, through signoff; the layout picture |
 | IHP SG13G2 PDK under $PDK_ROOT | device models, device generators and rule decks |
-| Python 3 with numpy and pytest | measurement code and its tests |
+| Python 3 with numpy, pytest and matplotlib | measurement code, its tests and the plots of the records |
 | GNU make, patch | the two commands, and planted faults |
 
 ## Files
@@ -164,9 +165,9 @@ Other targets, not run by CI:
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit per block, and the channel okefa |
-| benches/ | ngspice testbenches, in lib/ the channel harness, the trim search and the loop-gain margin, and the crossings configurations and script |
+| benches/ | ngspice testbenches, in lib/ the channel harness, the trim search and the loop-gain margin, and the configurations and scripts of the crossings and the records |
 | okefa/ | measurement code: raw-file reader, complex FFT, AC and noise arithmetic |
 | tests/ | tests of the measurement code and the trim search, their cases, and the planted faults |
 | layout/ | the section's Magic script and the script of its picture |
 | signoff/ | the configurations of the channel and the drawn section, the copies of the locked limits and the pending list |
-| doc/ | design review table, record of design failures, crossings run and the layout picture |
+| doc/ | design review table, record of design failures, crossings run, records on the model and the layout picture |
