@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STYLES = {"tt": ("-", "o"), "ss_cold": ("--", "s"), "ff_hot": (":", "^")}
 sys.path.insert(0, ROOT)
 from okefa.records import intercept  # noqa: E402
 
@@ -29,6 +30,17 @@ def figure():
     return plt.subplots(figsize=(6.4, 4.0), dpi=100)
 
 
+def save(fig, axes, name, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    fig.tight_layout()
+    fig.savefig(os.path.join(ROOT, "doc", f"{name}.png"))
+    plt.close(fig)
+
+
 def selectivity(corners):
     fig, axes = figure()
     for corner in corners:
@@ -36,46 +48,37 @@ def selectivity(corners):
         if data is None:
             continue
         frequency, gain = data[:, 0], data[:, 1]
-        axes.plot(frequency, gain - np.interp(2.0, frequency, gain), label=corner)
+        style, _ = STYLES.get(corner, ("-", "o"))
+        axes.plot(frequency, gain - np.interp(2.0, frequency, gain), linestyle=style, label=corner)
     for offset in (-8, -3, 7, 12):
         axes.axvline(offset, color="grey", linewidth=0.5, linestyle=":")
     axes.set_xlim(-15, 15)
     axes.set_ylim(-80, 5)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("response relative to +2 MHz (dB)")
-    axes.set_title("Complex response of the model channel, high range")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "doc", "selectivity.png"))
-    plt.close(fig)
+    save(fig, axes, "selectivity", "frequency (MHz)", "response relative to +2 MHz (dB)",
+         "Complex response of the model channel, high range")
 
 
 def two_tone(corners):
     fig, axes = figure()
-    levels = None
+    reach = []
     for corner in corners:
         data = curve(corner, "two_tone")
         if data is None:
             continue
         levels, product = data[:, 0], data[:, 4] * 1e-3
-        line, = axes.loglog(levels, product, marker="o", markersize=3, label=corner)
+        _, marker = STYLES.get(corner, ("-", "o"))
+        line, = axes.loglog(levels, product, marker=marker, markersize=3, label=corner)
 
         # 3:1 line through the lowest four levels, out to the intercept
         iip3, _ = intercept(levels, product)
-        reach = np.array([levels[0], iip3])
-        axes.loglog(reach, reach ** 3 / iip3 ** 2, color=line.get_color(), linewidth=0.7, linestyle="--")
-    if levels is not None:
-        reach = np.array([levels[0], 1e3])
-        axes.loglog(reach, reach, color="black", linewidth=0.7, label="tone level")
-    axes.set_xlabel("level per tone (uA peak)")
-    axes.set_ylabel("product at +2 MHz, input-referred (uA peak)")
-    axes.set_title("Tones at +7 and +12 MHz, model channel, high range")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "doc", "two_tone.png"))
-    plt.close(fig)
+        span = np.array([levels[0], iip3])
+        axes.loglog(span, span ** 3 / iip3 ** 2, color=line.get_color(), linewidth=0.7, linestyle="--")
+        reach += [levels[0], iip3]
+    if reach:
+        span = np.array([min(reach), max(reach)])
+        axes.loglog(span, span, color="black", linewidth=0.7, label="tone level")
+    save(fig, axes, "two_tone", "level per tone (uA peak)", "product at +2 MHz, input-referred (uA peak)",
+         "Tones at +7 and +12 MHz, model channel, high range")
 
 
 def main(argv):
