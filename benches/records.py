@@ -36,10 +36,11 @@ def run(corners):
     for corner in corners:
         line = command(corner)
         print(line, flush=True)
+        record = {"command": line, "commit": commit()}
         start = time.monotonic()
         with open(os.path.join(OUT, f"{corner}.log"), "w") as log:
             status = subprocess.run(line.split(), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
-        record = {"command": line, "status": status, "seconds": round(time.monotonic() - start), "commit": commit()}
+        record.update(status=status, seconds=round(time.monotonic() - start))
         with open(os.path.join(OUT, f"{corner}.json"), "w") as handle:
             json.dump(record, handle)
         print(f"{corner}: exit {status} after {record['seconds']} s", flush=True)
@@ -222,7 +223,7 @@ def write(corners):
         each blocker {only_value(values, "blocker_level_ua", 2)} uA peak per branch, 30 dB more. The wanted
         tone is run alone and then beside each blocker in turn. Each run is simulated for 10 us to settle
         and measured over the following 100 us, so its bins are 10 kHz apart. The table gives the loss of
-        the wanted tone's gain with the blocker present.""")
+        the wanted tone's gain with the blocker present, and a negative loss is a gain that rises.""")
     text += paragraph("""
         Devices make no noise in a transient run, so these runs give no noise figure and no
         desensitisation by reciprocal mixing or noise. The channel's noise comes from the noise bench on

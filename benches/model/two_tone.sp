@@ -1,4 +1,4 @@
-okefa model channel with equal tones at +7 and +12 MHz, whose third-order product lands on +2 MHz
+okefa channel with equal tones at +7 and +12 MHz, whose third-order product lands on +2 MHz
 .include ../lib/channel.inc
 .param two_tone=0
 ii_tone7 iinn iinp dc 0 sin(0 {two_tone} 7e6 0 0 90)
