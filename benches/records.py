@@ -225,9 +225,9 @@ def write(corners):
         and measured over the following 100 us, so its bins are 10 kHz apart. The table gives the loss of
         the wanted tone's gain with the blocker present, and a negative loss is a gain that rises.""")
     text += paragraph("""
-        Devices make no noise in a transient run, so these runs give no noise figure and no
-        desensitisation by reciprocal mixing or noise. The channel's noise comes from the noise bench on
-        the transistors.""")
+        Devices make no noise in a transient run, so these runs give no noise figure, and a blocker's
+        effect on the noise is not seen. The channel's noise comes from the noise bench on the
+        transistors.""")
     text += table(corners, values, BLOCKER, missing)
     text.append("")
 
