@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup irr check test signoff layout model picture crossings datasheet
+.PHONY: setup irr check test signoff layout model picture crossings datasheet records
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -45,3 +45,11 @@ crossings: setup layout
 datasheet: setup
 	python3 doc/plots.py
 	python3 -m okefa.area
+
+# long records on the model at three corners, written to doc/records.md, outside CI
+RECORD_CORNERS := tt ss_cold ff_hot
+
+records: setup layout model
+	python3 benches/records.py run $(RECORD_CORNERS)
+	python3 doc/record_plots.py $(RECORD_CORNERS)
+	python3 benches/records.py write $(RECORD_CORNERS)

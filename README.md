@@ -147,6 +147,7 @@ Other targets, not run by CI:
 | `make picture` | doc/okefa_section.png from the section's GDS, through KLayout |
 | `make crossings` | every block's shortest bench at the crossings, written to doc/crossings.md |
 | `make datasheet` | the curves in doc/ (response.png, spectrum.png, noise.png, startup.png) from the raw files that `signoff run` leaves in build/signoff/okefa/spec, and the area estimate of the blocks that are not drawn |
+| `make records` | selectivity, two-tone, blocking and compression on the model at tt, ss_cold and ff_hot, and one two-tone level on the transistors at tt, written to doc/records.md with its plots |
 
 ## Tools
 
@@ -157,7 +158,7 @@ Other targets, not run by CI:
 | Magic | the section's layout from its script, and its extraction through signoff |
 | KLayout, netgen | DRC with the kit's deck and LVS, through signoff; the layout picture |
 | IHP SG13G2 PDK under $PDK_ROOT | device models, device generators and rule decks |
-| Python 3 with numpy, pytest and matplotlib | measurement code and its tests, the datasheet curves |
+| Python 3 with numpy, pytest and matplotlib | measurement code and its tests, the plots of the datasheet and the records |
 | GNU make, patch | the two commands, and planted faults |
 
 ## Files
@@ -165,9 +166,10 @@ Other targets, not run by CI:
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit per block, and the channel okefa |
-| benches/ | ngspice testbenches, in lib/ the channel harness, the trim search and the loop-gain margin, and the crossings configurations and script |
-| okefa/ | measurement code: raw-file reader, complex FFT, AC and noise arithmetic, and the area estimate |
+| benches/ | ngspice testbenches, in lib/ the channel harness, the trim search and the loop-gain margin, in model/ the decks of the model benches, and the configurations and scripts of the crossings and the records |
+| model/ | the Verilog-A Nauta cell and TIA, and the model blocks that put them in the channel |
+| okefa/ | measurement code (raw-file reader, complex FFT, AC and noise arithmetic), the model benches, the records and the area estimate |
 | tests/ | tests of the measurement code and the trim search, their cases, and the planted faults |
 | layout/ | the section's Magic script and the script of its picture |
 | signoff/ | the configurations of the channel and the drawn section, the copies of the locked limits and the pending list |
-| doc/ | design review table, record of design failures, crossings run, the layout picture, and the datasheet curves with their script |
+| doc/ | datasheet, design review table, record of design failures, crossings run, records on the model, and the plots with their scripts |
