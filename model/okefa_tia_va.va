@@ -26,6 +26,10 @@ module okefa_tia_va(inp, inn, outp, outn, vcm, range, vss);
         iin = V(inp, inn)/rin;
         I(inp, inn) <+ iin;
 
+        // the feedback resistors hold the input common mode at the output one, vcm
+        I(inp, vss) <+ (V(inp, vss) + V(inn, vss) - 2*V(vcm, vss))/rt_high;
+        I(inn, vss) <+ (V(inp, vss) + V(inn, vss) - 2*V(vcm, vss))/rt_high;
+
         // the output stage stops following at an input of ilim
         limited = iin/pow(1 + pow(abs(iin/ilim), sharp), 1/sharp);
 

@@ -269,6 +269,11 @@ def compression(levels, outputs):
     return 10 ** ((output_db[0] + fraction * (output_db[1] - output_db[0])) / 20)
 
 
+def compression_input(levels, outputs):
+    """Input level at the 1 dB point: the output there over a gain 1 dB below the lowest level's."""
+    return compression(levels, outputs) / (outputs[0] / levels[0]) * 10 ** (1 / 20)
+
+
 def wanted_levels(run, range_level):
     """Wanted tone levels of a linearity run in one range, and the wanted bin at each, in rising order."""
     levels, outputs = [], []
@@ -294,7 +299,7 @@ def linearity(folder):
 
         # the complex amplitude of the wanted bin is the differential peak, so twice it is peak to peak
         show("p1db_out_mvpp", 2 * compression(levels, outputs) * 1e3)
-        show(f"p1db_in_{name}_ua", compression(levels, outputs) / (outputs[0] / levels[0]) * 1e6)
+        show(f"p1db_in_{name}_ua", compression_input(levels, outputs) * 1e6)
 
 
 BENCHES_BY_NAME = {"model": agreement, "model_alone": model_alone, "model_linearity": linearity}

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from okefa import channel, rawfile, spectrum
-from okefa.model import (BENCHES, BenchError, channel_run, compression, model_parameters, records, show,
-                         wanted_levels)
+from okefa.model import (BENCHES, BenchError, channel_run, compression, compression_input, model_parameters,
+                         records, show, wanted_levels)
 
 IF = 2e6
 DECKS = os.path.join(BENCHES, "model")
@@ -107,8 +107,7 @@ def two_tone(folder, netlist, gain):
     show("two_tone_highest_ua", levels[-1] * 1e6)
 
     # the tones' own 1 dB point shows that the sweep runs past compression
-    output = compression(levels, lower)
-    show("two_tone_p1db_ua", output / (lower[0] / levels[0]) * 10 ** (1 / 20) * 1e6)
+    show("two_tone_p1db_ua", compression_input(levels, lower) * 1e6)
     return code, rows
 
 
@@ -136,10 +135,9 @@ def output_compression(folder, netlist):
         levels, outputs = wanted_levels(run, range_level)
         output = compression(levels, outputs)
 
-        # twice the complex amplitude is the differential peak to peak, and the input is the one
-        # whose gain has fallen 1 dB
+        # twice the complex amplitude is the differential peak to peak
         show(f"p1db_out_{name}_mvpp", 2 * output * 1e3)
-        show(f"p1db_in_{name}_ua", output / (outputs[0] / levels[0]) * 10 ** (1 / 20) * 1e6)
+        show(f"p1db_in_{name}_ua", compression_input(levels, outputs) * 1e6)
     return code
 
 
