@@ -34,14 +34,16 @@ thick-oxide switch whose gate a level shifter drives to vdd33.
 
 ## Results
 
-Every figure in the tables below was made by the sign-off run of `.ci/run` on a clean clone of
-commit 591dfe1 with an empty HOME (`signoff run signoff/okefa.toml`, report in
-build/signoff/okefa/spec/table.md). The same run on bd9fe68, whose changes since touch no circuit,
-gave every figure the same. The mismatch figures come from its 16 fixed-seed samples at tt.
-Each channel figure is from transistors, with the extracted section and the other blocks as
-schematics. The report's netlist column reads "schematic" for them, because the other blocks are.
-The run ends SIGNOFF OPEN, because the Verilog-A model and its rows are not built yet (signoff/pending).
-Only SIGNOFF PASS is a sign-off.
+The product's datasheet is [doc/datasheet.md](doc/datasheet.md), and the long records on the
+model are in [doc/records.md](doc/records.md).
+
+Every figure in the tables below was made by `signoff run signoff/okefa.toml` on commit c65c0fb
+(report in build/signoff/okefa/spec/table.md), which ended SIGNOFF PASS. The mismatch figures
+come from its 16 fixed-seed samples at tt. Each channel figure is from transistors, with the
+extracted section and the other blocks as schematics, and each model figure from the Verilog-A
+channel fitted at the corner by the cell and TIA benches. The report's netlist column reads
+"schematic" for all of them, because the blocks other than the section are schematics. The two
+stretch rows (low-range noise and output compression) are printed as missed and gate nothing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -59,11 +61,15 @@ Only SIGNOFF PASS is a sign-off.
 | regulator phase margin, worst code | at least 50 deg | 79.1 deg | 77.5 deg | 79.6 deg | regulator_loop |
 | output common mode settled after enable | at most 5 us | 1.03 us | 1.22 us | 0.82 us | startup |
 | total power | at most 6 mW at tt | 4.57 mW | | | power |
-| model against transistors | at most 2 dB | not built | | | model |
-| output 1 dB compression (stretch) | at least 400 mVpp | not built | | | model_linearity |
+| model less transistors, image rejection | at most 2 dB | 0.007 dB | 0.026 dB | 0.016 dB | model |
+| output 1 dB compression, high range (stretch) | at least 400 mVpp | 480 mVpp | 709 mVpp | 350 mVpp | model_linearity |
+| output 1 dB compression, low range (stretch) | at least 400 mVpp | 172 mVpp | 170 mVpp | 172 mVpp | model_linearity |
 
 The low-range noise is a stretch row that gates nothing. The filter's noise referred to a tenth of
-the transimpedance keeps it above 40 pA/rtHz except at ss_cold.
+the transimpedance keeps it above 40 pA/rtHz except at ss_cold. The output compression is a
+stretch row too. The low range compresses at about 170 mVpp at every corner, because the TIA's
+class-AB output stage stops following at an input of 78 uA, and the high range at ff_hot at
+350 mVpp in the filter cells (doc/failures.md).
 
 The project holds figures of its own, so that the faults found in the design review stay covered.
 
@@ -87,6 +93,7 @@ The project holds figures of its own, so that the faults found in the design rev
 | offset loop phase margin | at least 50 deg | 84.6 deg | 85.0 deg | 84.1 deg | regulator_loop |
 | vdd less the ibias pin voltage | at least 0.3 V | 0.80 V | 0.62 V | 0.98 V | reg_bias |
 | TIA input pair Vds above saturation | above 0 | 386 mV | 280 mV | 524 mV | tia_alone |
+| image rejection of the model alone | at least 30 dB | 36.08 dB | 35.36 dB | 35.90 dB | model_alone |
 
 The drawn section is signed off on its own in signoff/okefa_section.toml by the same run, which
 ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
@@ -133,11 +140,11 @@ imports (numpy, pytest and matplotlib) first.
 | Command | What it does |
 |---|---|
 | `make irr` | trim search and the acceptance transient at typical, printing the trim code and the rejection |
-| `make check` | the tests of the measurement code, the drawn section's Magic views from its script, then `signoff run` on every configuration in signoff/ |
+| `make check` | the tests of the measurement code, the drawn section's Magic views from its script, the Verilog-A model compiled from model/ by OpenVAF, then `signoff run` on every configuration in signoff/ |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints signoff/pending, the list of
-what is not met or not built yet, before the sign-off. `signoff run` ends with SIGNOFF OPEN while
-that list has rows, and only SIGNOFF PASS is signed off.
+what is not met or not built yet, before the sign-off. The list is empty now. `signoff run` would
+end with SIGNOFF OPEN while a failing row stood on it, and only SIGNOFF PASS is signed off.
 
 Other targets, not run by CI:
 
@@ -156,6 +163,7 @@ Other targets, not run by CI:
 | signoff | sign-off of every row over corners, mismatch and planted faults, and DRC, LVS and extraction of the drawn section; required |
 | ngspice 45 | every simulation |
 | Magic | the section's layout from its script, and its extraction through signoff |
+| OpenVAF | the Verilog-A model, compiled for ngspice |
 | KLayout, netgen | DRC with the kit's deck and LVS, through signoff; the layout picture |
 | IHP SG13G2 PDK under $PDK_ROOT | device models, device generators and rule decks |
 | Python 3 with numpy, pytest and matplotlib | measurement code and its tests, the plots of the datasheet and the records |

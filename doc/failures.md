@@ -211,8 +211,23 @@ class-AB output stage stops following, and the low range needs about 180 uA per 
 output for 400 mVpp across Rf/9. The model carries this as an input current limit fitted to the
 TIA bench's DC sweep. Not fixed, because the row gates nothing. The fix would be a TIA output
 stage that follows to 180 uA per side. The high range reaches 480 mVpp at tt, 709 at ss_cold and
-350 at ff_hot, where the filter's cells compress first (`signoff sim signoff/okefa.toml
-model_linearity` at each corner on a9c2fb6).
+350 at ff_hot, where the filter's cells compress first (model_linearity in `signoff run
+signoff/okefa.toml` on c65c0fb).
+
+**Model channel with no operating point.** The Verilog-A TIA took its input current between its
+two inputs only, so nothing held the inputs' common mode, and every operating point of the model
+channel met a singular matrix at iinp and qinp and fell back to a transient one. Fix: the model
+holds the input common mode at vcm through the feedback resistance, as the transistor TIA's
+feedback resistors do. The model's image rejection moved by less than 0.01 dB.
+
+**Compression input read 1 dB low.** model_linearity referred the output at the 1 dB point to the
+small-signal gain. Fix: it is referred to the gain that has fallen 1 dB, as the records do.
+
+**Planted cell fault moves the model.** The cross_coupled_double patch (cross-coupled output
+inverters at twice the loads) turns the cell's differential output conductance from +0.83 uS to
+-26.8 uS at tt, and the model's own image rejection falls from 36.08 to 27.83 dB at tt, from
+35.36 to 17.55 dB at ss_cold and from 35.90 to 20.83 dB at ff_hot, which fails model_rejection
+(faults check of `signoff run signoff/okefa.toml` on c65c0fb).
 
 ## Checks made on the way
 

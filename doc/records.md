@@ -12,7 +12,7 @@ bench is defined in benches/records.toml, which CI does not run.
 
 ## Runs
 
-Every run was made on commit d5edcad, with no mismatch samples. A commit that ends in -dirty had
+Every run was made on commit c65c0fb, with no mismatch samples. A commit that ends in -dirty had
 changes that were not committed.
 
 | Corner | Process | vdd | vdd33 | Temperature | Passives |
@@ -23,9 +23,9 @@ changes that were not committed.
 
 | Corner | Command | Exit code | Run time | Trim code |
 |---|---|---|---|---|
-| tt | `signoff sim benches/records.toml records --corner tt --samples 0 -j 1 --out build/records/tt` | 0 | 423 s | 3 |
-| ss_cold | `signoff sim benches/records.toml records --corner ss_cold --samples 0 -j 1 --out build/records/ss_cold` | 0 | 310 s | 4 |
-| ff_hot | `signoff sim benches/records.toml records --corner ff_hot --samples 0 -j 1 --out build/records/ff_hot` | 0 | 278 s | 2 |
+| tt | `signoff sim benches/records.toml records --corner tt --samples 0 -j 1 --out build/records/tt` | 0 | 392 s | 3 |
+| ss_cold | `signoff sim benches/records.toml records --corner ss_cold --samples 0 -j 1 --out build/records/ss_cold` | 0 | 273 s | 4 |
+| ff_hot | `signoff sim benches/records.toml records --corner ff_hot --samples 0 -j 1 --out build/records/ff_hot` | 0 | 260 s | 2 |
 
 ## Selectivity
 
@@ -38,10 +38,10 @@ lie at +7 and -3 MHz, and the alternate ones at +12 and -8 MHz.
 |---|---|---|---|
 | transimpedance at +2 MHz | 80.04 dBOhm | 80.97 dBOhm | 78.95 dBOhm |
 | image rejection at -2 MHz | 36.34 dB | 35.58 dB | 36.20 dB |
-| rejection at +7 MHz (adjacent) | 43.51 dB | 41.16 dB | 43.48 dB |
+| rejection at +7 MHz (adjacent) | 43.50 dB | 41.16 dB | 43.48 dB |
 | rejection at -3 MHz (adjacent) | 42.30 dB | 41.36 dB | 42.17 dB |
-| rejection at +12 MHz (alternate) | 61.27 dB | 59.29 dB | 61.21 dB |
-| rejection at -8 MHz (alternate) | 60.66 dB | 59.37 dB | 60.55 dB |
+| rejection at +12 MHz (alternate) | 61.27 dB | 59.29 dB | 61.20 dB |
+| rejection at -8 MHz (alternate) | 60.66 dB | 59.38 dB | 60.55 dB |
 
 ![Complex response](selectivity.png)
 
@@ -60,7 +60,7 @@ the sweep runs past compression.
 |---|---|---|---|
 | input third-order intercept, per tone | 432 uA peak | 321 uA peak | 343 uA peak |
 | slope of the product over the lowest four levels | 3.000 dB/dB | 3.000 dB/dB | 3.000 dB/dB |
-| product over the empty +1 MHz bin, lowest four levels | 102 dB | 105 dB | 105 dB |
+| product over the empty +1 MHz bin, lowest four levels | 101 dB | 104 dB | 96 dB |
 | lowest level, per tone | 1.0 uA peak | 1.0 uA peak | 1.0 uA peak |
 | highest level, per tone | 90.5 uA peak | 90.5 uA peak | 90.5 uA peak |
 | 1 dB compression of the +7 MHz tone, per tone | 67.8 uA peak | 70.4 uA peak | 66.4 uA peak |

@@ -1,0 +1,215 @@
+# Okefa datasheet
+
+Okefa is the analog baseband of a 2.4 GHz IEEE 802.15.4 low-IF receiver on IHP SG13G2. It takes
+the I and Q output currents of a passive quadrature mixer, converts them to voltage in two
+fully differential transimpedance amplifiers (TIAs) with two gain ranges, and selects the wanted
+channel at +2 MHz with a complex band-pass gm-C filter that rejects its image at -2 MHz. The
+filter's transconductors are Nauta six-inverter cells, tuned through their supply vreg, which a
+regulator on the 3.3 V rail sets from a 3-bit trim code.
+
+## Features
+
+- Image rejection of 36.3 dB at 2 MHz at typical and at least 35.7 dB at every corner
+- Transimpedance of 80 dBOhm (high range) or 60 dBOhm (low range), selected by a static pin
+- Third-order complex Butterworth band-pass centred at +2 MHz, 2 MHz wide
+- Input-referred noise of 6.0 pA/rtHz at 2 MHz in the high range at typical
+- 4.6 mW from 1.2 V and 3.3 V at typical
+- Trim of the centre frequency at test by eight codes of vreg from 0.94 V to 1.42 V
+- Static pins only (range, trim, enable), and no logic
+
+## Block diagram
+
+```
+  iinp,iinn ──► okefa_tia (I) ──┐                          ┌──► ioutp,ioutn ──► ADC
+                                ├──► okefa_filter ─────────┤
+  qinp,qinn ──► okefa_tia (Q) ──┘    3 okefa_section       └──► qoutp,qoutn ──► ADC
+                  ▲      ▲           + 12 okefa_nauta
+        range ────┘      │ vcm ◄──── replica inverter
+                         │                 ▲ vreg
+  ibias, en ──► okefa_bias ──────► okefa_regulator ◄── vref, trim2..0, vdd33
+```
+
+| Block | Contents |
+|---|---|
+| okefa_tia | two-stage fully differential amplifier with class-AB outputs, Rf of 5.58 kOhm per side, Rf/9 added in the low range through a thick-oxide switch |
+| okefa_filter | three complex sections (node 1, inductor node, node 3) and the input cells, 32 Nauta cells of G = 60 uS, and the common-mode replica that sets vcm |
+| okefa_section | four ladder cells, four cross-coupling cells and the node capacitors of one complex node, drawn |
+| okefa_regulator | error amplifier, pass device and divider with three trim legs, and an offset loop that lets the codes reach below vref |
+| okefa_bias | input diode for the 10 uA bias current and the mirrors to both TIAs and the regulator, switched by en |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| iinp, iinn, qinp, qinn | input | about vcm | mixer currents, I and Q, pushed into the p pin and drawn from the n pin |
+| ioutp, ioutn, qoutp, qoutn | output | about vcm | filter outputs to the ADC, 1 pF per side |
+| vdd | supply | 1.08 to 1.32 V | TIAs and bias |
+| vdd33 | supply | 3.0 to 3.6 V | regulator |
+| vss | ground | 0 V | |
+| vref | input | 1.1 V | regulator reference, gates only |
+| ibias | input | below vdd - 0.3 V | bias current of 10 uA into the pin |
+| en | input | 0 or vdd | high enables the channel |
+| range | input | 0 or vdd | high selects 80 dBOhm, low 60 dBOhm |
+| trim2, trim1, trim0 | input | 0 or vdd | trim code 0 to 7 |
+| vreg | output | 0.94 to 1.42 V | filter supply, for observation only |
+
+The complex output is z = I + jQ, with I = v(ioutp) - v(ioutn) and Q = v(qoutp) - v(qoutn). A tone
+at positive frequency has I leading Q by 90 degrees. The mixer seen by each input pair is 2 kOhm
+from each pin to a floating common node and 1 pF from each pin to ground.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.2 | 1.32 | V |
+| vdd33 | 3.0 | 3.3 | 3.6 | V |
+| junction temperature | -40 | 27 | 85 | C |
+| vref | | 1.1 | | V |
+| ibias, into the pin | | 10 | | uA |
+| vreg, every code and during start-up | | | 1.5 | V |
+
+The filter cells are thin-oxide (lv) devices on vreg, so vreg must stay below their 1.5 V
+drain-source rating. Code 7 gives 1.42 V at every corner, and the peak of vreg at enable is
+1.42 V at code 7. The corners of the tables below are tt (tt, 1.2 V, 3.3 V, 27 C, typical
+passives), ss_cold (ss, 1.08 V, 3.0 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 3.6 V, 85 C,
+bcs passives).
+
+## Start-up
+
+With en low every bias current stops, the pass device of the regulator is held off and vreg
+falls to 0 V through the divider. When en rises, vreg reaches its code's voltage and the filter
+output common mode settles to within 1% of its final value in 0.82 to 1.22 us. The output common
+mode then sits 0.3 to 2.4 mV from vcm, and each TIA output common mode 2.5 to 8.7 mV from it.
+
+Note that vreg dips below ground for about 0.2 us just after en rises, to -0.22 V at tt,
+-0.29 V at ss_cold and -0.12 V at ff_hot, because the regulator's Miller capacitor couples the
+falling pass gate into vreg before the pass device conducts.
+
+![Start-up of vreg and of the output common mode, run S](startup.png)
+
+## Electrical characteristics
+
+The source column says where each figure comes from:
+
+| Source | Meaning |
+|---|---|
+| extracted | transistor channel with the drawn section extracted (capacitance only) for all three sections, and the other blocks as schematics with estimated wire loads |
+| schematic | a block bench on the schematic |
+| model | the Verilog-A channel, fitted at the corner by the cell and TIA benches |
+
+Min and Max are the extremes over the three corners and Typ is tt. Where a row has several
+figures at a corner (both TIAs, both ranges, eight codes), the worst of them stands for the
+corner. Mismatch rows give the worst of 16 fixed-seed samples at tt.
+
+| Run | Command | Commit |
+|---|---|---|
+| S | `signoff run signoff/okefa.toml`, report in build/signoff/okefa/spec | c65c0fb |
+| R | `make records`, doc/records.md | c65c0fb |
+
+Every extracted and schematic figure, the model's agreement with the transistors, the model alone
+and the output compression come from run S, and the other model figures from run R. Run S ended
+SIGNOFF PASS, with the two stretch rows (low-range noise and output compression) printed as
+missed. The section's own configuration (`signoff run signoff/okefa_section.toml`) also ended
+SIGNOFF PASS on the same commit.
+
+The model agrees with the transistors on image rejection within 0.03 dB at every corner. At one
+level of the two-tone record at tt (16 uA peak per tone) the transistors put out a third-order
+product 4.6 dB above the model's, with both tones within 0.4 dB, so the model's intercept is
+about 2.3 dB optimistic. The model's compression in the low range comes from the TIA, whose
+class-AB output stage stops following at an input of 78 uA, and in the high range from the
+filter cells.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| image rejection at 2 MHz | equal tones at +2 and -2 MHz, trimmed | 35.72 | 36.25 | 36.25 | dB | extracted |
+| image rejection, 16 mismatch samples | tt, worst sample | 35.16 | | | dB | extracted |
+| wanted over converted image | image tone alone | 57.34 | 58.14 | 59.39 | dB | extracted |
+| centre frequency after trim | mean of the -3 dB edges | 1.947 | 1.949 | 2.085 | MHz | extracted |
+| centre frequency after trim, -40 C and 85 C | each corner | 1.947 | | 2.085 | MHz | extracted |
+| transimpedance at +2 MHz, high range | | 78.89 | 80.01 | 80.96 | dBOhm | extracted |
+| transimpedance at +2 MHz, low range | | 58.71 | 59.89 | 60.89 | dBOhm | extracted |
+| range step | | 20.07 | 20.12 | 20.19 | dB | extracted |
+| input noise at 2 MHz, high range | source noise excluded | 4.51 | 5.95 | 7.52 | pA/rtHz | extracted |
+| input noise at 2 MHz, low range | stretch row of 40, missed | 39.1 | 53.2 | 69.4 | pA/rtHz | extracted |
+| total power | idle, trimmed | | 4.57 | | mW | extracted |
+| total power, 16 mismatch samples | tt, worst sample | | | 4.70 | mW | extracted |
+| start-up, output common mode within 1% | from en rising | 0.82 | 1.03 | 1.22 | us | extracted |
+| TIA phase margin, high range | | 76.8 | 81.2 | 85.4 | deg | extracted |
+| TIA phase margin, low range | | 65.2 | 69.6 | 69.9 | deg | extracted |
+| TIA common-mode phase margin | both ranges | 59.9 | 59.9 | 62.2 | deg | extracted |
+| regulator phase margin | worst of eight codes | 77.5 | 79.1 | 79.6 | deg | extracted |
+| Nauta cell G at the trimmed supply | | | 60 | | uS | schematic |
+| Nauta cell DC gain | at the supply of the unit G | 35.0 | 37.1 | 39.5 | dB | schematic |
+| trim step | smallest and largest of seven | 68.9 | 69.0 | 69.2 | mV | schematic |
+| model less transistors, image rejection | magnitude | 0.007 | 0.007 | 0.026 | dB | model, extracted |
+| image rejection of the model alone | schematic cells | 35.36 | 36.08 | 36.08 | dB | model |
+| rejection at +7 MHz (adjacent) | relative to +2 MHz | 41.16 | 43.50 | 43.50 | dB | model |
+| rejection at -3 MHz (adjacent) | relative to +2 MHz | 41.36 | 42.30 | 42.30 | dB | model |
+| rejection at +12 MHz (alternate) | relative to +2 MHz | 59.29 | 61.27 | 61.27 | dB | model |
+| rejection at -8 MHz (alternate) | relative to +2 MHz | 59.38 | 60.66 | 60.66 | dB | model |
+| input third-order intercept | tones at +7 and +12 MHz, per tone | 321 | 432 | 432 | uA peak | model |
+| wanted gain loss, blocker 30 dB stronger | wanted 1 uA peak, blocker at +7, -3, +12 or -8 MHz | -0.05 | 0.27 | 0.42 | dB | model |
+| output 1 dB compression, high range | stretch row of 400, missed at ff_hot | 350 | 480 | 709 | mVpp | model |
+| output 1 dB compression, low range | stretch row of 400, missed | 170 | 172 | 172 | mVpp | model |
+
+The transistor curves come from the raw files of run S (`make datasheet`):
+
+![Complex response at the three corners in both ranges](response.png)
+
+![Acceptance spectrum at tt](spectrum.png)
+
+![Input-referred noise density](noise.png)
+
+The model's selectivity and its two-tone product at the three corners, from run R:
+
+![Complex response of the model](selectivity.png)
+
+![Two-tone product referred to the input](two_tone.png)
+
+## Area
+
+| Block | Count | Area each (um2) | Area (um2) | Source |
+|---|---|---|---|---|
+| okefa_section | 3 | 41,795 | 125,385 | drawn |
+| okefa_filter outside its sections | 1 | 41,795 | 41,795 | estimate |
+| okefa_tia | 2 | 9,600 | 19,200 | estimate |
+| okefa_regulator | 1 | 14,780 | 14,780 | estimate |
+| okefa_bias | 1 | 429 | 429 | estimate |
+| replica | 1 | 128 | 128 | estimate |
+| channel | | | 201,717 | estimate |
+
+The section's area is its bounding box in layout/okefa_section.tcl. Each estimate is the block's
+device area (MOS W (L + 1 um), rppd and cap_cmim W L) times 3.28, the ratio of the drawn section
+to its own device area counted the same way (`python3 -m okefa.area`). The filter outside its
+sections holds one section's worth of cells and capacitors.
+
+![Layout of okefa_section](okefa_section.png)
+
+## Use
+
+### Trim at test
+
+The trim code sets vreg, and vreg sets the G of every Nauta cell and so the centre frequency.
+The eight codes give vreg in steps of 69 mV.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| vreg at tt (V) | 0.940 | 1.009 | 1.078 | 1.147 | 1.216 | 1.285 | 1.354 | 1.423 |
+
+At test each code is applied in turn with quadrature currents at the inputs (Q lagging I by
+90 degrees), and the complex response abs(Z(+f)) is taken from 1 kHz to 8 MHz. The centre is the
+mean of the two outermost frequencies where it is 3 dB below its peak, and the code whose centre
+lies nearest 2 MHz is kept. The search chooses code 3 at tt, 4 at ss_cold and 2 at ff_hot, and
+the centre then lies from 1.947 to 2.085 MHz over the corners and from -40 to 85 C, so a code
+chosen once at test holds over temperature.
+
+### Range
+
+range high selects the high range (80 dBOhm), for weak signals, and range low adds Rf/9 in
+parallel for 60 dBOhm. The pin is static, and a change needs no trim.
+
+### Enable
+
+en high enables the channel. With en low the bias input is pulled to ground and every bias
+current stops, the regulator's pass device is held off, and vreg falls to 0 V through its
+divider, so the filter draws no current either.
