@@ -11,7 +11,7 @@ regulator on the 3.3 V rail sets from a 3-bit trim code.
 
 - Image rejection of 36.3 dB at 2 MHz at typical and at least 35.7 dB at every corner
 - Transimpedance of 80 dBOhm (high range) or 60 dBOhm (low range), selected by a static pin
-- Third-order complex Butterworth band-pass centred at +2 MHz, 2 MHz wide
+- Third-order complex Butterworth band-pass centred at +2 MHz, about 2 MHz wide
 - Input-referred noise of 6.0 pA/rtHz at 2 MHz in the high range at typical
 - 4.6 mW from 1.2 V and 3.3 V at typical
 - Trim of the centre frequency at test by eight codes of vreg from 0.94 V to 1.42 V
