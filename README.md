@@ -38,7 +38,9 @@ The product's datasheet is [doc/datasheet.md](doc/datasheet.md), and the long re
 model are in [doc/records.md](doc/records.md).
 
 Every figure in the tables below was made by `signoff run signoff/okefa.toml` on commit c65c0fb
-(report in build/signoff/okefa/spec/table.md), which ended SIGNOFF PASS. The mismatch figures
+(report in build/signoff/okefa/spec/table.md), which ended SIGNOFF PASS. `.ci/run` on a fresh
+clone of 30d9287 with an empty HOME gave every figure the same and ended SIGNOFF PASS on both
+configurations, in 8.4 minutes on 8 cores. The mismatch figures
 come from its 16 fixed-seed samples at tt. Each channel figure is from transistors, with the
 extracted section and the other blocks as schematics, and each model figure from the Verilog-A
 channel fitted at the corner by the cell and TIA benches. The report's netlist column reads

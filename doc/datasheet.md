@@ -110,7 +110,8 @@ Every extracted and schematic figure, the model's agreement with the transistors
 and the output compression come from run S, and the other model figures from run R. Run S ended
 SIGNOFF PASS, with the two stretch rows (low-range noise and output compression) printed as
 missed. The section's own configuration (`signoff run signoff/okefa_section.toml`) also ended
-SIGNOFF PASS on the same commit.
+SIGNOFF PASS on the same commit. `.ci/run` on a fresh clone of 30d9287, whose later commits
+change only documents, gave every figure of run S the same.
 
 The model agrees with the transistors on image rejection within 0.03 dB at every corner. At one
 level of the two-tone record at tt (16 uA peak per tone) the transistors put out a third-order
