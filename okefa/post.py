@@ -9,6 +9,9 @@ from okefa import channel, rawfile, spectrum
 
 IF = 2e6
 
+# the compression bench's reference tone, as a share of its large one
+SMALL_TONE = 0.1
+
 
 def show(name, value):
     if not np.isfinite(value):
@@ -51,9 +54,27 @@ def noise(folder):
         show(f"onoise_{name}_nv", density * 1e9)
 
 
+def wanted(path, cycles=6):
+    time, output = spectrum.complex_output(rawfile.read(path))
+    return abs(spectrum.tone_bins(time, output, IF, cycles)[0])
+
+
+def compression(folder):
+    """Gain loss of the tone for 400 mVpp against one a tenth of it, in each range."""
+    for level, name in ((1, "high"), (0, "low")):
+        large = wanted(os.path.join(folder, f"compression_{level}_large.raw"))
+        small = wanted(os.path.join(folder, f"compression_{level}_small.raw"))
+        if large == 0:
+            raise spectrum.MeasureError(f"no wanted tone in the {name} range")
+        show(f"loss_{name}_db", 20 * np.log10(small / (SMALL_TONE * large)))
+
+        # twice the complex amplitude is the differential peak to peak
+        show(f"output_{name}_mvpp", 2 * large * 1e3)
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("irr", "ac", "noise"):
-        sys.exit("usage: python3 -m okefa.post irr|ac|noise")
+    if len(argv) != 2 or argv[1] not in ("irr", "ac", "noise", "compression"):
+        sys.exit("usage: python3 -m okefa.post irr|ac|noise|compression")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("SIGNOFF_DIR is not set")

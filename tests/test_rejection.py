@@ -111,3 +111,30 @@ def test_failed_post_exits_non_zero(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         post.main(["post", "irr"])
     assert stop.value.code != 0
+
+
+def test_compression_of_known_gains(monkeypatch, capsys):
+    folder = os.path.join(CASES, "compression_post")
+    os.makedirs(folder, exist_ok=True)
+
+    # the large tone of the high range has lost 0.6 dB, that of the low range 1.5 dB
+    for level, loss_db in ((1, 0.6), (0, 1.5)):
+        tone_record(os.path.join(folder, f"compression_{level}_small.raw"), 0.02, 0, span=3e-6)
+        tone_record(os.path.join(folder, f"compression_{level}_large.raw"), 0.2 * 10 ** (-loss_db / 20), 0, span=3e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", folder)
+    post.main(["post", "compression"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["loss_high_db"]) == pytest.approx(0.6, abs=0.01)
+    assert float(figures["loss_low_db"]) == pytest.approx(1.5, abs=0.01)
+    assert float(figures["output_high_mvpp"]) == pytest.approx(400 * 10 ** (-0.6 / 20), rel=2e-3)
+
+
+def test_compression_without_a_range_fails(monkeypatch):
+    folder = os.path.join(CASES, "compression_post_high_only")
+    os.makedirs(folder, exist_ok=True)
+    for level in ("small", "large"):
+        tone_record(os.path.join(folder, f"compression_1_{level}.raw"), 0.02, 0, span=3e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", folder)
+    with pytest.raises(SystemExit) as stop:
+        post.main(["post", "compression"])
+    assert stop.value.code != 0
