@@ -17,6 +17,13 @@ xpass vreg gate vdd33 vdd33 sg13_hv_pmos w=400u l=0.5u ng=40 $ gm/id 6 at 1.5 mA
 xgate_pull_up gate vdd33 vss rppd w=0.5u l=96.6u b=19 $ 1 Mohm, holds the pass device off when the bias is off
 xmiller vreg gate cap_cmim w=50u l=50u $ 3.75 pF, start-up slope of tail current over it, 2.7 V/us
 
+* start-up keeper
+* At enable the tail pulls the gate down through about one threshold before the pass device
+* conducts, and xmiller drags vreg below ground meanwhile. The keeper copies xtail with its source
+* on vreg, so it feeds vreg the tail current while vreg sits near 0 V. In use vreg is above
+* tail_bias, and the keeper is off.
+xkeeper vdd33 tail_bias vreg vss sg13_hv_nmos w=20u l=2u ng=4 $ same as xtail, so it tracks the gate's pull-down over corners
+
 * offset current
 * A follower loop holds vref across xoffset_resistor, and a mirror feeds that current into the tap.
 * The offset on vreg is then vref times a ratio of two rppd resistors, so it follows no resistor corner.
