@@ -42,8 +42,19 @@ foreach startup_case 1 2
   let tia_error_q = abs(tia_cm_q_final - vcm_final)*1e3
   meas tran vreg_peak max v(vreg)
 
+  * lowest vreg and filter output common modes after enable, in mV
+  meas tran vreg_low min v(vreg) from=1u to=12u
+  meas tran cm_i_low min cm_i from=1u to=12u
+  meas tran cm_q_low min cm_q from=1u to=12u
+  let vreg_low_mv = vreg_low*1e3
+  let cm_i_low_mv = cm_i_low*1e3
+  let cm_q_low_mv = cm_q_low*1e3
+  echo "output_cm_low_mv = $&cm_i_low_mv"
+  echo "output_cm_low_mv = $&cm_q_low_mv"
+
   if $startup_case = 2
     echo "vreg_peak_code7_v = $&vreg_peak"
+    echo "vreg_low_code7_mv = $&vreg_low_mv"
     echo "tia_cm_error_mv = $&tia_error_i"
     echo "tia_cm_error_mv = $&tia_error_q"
   else
@@ -51,6 +62,7 @@ foreach startup_case 1 2
     echo "cm_settle_us = $&cm_settle_i"
     echo "cm_settle_us = $&cm_settle_q"
     echo "vreg_peak_v = $&vreg_peak"
+    echo "vreg_low_mv = $&vreg_low_mv"
     echo "cm_error_mv = $&cm_error_i"
     echo "cm_error_mv = $&cm_error_q"
     echo "tia_cm_error_mv = $&tia_error_i"
