@@ -114,6 +114,19 @@ The project's own rows were set to 35 to 55 mV for the old steps and now hold 62
 hold no limit of the specification, which bounds the centre frequency, and the centre rows are
 unchanged.
 
+**vreg below ground at enable.** The startup bench read a lowest vreg of -217 mV at tt, -287 mV at
+ss_cold and -120 mV at ff_hot at the trimmed code (-207, -275 and -115 mV at code 7), and a lowest
+filter output common mode of -67, -88 and -37 mV. At tt the tail pulled the pass gate from 3.30 V
+to 2.80 V at the lowest point, 184 ns after en, and vreg stayed below ground for 265 ns, until the
+gate reached 2.75 V and the pass device conducted. Until then the tail current was drawn through
+xmiller out of vreg, which has only a few pF of its own while the filter is off. Fix: a copy of
+the tail device (xkeeper) from vdd33 to vreg on tail_bias, which feeds vreg the tail current while
+vreg sits near 0 V and is off above tail_bias (0.64 to 0.81 V). The lowest vreg is now -0.4,
+-0.003 and +1.4 mV at the trimmed code and -0.02, -0.002 and +0.4 mV at code 7, and the lowest
+output common mode -0.26 mV. The vreg peaks and the final common modes are unchanged, the
+common-mode settling moves by at most 3 ns, the phase margins by at most 0.01 degree, and the
+trim steps, ibias headroom and power not at all.
+
 ## Benches
 
 **The cell bench printed zero when its search found no supply.** With no vreg from 1.10 to 1.50 V
