@@ -20,7 +20,7 @@ rmix_p inp mix 2k noisy=0
 rmix_n inn mix 2k noisy=0
 cmix_p inp 0 1p
 cmix_n inn 0 1p
-iin inn inp dc 0 ac 0
+iin inn inp dc 0 ac 0 sin(0 0 2meg 3u)
 
 * filter input load, two input cells of 0.25 pF and the wire
 cload_p outp 0 0.54p
@@ -31,7 +31,7 @@ cload_n outn 0 0.54p
 .ic v(outp)=0 v(outn)=0 v(inp)=0 v(inn)=0 v(xtia.first_p)={vdd} v(xtia.first_n)={vdd}
 
 .control
-save outp outn vcm vdd vdd33 xtia.low_gate xtia.first_p xtia.tail xtia.cmfb_tail xtia.load_gate xtia.amp_p xtia.amp_n v.xtia.vprobe_p#branch v.xtia.vprobe_n#branch vdd#branch onoise_spectrum
+save outp outn vcm vdd vdd33 xtia.low_gate xtia.first_p xtia.sink_gate_p xtia.float_pbias xtia.tail xtia.cmfb_tail xtia.load_gate xtia.amp_p xtia.amp_n v.xtia.vprobe_p#branch v.xtia.vprobe_n#branch vdd#branch onoise_spectrum
 op
 let pair_vds = v(xtia.first_p) - v(xtia.tail)
 let pair_margin = (pair_vds - @n.xtia.xpair_p.nsg13_lv_nmos[vdss]) * 1000
@@ -48,6 +48,14 @@ echo "cmfb_tail_vds_margin_mv = $&cmfb_tail_margin"
 echo "cmfb_sense_vds_margin_mv = $&sense_margin"
 echo "out_pmos_vds_margin_mv = $&out_pmos_margin"
 echo "out_nmos_vds_margin_mv = $&out_nmos_margin"
+
+* class-ab control, the floating pair between the output gates and the sink under its pmos stack
+let float_margin = (v(xtia.first_p) - v(xtia.sink_gate_p) - @n.xtia.xfloat_nmos_p.nsg13_lv_nmos[vdss]) * 1000
+let stack_margin = (v(xtia.float_pbias) - @n.xtia.xstack_sink.nsg13_lv_nmos[vdss]) * 1000
+let quiescent = @n.xtia.xout_pmos_p.nsg13_lv_pmos[ids] * 1e6
+echo "float_vds_margin_mv = $&float_margin"
+echo "stack_sink_vds_margin_mv = $&stack_margin"
+echo "output_quiescent_ua = $&quiescent"
 let vdd_now = v(vdd)
 set vdd_level = "$&vdd_now"
 
@@ -158,6 +166,42 @@ foreach level 1 0
   destroy all
 end
 
+* large signal in the low range, the sine starting once the start-up has settled
+* Both runs measure the same four whole cycles, so the loss compares like with like.
+alter @vrange[dc] = 0
+foreach peak 25u 250u
+  alter @iin[sin] = [ 0 $peak 2meg 3u ]
+  tran 2n 6u
+  let out_diff = v(outp) - v(outn)
+  let phase = 2 * pi * 2e6 * time
+  let first_sine = out_diff * sin(phase)
+  let first_cosine = out_diff * cos(phase)
+  let third_sine = out_diff * sin(3 * phase)
+  let third_cosine = out_diff * cos(3 * phase)
+  meas tran first_s integ first_sine from = 4u to = 6u
+  meas tran first_c integ first_cosine from = 4u to = 6u
+  meas tran third_s integ third_sine from = 4u to = 6u
+  meas tran third_c integ third_cosine from = 4u to = 6u
+  let gain = sqrt(first_s^2 + first_c^2) / 1u / $peak
+  let third_dbc = db(sqrt(third_s^2 + third_c^2) / sqrt(first_s^2 + first_c^2))
+  meas tran source_p max v.xtia.vprobe_p#branch from = 4u to = 6u
+  meas tran sink_p min v.xtia.vprobe_p#branch from = 4u to = 6u
+  meas tran source_n max v.xtia.vprobe_n#branch from = 4u to = 6u
+  meas tran sink_n min v.xtia.vprobe_n#branch from = 4u to = 6u
+  let source_p_ua = source_p * 1e6
+  let sink_p_ua = -sink_p * 1e6
+  let source_n_ua = source_n * 1e6
+  let sink_n_ua = -sink_n * 1e6
+  set gain_$peak = "$&gain"
+  set third_$peak = "$&third_dbc"
+  set source_p_$peak = "$&source_p_ua"
+  set sink_p_$peak = "$&sink_p_ua"
+  set source_n_$peak = "$&source_n_ua"
+  set sink_n_$peak = "$&sink_n_ua"
+  destroy all
+end
+let loss = 20 * log10($gain_25u / $gain_250u)
+
 let step = $z_high - $z_low
 echo "transimpedance_high_dbohm = $z_high"
 echo "transimpedance_low_dbohm = $z_low"
@@ -181,5 +225,11 @@ echo "cm_loop_dc_low_db = $cm_dc_low"
 echo "startup_cm_error_high_mv = $cm_error_high"
 echo "startup_cm_error_low_mv = $cm_error_low"
 echo "supply_ua = $supply_high"
+echo "low_range_loss_db = $&loss"
+echo "low_range_third_dbc = $third_250u"
+echo "low_range_source_p_ua = $source_p_250u"
+echo "low_range_sink_p_ua = $sink_p_250u"
+echo "low_range_source_n_ua = $source_n_250u"
+echo "low_range_sink_n_ua = $sink_n_250u"
 .endc
 .end

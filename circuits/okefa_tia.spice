@@ -11,7 +11,7 @@ xbias_nmos bias_n bias_n vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 10 uA in 5u fing
 xpair_p first_p inp tail vss sg13_lv_nmos w=80u l=0.5u ng=16 $ gm/id 26 at 30 uA, the largest share of the tia noise
 xpair_n first_n inn tail vss sg13_lv_nmos w=80u l=0.5u ng=16
 xtail tail bias_n vss vss sg13_lv_nmos w=60u l=2u ng=12 $ 60 uA
-xload_p first_p load_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 35 uA, gm/id 6.6, vsg low enough for the cmfb at ss, 85 c and vcm 0.67 v
+xload_p first_p load_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 39 uA with the floating pair's 5 uA, gm/id 6.3, vsg low enough for the cmfb at ss, 85 c and vcm 0.67 v
 xload_n first_n load_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 
 * common-mode sense and feedback
@@ -19,25 +19,39 @@ xload_n first_n load_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 * and the references pull both first-stage nodes down without help from the input pair
 xsense_p outp sense vss rppd w=0.5u l=96u b=0 $ 50 kohm, light against the feedback network
 xsense_n outn sense vss rppd w=0.5u l=96u b=0
-xcmfb_sense load_gate sense cmfb_tail vss sg13_lv_nmos w=14u l=0.5u ng=7 $ 3.5 times both references, for the 36 to 11 uA split at balance
-xcmfb_ref_p first_p vcm cmfb_tail vss sg13_lv_nmos w=2u l=0.5u ng=1 $ l 0.5u for a low vgs at vcm 0.42 v and a light sense node
-xcmfb_ref_n first_n vcm cmfb_tail vss sg13_lv_nmos w=2u l=0.5u ng=1
-xcmfb_tail cmfb_tail bias_n vss vss sg13_lv_nmos w=50u l=2u ng=10 $ 47 uA, 0.79 of the pair tail for a balance near vcm
+xcmfb_sense load_gate sense cmfb_tail vss sg13_lv_nmos w=14u l=0.5u ng=7 $ 5.4 times both references, for the 40 to 7 uA split at balance
+xcmfb_ref_p first_p vcm cmfb_tail vss sg13_lv_nmos w=1.3u l=0.5u ng=1 $ l 0.5u for a low vgs at vcm 0.42 v and a light sense node
+xcmfb_ref_n first_n vcm cmfb_tail vss sg13_lv_nmos w=1.3u l=0.5u ng=1
+xcmfb_tail cmfb_tail bias_n vss vss sg13_lv_nmos w=50u l=2u ng=10 $ 47 uA
 xcmfb_diode load_gate load_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ equal to a load, a fast pole for the cm loop
 
 * class-ab output stage
-* each side sinks about 0.83 of the opposite pmos current, and the quiescent current is the
-* fixed sink over one less that ratio, so the ratio must stay well below one
-xout_pmos_p amp_p first_p vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 $ 60 uA, gm/id 19, vsg low enough for ss_cold
-xout_pmos_n amp_n first_n vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12
-xout_fixed_p amp_p bias_n vss vss sg13_lv_nmos w=9u l=2u ng=2 $ 10 uA
-xout_fixed_n amp_n bias_n vss vss sg13_lv_nmos w=9u l=2u ng=2
-xcopy_p mirror_p first_p vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2 $ a tenth of the output pmos
-xcopy_n mirror_n first_n vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2
-xmirror_diode_p mirror_p mirror_p vss vss sg13_lv_nmos w=3u l=1u ng=1
-xmirror_diode_n mirror_n mirror_n vss vss sg13_lv_nmos w=3u l=1u ng=1
-xout_nmos_p amp_p mirror_n vss vss sg13_lv_nmos w=21u l=1u ng=7 $ 50 uA
-xout_nmos_n amp_n mirror_p vss vss sg13_lv_nmos w=21u l=1u ng=7
+* A floating pair between the two output gates holds their sum of gate voltages to that of the
+* stacks below, so each output idles at 8 times a stack's 5 uA and can source or sink many times that.
+* At ss_cold the pmos loop is the tight one: 0.50 V for the output pmos and 0.44 V for the floating
+* pmos leave 0.15 V for the stack sink under 1.08 V, and the floating pair keeps 0.17 V across it.
+xout_pmos_p amp_p first_p vdd vdd sg13_lv_pmos w=48u l=0.3u ng=8 $ 49 uA at gm/id 17, 250 uA for 0.1 v more vsg, l 0.3u so that its vds moves the ratio little
+xout_pmos_n amp_n first_n vdd vdd sg13_lv_pmos w=48u l=0.3u ng=8
+xout_nmos_p amp_p sink_gate_p vss vss sg13_lv_nmos w=16u l=0.5u ng=8 $ 49 uA at gm/id 15, vgs 0.42 v at ss_cold
+xout_nmos_n amp_n sink_gate_n vss vss sg13_lv_nmos w=16u l=0.5u ng=8
+
+* floating class-ab control
+* The floating pmos and its stack copy have their wells on their sources. On vdd the body effect
+* added 80 mV at ss_cold and put the stack sink into triode.
+xfloat_pmos_p sink_gate_p float_pbias first_p first_p sg13_lv_pmos w=20u l=0.5u ng=4 $ 2.5 uA in weak inversion for a low vsg
+xfloat_nmos_p first_p float_nbias sink_gate_p vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 2.5 uA
+xfloat_sink_p sink_gate_p bias_n vss vss sg13_lv_nmos w=5u l=2u ng=1 $ 5 uA, long for a low gm because its noise reaches first_p
+xfloat_pmos_n sink_gate_n float_pbias first_n first_n sg13_lv_pmos w=20u l=0.5u ng=4
+xfloat_nmos_n first_n float_nbias sink_gate_n vss sg13_lv_nmos w=5u l=0.5u ng=1
+xfloat_sink_n sink_gate_n bias_n vss vss sg13_lv_nmos w=5u l=2u ng=1
+
+* translinear stacks
+xstack_pmos_out stack_p stack_p vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 $ one finger of the output pmos
+xstack_pmos_float float_pbias float_pbias stack_p stack_p sg13_lv_pmos w=40u l=0.5u ng=8 $ twice the floating pmos at twice its current
+xstack_sink float_pbias bias_n vss vss sg13_lv_nmos w=5u l=2u ng=1 $ 5 uA
+xstack_source float_nbias ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 5 uA
+xstack_nmos_float float_nbias float_nbias stack_n vss sg13_lv_nmos w=10u l=0.5u ng=2 $ twice the floating nmos
+xstack_nmos_out stack_n stack_n vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ one finger of the output nmos
 
 * miller compensation
 xmiller_p amp_p zero_p cap_cmim w=24u l=24u $ low-range loop unity near 100 mhz

@@ -36,9 +36,10 @@ foreach level 1 0
   let zout = mag(v(outp) - v(outn))
   echo "tia range_high $level zout $&zout"
 
-  * differential output against a slow input current, out to where the output stage runs out
+  * differential output against a slow input current, out to where the output swing runs out
+  * The low range folds near 1 mA at ff_hot, so the sweep goes half as far again.
   alter @iout[acmag] = 0
-  dc iin -300u 300u 5u
+  dc iin -1.5m 1.5m 5u
   let swing = v(outp) - v(outn)
   if $level = 1
     wrdata tia_swing_high.txt swing
