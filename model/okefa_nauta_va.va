@@ -15,10 +15,19 @@ module okefa_nauta_va(inp, inn, outp, outn, vreg, vss);
     parameter real cin = 0.25e-12, cout = 0.26e-12;
     parameter real cm = 45e-15;
 
-    // large-signal shape, relative to g
-    parameter real a30 = 0, a21 = 0, a12 = 0, a03 = 0, a05 = 0;
+    // large-signal shape, relative to g, fitted for differential voltages up to vshape
+    parameter real a30 = 0, a21 = 0, a12 = 0, a03 = 0;
+    parameter real a50 = 0, a41 = 0, a32 = 0, a23 = 0, a14 = 0, a05 = 0;
+    parameter real a70 = 0, a61 = 0, a52 = 0, a43 = 0, a34 = 0, a25 = 0, a16 = 0, a07 = 0;
+    parameter real vshape = 1;
 
-    real supply, dv, g, gout, gcm, vtrip, idd, vd, vo, vic, voc, id, ic;
+    // even terms of the supply current, relative to g: vreg ripples with the signal through the
+    // regulator's output impedance and moves the g of every cell
+    parameter real s20 = 0, s11 = 0, s02 = 0;
+    parameter real s40 = 0, s31 = 0, s22 = 0, s13 = 0, s04 = 0;
+    parameter real s60 = 0, s51 = 0, s42 = 0, s33 = 0, s24 = 0, s15 = 0, s06 = 0;
+
+    real supply, dv, g, gout, gcm, vtrip, idd, vd, vo, x, y, x2, y2, shape, even, vic, voc, id, ic;
 
     analog begin
         // the fits hold inside their supply range only, and the supply current falls to zero with vreg
@@ -28,16 +37,30 @@ module okefa_nauta_va(inp, inn, outp, outn, vreg, vss);
         gout = gout0 + gout1*dv + gout2*dv*dv;
         gcm = gcm0 + gcm1*dv + gcm2*dv*dv;
         vtrip = vtrip0 + vtrip1*dv + vtrip2*dv*dv;
-        idd = (idd0 + idd1*dv + idd2*dv*dv)*min(max(supply/vlow, 0), 1);
 
         vd = V(inp, inn);
         vo = V(outp, outn);
+        // the currents are held at the edge of the fitted range beyond it, as the inverters run out of supply
+        x = min(max(vd, -vshape), vshape);
+        y = min(max(vo, -vshape), vshape);
+        x2 = x*x;
+        y2 = y*y;
+        shape = a30*x2*x + a21*x2*y + a12*x*y2 + a03*y2*y
+                + a50*x2*x2*x + a41*x2*x2*y + a32*x2*x*y2 + a23*x2*y2*y + a14*x*y2*y2 + a05*y2*y2*y
+                + a70*x2*x2*x2*x + a61*x2*x2*x2*y + a52*x2*x2*x*y2 + a43*x2*x2*y2*y
+                + a34*x2*x*y2*y2 + a25*x2*y2*y2*y + a16*x*y2*y2*y2 + a07*y2*y2*y2*y;
+
+        even = s20*x2 + s11*x*y + s02*y2
+               + s40*x2*x2 + s31*x2*x*y + s22*x2*y2 + s13*x*y2*y + s04*y2*y2
+               + s60*x2*x2*x2 + s51*x2*x2*x*y + s42*x2*x2*y2 + s33*x2*x*y2*y + s24*x2*y2*y2
+               + s15*x*y2*y2*y + s06*y2*y2*y2;
+        idd = (idd0 + idd1*dv + idd2*dv*dv + g*even)*min(max(supply/vlow, 0), 1);
+
         vic = (V(inp, vss) + V(inn, vss))/2 - vtrip;
         voc = (V(outp, vss) + V(outn, vss))/2 - vtrip;
 
         // differential current into outp and out of outn, lagging by cm/g
-        id = g*(vd + a30*vd*vd*vd + a21*vd*vd*vo + a12*vd*vo*vo + a03*vo*vo*vo + a05*vo*vo*vo*vo*vo)
-             - gout*vo - cm*ddt(vd);
+        id = g*(x + shape) - gout*y - cm*ddt(vd);
 
         // common mode: each input inverter has a gm of 2g
         ic = -2*g*vic - gcm*voc;

@@ -14,7 +14,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 KIT_OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
 MODEL_OSDI = ("okefa_nauta_va.osdi", "okefa_tia_va.osdi")
-SURFACE_TERMS = ("a30", "a21", "a12", "a03", "a05")
+
+# The cell's differential current is a sum of odd terms vd^i vo^j up to the seventh order, and its supply
+# current of even ones up to the sixth. The terms of third and second order set the small-signal
+# intermodulation, so they come from a close fit about the origin; the higher orders then fit the rest of
+# the surface out to SHAPE_RANGE, beyond which the model holds the currents.
+LOCAL_RANGE = 0.16
+SHAPE_RANGE = 0.6
+SHAPE_ORDERS = (3, 5, 7)
+SUPPLY_ORDERS = (2, 4, 6)
 
 
 class BenchError(RuntimeError):
@@ -125,16 +133,57 @@ def cell_parameters(folder):
         parameters[name] = float(np.interp(0.0, offset, [row[name] for row in points]))
     parameters["cm"] = parameters.pop("ctrans")
 
-    # odd large-signal terms of the DC surface, relative to G, after the small-signal part
+    # large-signal terms of the DC surface, relative to G: odd ones in the differential current, after
+    # the small-signal part, and even ones in the supply current, whose ripple on vreg moves every cell
     surface = np.loadtxt(os.path.join(folder, "cell", "cell_surface.txt"))
-    vd, vo, current = surface[:, 0], surface[:, 1], surface[:, 3]
-    g, gout = parameters["g0"], parameters["gout0"]
-    terms = np.stack([vd**3, vd**2 * vo, vd * vo**2, vo**3, vo**5], axis=1)
-    coefficients, *_ = np.linalg.lstsq(terms, (current - g * vd + gout * vo) / g, rcond=None)
-    parameters.update(zip(SURFACE_TERMS, coefficients))
-    residual = current - g * vd + gout * vo - g * terms @ coefficients
-    print(f"model cell: unit G at {vfit:.4f} V, surface residual {abs(residual).max() * 1e6:.2f} uA at most")
+    if surface.ndim != 2 or surface.shape[1] != 8:
+        raise BenchError("the cell surface has not the four columns vd, vo, differential and supply current")
+    vd, vo, current, supply = surface[:, 0], surface[:, 1], surface[:, 3], surface[:, 7]
+    g = parameters["g0"]
+    shape, taylor, worst = two_step_fit(vd, vo, current, "a", (1, *SHAPE_ORDERS))
+    parameters.update((name, value / g) for name, value in shape.items() if name not in ("a10", "a01"))
+    even, _, worst_supply = two_step_fit(vd, vo, supply, "s", (0, *SUPPLY_ORDERS))
+    parameters.update((name, value / g) for name, value in even.items() if name != "s00")
+    parameters["vshape"] = SHAPE_RANGE
+    print(f"model cell: unit G at {vfit:.4f} V, G {g * 1e6:.3f} uS against {taylor * 1e6:.3f} uS at the "
+          f"origin of the surface; residual within {SHAPE_RANGE} V {worst * 1e9:.1f} nA at most, "
+          f"{worst_supply * 1e9:.1f} nA in the supply current")
     return parameters
+
+
+def two_step_fit(vd, vo, values, prefix, orders):
+    """Terms of the given orders: the lowest two from a close fit about the origin, the rest out to SHAPE_RANGE.
+
+    Returns the coefficients by name, the first order's coefficient of vd alone, and the worst residual.
+    """
+    local = within(vd, vo, LOCAL_RANGE)
+    names, columns = polynomial_terms(vd, vo, prefix, orders)
+    if local.sum() < 2 * len(names):
+        raise BenchError(f"the cell surface holds {local.sum()} points within {LOCAL_RANGE} V")
+    taylor, *_ = np.linalg.lstsq(columns[local], values[local], rcond=None)
+    low = np.array([int(name[1]) + int(name[2]) <= orders[1] for name in names])
+
+    wide = within(vd, vo, SHAPE_RANGE)
+    rest = values[wide] - columns[wide][:, low] @ taylor[low]
+    high, *_ = np.linalg.lstsq(columns[wide][:, ~low], rest, rcond=None)
+    coefficients = np.where(low, taylor, 0.0)
+    coefficients[~low] = high
+    residual = rest - columns[wide][:, ~low] @ high
+    return dict(zip(names, coefficients)), taylor[0], abs(residual).max()
+
+
+def within(vd, vo, limit):
+    return (abs(vd) <= limit + 1e-9) & (abs(vo) <= limit + 1e-9)
+
+
+def polynomial_terms(vd, vo, prefix, orders):
+    """Names PREFIX+IJ and columns vd^I vo^J of every term of the given orders."""
+    names, columns = [], []
+    for order in orders:
+        for j in range(order + 1):
+            names.append(f"{prefix}{order - j}{j}")
+            columns.append(vd ** (order - j) * vo ** j)
+    return names, np.stack(columns, axis=1)
 
 
 def output_limit(swing, rt):
@@ -148,6 +197,23 @@ def output_limit(swing, rt):
     candidates = np.arange(2, 40.5, 0.5)
     errors = [np.max(abs(rt * current / (1 + (current / ilim) ** n) ** (1 / n) - output)) for n in candidates]
     return ilim, candidates[int(np.argmin(errors))]
+
+
+def third_order(two_tone, fp, f1=7e6, f2=12e6):
+    """The TIA model's static and error terms that give the product at 2 f1 - f2 that the run shows.
+
+    Over the last microsecond, the product's phasor P against the tones' X1 and X2 gives
+    R = P / (3/4 X1^2 conj(X2)). A cube of the output adds b3 to R; a cube of the loop's error
+    X j f / fp adds j k3 f1^2 f2 / fp^3.
+    """
+    time, output = two_tone[:, 0], two_tone[:, 1]
+    if time[-1] - time[0] < 1e-6:
+        raise BenchError("the TIA two-tone run is shorter than a microsecond")
+    samples = np.linspace(time[-1] - 1e-6, time[-1], 4000, endpoint=False)
+    spectrum_ = np.fft.fft(np.interp(samples, time, output)) / len(samples) * 2
+    x1, x2, product = (spectrum_[int(round(f * 1e-6))] for f in (f1, f2, 2 * f1 - f2))
+    ratio = product / (0.75 * x1 ** 2 * np.conj(x2))
+    return ratio.real, ratio.imag / (f1 ** 2 * f2 / fp ** 3)
 
 
 def tia_parameters(folder, vcm_level):
@@ -175,6 +241,8 @@ def tia_parameters(folder, vcm_level):
         ilim, sharp = output_limit(swing, parameters[f"rt_{tag}"])
         parameters[f"ilim_{tag}"] = ilim
         parameters[f"sharp_{tag}"] = sharp
+        two_tone = np.loadtxt(os.path.join(folder, "tia", f"tia_two_tone_{tag}.txt"))
+        parameters[f"b3_{tag}"], parameters[f"k3_{tag}"] = third_order(two_tone, parameters[f"fp_{tag}"])
     parameters["vswitch"] = float(os.environ["SIGNOFF_VDD"]) / 2
     return parameters
 
@@ -278,7 +346,9 @@ def wanted_levels(run, range_level):
     """Wanted tone levels of a linearity run in one range, and the wanted bin at each, in rising order."""
     levels, outputs = [], []
     for path in sorted(glob.glob(os.path.join(run, f"linearity_{range_level}_*.raw"))):
-        amplitude = float(path.rsplit("_", 1)[1].removesuffix("u.raw")) * 1e-6
+        # ngspice writes a level from a list as a plain number, and one typed in the loop with its unit
+        level = path.rsplit("_", 1)[1].removesuffix(".raw")
+        amplitude = float(level[:-1]) * 1e-6 if level.endswith("u") else float(level)
         time, output = spectrum.complex_output(rawfile.read(path))
         wanted, _ = spectrum.tone_bins(time, output, 2e6, 10)
         levels.append(amplitude)

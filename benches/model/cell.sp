@@ -89,12 +89,14 @@ op
 let trip_v = v(trip)
 alter vcm dc = trip_v
 set appendwrite
-foreach output_level -0.8 -0.6 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.6 0.8
+foreach output_level -0.6 -0.5 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6
   alter vo dc = $output_level
-  dc vd -0.6 0.6 0.05
+  dc vd -0.6 0.6 0.02
   let surface_i = (i(vop) - i(von))/2
+  let surface_ic = (i(vop) + i(von))/2
+  let surface_supply = i(vsup)
   let surface_vo = v(o)
-  wrdata cell_surface.txt surface_vo surface_i
+  wrdata cell_surface.txt surface_vo surface_i surface_ic surface_supply
 end
 .endc
 .end

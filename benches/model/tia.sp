@@ -1,4 +1,4 @@
-okefa_tia characterised for the model: transimpedance, input and output impedance, swing
+okefa_tia characterised for the model: transimpedance, input and output impedance, swing, third order
 * The deck above this body sets vcm_level, the filter's trip point at the chosen supply.
 .param range_high=1
 vdd vdd 0 {vdd}
@@ -11,6 +11,16 @@ xtia inp inn outp outn vcm range ib vdd vdd33 0 okefa_tia
 * a current pushed into inp and drawn from inn, and one into the outputs for their impedance
 iin inn inp dc 0 ac 1
 iout outn outp dc 0 ac 0
+
+* two tones at 7 and 12 MHz, whose third-order product lands on 2 MHz, from the channel's mixer model,
+* whose resistance sets the TIA's loop gain and so its distortion
+.param tone=0 rmix=1t
+rmix_p inp mix {rmix} noisy=0
+rmix_n inn mix {rmix} noisy=0
+cmix_p inp 0 1p
+cmix_n inn 0 1p
+itone7 inn inp dc 0 sin(0 {tone} 7meg 0 0 90)
+itone12 inn inp dc 0 sin(0 {tone} 12meg 0 0 90)
 
 * filter input load, two input cells and the wire
 cload_p outp 0 0.54p
@@ -46,6 +56,25 @@ foreach level 1 0
   else
     wrdata tia_swing_low.txt swing
   end
+
+  * the tones at a tenth of the output limit, where the product still rises 3 dB per dB, and the
+  * last whole microsecond taken
+  alterparam rmix = 2k
+  if $level = 1
+    alterparam tone = 8u
+  else
+    alterparam tone = 80u
+  end
+  reset
+  tran 0.25n 4.05u 3u 0.25n
+  let two_tone = v(outp) - v(outn)
+  if $level = 1
+    wrdata tia_two_tone_high.txt two_tone
+  else
+    wrdata tia_two_tone_low.txt two_tone
+  end
+  alterparam tone = 0
+  alterparam rmix = 1t
 end
 .endc
 .end
