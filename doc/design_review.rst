@@ -164,7 +164,29 @@ a six-node model of the ladder with ideal transconductors.
        2.77 V into vreg before the pass device conducts (startup bench, trimmed code; vreg and
        the gate read from a rerun of its deck at tt).
      - minor
-     - None yet. The dip forward biases the n-well of the filter cells by at most 0.29 V for
-       0.2 us, and the current that it passes was not simulated. A fix would hold vreg at ground
-       until the pass gate has fallen.
-     - startup.png of the datasheet; no row holds it
+     - A copy of the regulator's tail device from vdd33 to vreg on the tail bias (xkeeper), which
+       feeds vreg the tail current while vreg sits near 0 V and turns off once vreg rises above
+       the tail bias.
+     - vreg_low and vreg_low_code7 (at least -50 mV at every corner), startup.png of the datasheet
+   * - 25
+     - The low range, which exists for strong signals, compresses at 170 to 172 mVpp at every
+       corner on the model, because the TIA's class-AB sink is a mirror of the opposite side's
+       output current and its DC transfer folds at an input of 78 uA. The low range takes only
+       about 11 dB more input than the high range, not 20. No row ran the transistor channel at a
+       large signal.
+     - serious
+     - A floating class-AB pair on each TIA output whose peak current is not tied to its
+       quiescent current (49 uA idle at tt, 250 uA peak each way in tia_alone), and a compression
+       bench on the transistor channel.
+     - compression_high and compression_low (gain loss within 1 dB at 400 mVpp out, every corner),
+       output_compression on the model, planted fault sink_on_bias
+   * - 26
+     - The model's third-order product at 16 uA per tone is 4.6 dB below the transistors' at tt,
+       so the datasheet's intercept is about 2.3 dB optimistic. The cell's shape came from one
+       coarse fit over the whole surface, its supply current did not move with the signal while
+       the transistor cells ripple vreg, and the model TIA was linear.
+     - minor
+     - Cubic terms fitted about the origin and higher ones out to 0.6 V, even-order supply current
+       in the model cell, third-order terms in the model TIA fitted to a two-tone through the
+       mixer's resistance.
+     - records cross-check at 8 and 16 uA per tone at tt (make records, outside CI)

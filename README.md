@@ -30,7 +30,9 @@ supply moves about 1.2 times from -40 to 85 C. The regulator reaches below its 1
 because a follower loop holds vref across an rppd resistor and feeds that current into the divider
 tap, so the eight codes run from 0.94 V to 1.42 V in steps of 69 mV and follow no resistor corner.
 The TIAs have no switch in the high-range feedback path, and the low range adds Rf/9 through a
-thick-oxide switch whose gate a level shifter drives to vdd33.
+thick-oxide switch whose gate a level shifter drives to vdd33. Each TIA output is a class-AB pair
+driven through a floating PMOS and NMOS pair, so that it idles at 49 uA and sources or sinks
+250 uA, enough for 400 mVpp at the filter output in the low range.
 
 ## Results
 
@@ -156,7 +158,7 @@ Other targets, not run by CI:
 | `make picture` | doc/okefa_section.png from the section's GDS, through KLayout |
 | `make crossings` | every block's shortest bench at the crossings, written to doc/crossings.md |
 | `make datasheet` | the curves in doc/ (response.png, spectrum.png, noise.png, startup.png) from the raw files that `signoff run` leaves in build/signoff/okefa/spec, and the area estimate of the blocks that are not drawn |
-| `make records` | selectivity, two-tone, blocking and compression on the model at tt, ss_cold and ff_hot, and one two-tone level on the transistors at tt, written to doc/records.md with its plots |
+| `make records` | selectivity, two-tone, blocking and compression on the model at tt, ss_cold and ff_hot, and two two-tone levels on the transistors at tt, written to doc/records.md with its plots |
 
 ## Tools
 

@@ -83,6 +83,22 @@ which costs some CMFB gain but leaves the output common mode within 6 mV of vcm.
 **Output common mode 22 mV off after the pair current rose.** The CMFB tail must carry 0.79 of the
 pair tail for the sense and reference devices to balance at vcm. Fix: the CMFB tail resized to 50u.
 
+**Low range compressed at 170 to 172 mVpp.** The class-AB stage sank 0.83 of a mirror of the
+opposite side's output PMOS plus 10 uA, so its peak current was tied to its quiescent current and
+the TIA's DC transfer folded at an input of 78 uA in the low range, while 400 mVpp across Rf/9
+needs about 200 uA per side (model_linearity in `signoff run signoff/okefa.toml` on c65c0fb).
+Fix: a floating class-AB pair on each side (a Monticelli stage): a floating PMOS and NMOS between
+the two output gates, biased from translinear stacks, hold the sum of the output gate voltages,
+so each output idles at 49 uA at tt and sources or sinks 250 uA for about 0.1 V more gate drive.
+The compression bench on the transistor channel now reads a loss of -0.12 dB (a gain that rises)
+in the low range and 0.13 dB in the high range at tt for 400 mVpp at the output.
+
+**Floating-pair stack sink in triode at ss_cold.** With the wells of the floating PMOS and of its
+stack copy on vdd, the body effect added about 80 mV to their gate drive at ss_cold, and the
+5 uA stack sink below them was left in triode under 1.08 V. Fix: each of these PMOS has its well
+on its own source. The stack sink keeps 28 mV above its saturation voltage at ss_cold (tia_alone
+stack_sink_vds_margin_mv).
+
 ## Regulator and bias
 
 **31 nA per bias output with en low at ff_hot.** The lv mirror conducts below threshold at 85 C.
@@ -218,14 +234,47 @@ included benches/irr.sp's trim search by .include from a deck written in its run
 ngspice ran the loop with the same code eight times and the search again after the transient.
 Fix: the bench writes the project's includes in place, as the sign-off does for its own decks.
 
-**Output compression of the low range at 172 mVpp.** The stretch row asks for 400 mVpp. The TIA's
-DC transfer folds at an input of 78 uA in the low range (105 uA in the high range), where its
-class-AB output stage stops following, and the low range needs about 180 uA per side at the
-output for 400 mVpp across Rf/9. The model carries this as an input current limit fitted to the
-TIA bench's DC sweep. Not fixed, because the row gates nothing. The fix would be a TIA output
-stage that follows to 180 uA per side. The high range reaches 480 mVpp at tt, 709 at ss_cold and
-350 at ff_hot, where the filter's cells compress first (model_linearity in `signoff run
-signoff/okefa.toml` on c65c0fb).
+**Model's third-order product 4.6 dB below the transistors'.** At 16 uA per tone at tt the model
+channel put out a product 4.6 dB below the transistor channel's, so the datasheet's intercept from
+the model was about 2.3 dB optimistic (records cross-check on c65c0fb). Hybrid runs of the two-tone
+deck at tt (throwaway decks through `signoff sim`, with one block as transistors and the other as
+the model, on the TIA of the floating class-AB pair) found three causes:
+
+- The cell's shape was one least-squares fit of five odd terms over the whole surface (vd to
+  0.6 V, vo to 0.8 V), which left 60 nA of residual and cubic terms far from the cell's own about
+  the origin. With tones of 0.1 V each on the outputs of one cell whose inputs were held, the
+  old fit in the Verilog-A cell gave 0.73 nA of product against 1.86 nA from the transistor cell
+  (throwaway cell decks at tt).
+- The cell's supply current rises with vd^2 and vo^2 (0.89 G per V^2 each), so the signal
+  ripples vreg through the regulator's output impedance, and vreg moves every cell's G. With the
+  model TIA and the transistor filter, the product at 8 and 16 uA was 42.2 and 315.8 uV with the
+  regulator alone and 21.7 and 155.9 uV with 10 nF added on vreg, against 22.8 and 164.5 uV on
+  the model channel whose cells drew a constant current.
+- The TIA distorts the 7 and 12 MHz tones, where its loop gain is low, into a product that
+  partly cancels the filter's, while the model TIA was linear below its current limit.
+
+Fix: the cell's odd terms to the third order come from a fit within 0.16 V of the origin and the
+fifth and seventh orders from the surface out to 0.6 V, the supply current gets even terms fitted
+the same way, and the model TIA gets two third-order terms, one on its output and one on its
+loop's error, fitted to a two-tone at 7 and 12 MHz from the mixer's 2 kOhm per pin. In the same
+throwaway runs the model's product came to 34.7 and 247.1 uV against 31.9 and 255.7 uV on the
+transistors. The records' cross-check now runs both levels (doc/records.md).
+
+**Surface precision suspected, wrongly.** The first guess for the model's low product was the
+DC solution's tolerance. A cut of the surface at reltol 1e-7 failed to converge (timestep too
+small at vd = -0.16 V), and one at reltol 1e-5 gave the same currents as the default to the last
+printed digit (a throwaway deck at tt). The surface was precise, and the fit was at fault (above).
+
+**Model gain that rose past 0.4 V.** With the shape held at the edge of a 0.4 V fit but the
+linear term left free, the model channel's gain rose again past its 1 dB point, to 2.4 Vpp at
+300 uA in the high range, more than the cells' supply allows. Fix: the model holds the whole
+differential current at the edge of its fitted range, 0.6 V, as the inverters run out of supply,
+and the output then saturates near 840 mVpp (a throwaway model_linearity run at tt).
+
+**High range compressed at 350 mVpp at ff_hot on the model.** The same five-term fit gave the
+model's filter its early compression at ff_hot. On the transistors, the compression bench reads
+a loss of 0.36 dB at ff_hot for 384 mVpp at the output, so the circuit itself was not short of
+linear range there, and no change to the cells was needed.
 
 **Model channel with no operating point.** The Verilog-A TIA took its input current between its
 two inputs only, so nothing held the inputs' common mode, and every operating point of the model
