@@ -131,9 +131,9 @@ COMPRESSION = [
 ]
 
 CROSS_CHECK = [
-    ("+7 MHz tone at the output", "check_tone_7mhz", "mv", "mV", 3),
-    ("+12 MHz tone at the output", "check_tone_12mhz", "mv", "mV", 3),
-    ("product at +2 MHz at the output", "check_product", "uv", "uV", 1),
+    ("+7 MHz tone at the output", "tone_7mhz", "mv", "mV", 3),
+    ("+12 MHz tone at the output", "tone_12mhz", "mv", "mV", 3),
+    ("product at +2 MHz at the output", "product", "uv", "uV", 1),
 ]
 
 
@@ -257,26 +257,36 @@ def write(corners):
 
 
 def cross_check(values, corners):
-    checked = [corner for corner in corners if "check_product_transistors_uv" in values[corner]]
+    checked = [corner for corner in corners if "code_transistors" in values[corner]]
     if not checked:
         return paragraph("The two-tone run on the transistor channel gave no figures, and failed.")
     lines = []
     for corner in checked:
         found = values[corner]
+        tags = sorted({name.split("_")[1] for name in found if name.startswith("check_")},
+                      key=lambda tag: float(tag.removesuffix("ua")))
         lines += paragraph(f"""
-            At {corner}, one level of the two-tone record ({found["check_level_ua"]:g} uA peak per tone) was
-            run on the transistor channel, with the extracted section and the other blocks as schematics,
-            through the same deck and record as the model. The model's figures are from its own sweep at
-            that level. The trim search chose code {found["code_transistors"]:.0f} on the transistors and
-            {found["code"]:.0f} on the model.""")
-        lines += ["| Figure | Transistors | Model |", "|---|---|---|"]
-        for label, name, suffix, unit, digits in CROSS_CHECK:
-            lines.append(f"| {label} | {found[f'{name}_transistors_{suffix}']:.{digits}f} {unit} "
-                         f"| {found[f'{name}_model_{suffix}']:.{digits}f} {unit} |")
-        error = found["check_product_error_db"]
-        lines += [""] + paragraph(f"""
-            The model's product is {abs(error):.1f} dB {"above" if error > 0 else "below"} that of the
-            transistors.""")
+            At {corner}, {len(tags)} levels of the two-tone record ({", ".join(tag.removesuffix("ua") for tag in tags)}
+            uA peak per tone) were run on the transistor channel, with the extracted section and the other
+            blocks as schematics, through the same deck and record as the model. The model's figures are
+            from its own sweep at those levels. The trim search chose code {found["code_transistors"]:.0f}
+            on the transistors and {found["code"]:.0f} on the model.""")
+        lines += ["| Figure | Level | Transistors | Model |", "|---|---|---|---|"]
+        for tag in tags:
+            for label, name, suffix, unit, digits in CROSS_CHECK:
+                transistors = found.get(f"check_{tag}_{name}_transistors_{suffix}")
+                model = found.get(f"check_{tag}_{name}_model_{suffix}")
+                cells = ["failed" if value is None else f"{value:.{digits}f} {unit}" for value in (transistors, model)]
+                lines.append(f"| {label} | {tag.removesuffix('ua')} uA | {cells[0]} | {cells[1]} |")
+        lines.append("")
+        for tag in tags:
+            error = found.get(f"check_{tag}_product_error_db")
+            if error is None:
+                lines += paragraph(f"At {tag.removesuffix('ua')} uA the comparison failed.")
+                continue
+            lines += paragraph(f"""
+                At {tag.removesuffix("ua")} uA the model's product is {abs(error):.1f} dB
+                {"above" if error > 0 else "below"} that of the transistors.""")
     return lines
 
 

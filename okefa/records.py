@@ -20,8 +20,8 @@ TWO_TONE = (7e6, 12e6)
 TWO_TONE_RECORD = 5e-6
 BLOCKER_RECORD = 100e-6
 
-# the transistor run takes one level of the model's sweep, where the product rises 3 dB per dB
-CHECK_LEVEL = 16e-6
+# the transistor run takes two levels of the model's sweep, 6 dB apart, where the product rises 3 dB per dB
+CHECK_LEVELS = (8e-6, 16e-6)
 
 
 def amplitude(time, output, frequency, record, points=16384):
@@ -142,22 +142,24 @@ def output_compression(folder, netlist):
 
 
 def cross_check(folder, model_rows):
-    """One two-tone level on the transistor channel, beside the model's run at that level."""
+    """Two two-tone levels on the transistor channel, beside the model's runs at those levels."""
     run = os.path.join(folder, "two_tone_transistors")
+    levels = " ".join(f"{level * 1e6:g}u" for level in CHECK_LEVELS)
     code, _ = channel_run(run, "two_tone", os.environ["SIGNOFF_NETLIST"], os.path.join(DECKS, "two_tone.sp"),
-                          f"set two_tone_levels = ( {CHECK_LEVEL * 1e6:g}u )\n")
-    transistors = two_tone_outputs(run)
-    model = model_rows[np.isclose(model_rows[:, 0], CHECK_LEVEL, rtol=1e-3)]
-    if len(transistors) != 1 or len(model) != 1:
-        raise BenchError(f"no two-tone run at {CHECK_LEVEL * 1e6:g} uA on both channels")
-
-    show("check_level_ua", CHECK_LEVEL * 1e6)
+                          f"set two_tone_levels = ( {levels} )\n")
+    transistor_rows = two_tone_outputs(run)
     show("code_transistors", code)
-    for source, row in (("transistors", transistors[0]), ("model", model[0])):
-        show(f"check_tone_7mhz_{source}_mv", row[1] * 1e3)
-        show(f"check_tone_12mhz_{source}_mv", row[2] * 1e3)
-        show(f"check_product_{source}_uv", row[3] * 1e6)
-    show("check_product_error_db", 20 * np.log10(model[0][3] / transistors[0][3]))
+    for level in CHECK_LEVELS:
+        transistors = transistor_rows[np.isclose(transistor_rows[:, 0], level, rtol=1e-3)]
+        model = model_rows[np.isclose(model_rows[:, 0], level, rtol=1e-3)]
+        if len(transistors) != 1 or len(model) != 1:
+            raise BenchError(f"no two-tone run at {level * 1e6:g} uA on both channels")
+        tag = f"{level * 1e6:.0f}ua"
+        for source, row in (("transistors", transistors[0]), ("model", model[0])):
+            show(f"check_{tag}_tone_7mhz_{source}_mv", row[1] * 1e3)
+            show(f"check_{tag}_tone_12mhz_{source}_mv", row[2] * 1e3)
+            show(f"check_{tag}_product_{source}_uv", row[3] * 1e6)
+        show(f"check_{tag}_product_error_db", 20 * np.log10(model[0][3] / transistors[0][3]))
 
 
 def main():
