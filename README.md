@@ -39,65 +39,70 @@ driven through a floating PMOS and NMOS pair, so that it idles at 49 uA and sour
 The product's datasheet is [doc/datasheet.md](doc/datasheet.md), and the long records on the
 model are in [doc/records.md](doc/records.md).
 
-Every figure in the tables below was made by `signoff run signoff/okefa.toml` on commit c65c0fb
-(report in build/signoff/okefa/spec/table.md), which ended SIGNOFF PASS. `.ci/run` on a fresh
-clone of 30d9287 with an empty HOME gave every figure the same and ended SIGNOFF PASS on both
-configurations, in 8.4 minutes on 8 cores. The mismatch figures
+Every figure in the tables below was made by `signoff run signoff/okefa.toml` on commit 7f72871
+(report in build/signoff/okefa/spec/table.md), which ended SIGNOFF PASS. The mismatch figures
 come from its 16 fixed-seed samples at tt. Each channel figure is from transistors, with the
 extracted section and the other blocks as schematics, and each model figure from the Verilog-A
 channel fitted at the corner by the cell and TIA benches. The report's netlist column reads
 "schematic" for all of them, because the blocks other than the section are schematics. The two
-stretch rows (low-range noise and output compression) are printed as missed and gate nothing.
+stretch rows (low-range noise and output compression) gate nothing; the low-range noise is printed
+as missed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | image rejection at 2 MHz | at least 30 dB | 36.25 dB | 35.72 dB | 36.04 dB | irr |
-| image rejection, worst of 16 mismatch samples | at least 26 dB | 35.16 dB (sample 13) | | | irr |
+| image rejection, worst of 16 mismatch samples | at least 26 dB | 34.86 dB (sample 2) | | | irr |
 | centre frequency after trim | 1.8 to 2.2 MHz | 1.949 MHz | 2.085 MHz | 1.947 MHz | ac |
 | trim code chosen | | 3 | 4 | 2 | ac |
-| transimpedance, high range | 78.5 to 81.5 dBOhm at tt | 80.01 dBOhm | 80.96 dBOhm | 78.89 dBOhm | ac |
-| range step | 19 to 21 dB | 20.12 dB | 20.07 dB | 20.19 dB | ac |
-| input noise, high range | at most 8 pA/rtHz | 5.95 | 4.51 | 7.52 | noise |
-| input noise, low range (stretch) | at most 40 pA/rtHz | 53.2 | 39.1 | 69.4 | noise |
-| TIA phase margin, high range | at least 50 deg | 81.2 deg | 85.4 deg | 76.8 deg | tia_loop |
-| TIA phase margin, low range | at least 50 deg | 69.6 deg | 69.9 deg | 65.2 deg | tia_loop |
-| TIA common-mode phase margin, both ranges | at least 50 deg | 59.9 deg | 60.8 deg | 62.2 deg | tia_loop |
-| regulator phase margin, worst code | at least 50 deg | 79.1 deg | 77.5 deg | 79.6 deg | regulator_loop |
+| transimpedance, high range | 78.5 to 81.5 dBOhm at tt | 79.93 dBOhm | 80.86 dBOhm | 78.84 dBOhm | ac |
+| range step | 19 to 21 dB | 20.26 dB | 20.28 dB | 20.30 dB | ac |
+| input noise, high range | at most 8 pA/rtHz | 6.05 | 4.59 | 7.61 | noise |
+| input noise, low range (stretch) | at most 40 pA/rtHz | 54.6 | 40.5 | 70.8 | noise |
+| TIA phase margin, high range | at least 50 deg | 78.3 deg | 80.0 deg | 74.9 deg | tia_loop |
+| TIA phase margin, low range | at least 50 deg | 68.3 deg | 68.9 deg | 64.8 deg | tia_loop |
+| TIA common-mode phase margin, both ranges | at least 50 deg | 71.9 deg | 70.6 deg | 70.8 deg | tia_loop |
+| regulator phase margin, worst code | at least 50 deg | 79.1 deg | 77.4 deg | 79.6 deg | regulator_loop |
 | output common mode settled after enable | at most 5 us | 1.03 us | 1.22 us | 0.82 us | startup |
-| total power | at most 6 mW at tt | 4.57 mW | | | power |
-| model less transistors, image rejection | at most 2 dB | 0.007 dB | 0.026 dB | 0.016 dB | model |
-| output 1 dB compression, high range (stretch) | at least 400 mVpp | 480 mVpp | 709 mVpp | 350 mVpp | model_linearity |
-| output 1 dB compression, low range (stretch) | at least 400 mVpp | 172 mVpp | 170 mVpp | 172 mVpp | model_linearity |
+| total power | at most 6 mW at tt | 4.55 mW | | | power |
+| model less transistors, image rejection | at most 2 dB | 0.033 dB | 0.037 dB | 0.055 dB | model |
+| output 1 dB compression, high range (stretch) | at least 400 mVpp | 632 mVpp | 815 mVpp | 500 mVpp | model_linearity |
+| output 1 dB compression, low range (stretch) | at least 400 mVpp | 730 mVpp | 884 mVpp | 597 mVpp | model_linearity |
 
 The low-range noise is a stretch row that gates nothing. The filter's noise referred to a tenth of
-the transimpedance keeps it above 40 pA/rtHz except at ss_cold. The output compression is a
-stretch row too. The low range compresses at about 170 mVpp at every corner, because the TIA's
-class-AB output stage stops following at an input of 78 uA, and the high range at ff_hot at
-350 mVpp in the filter cells (doc/failures.md).
+the transimpedance keeps it above 40 pA/rtHz at every corner (40.5 pA/rtHz at ss_cold). The
+output compression, the other stretch row, is met at every corner in both ranges, and the
+compression rows below hold the same on the transistors.
 
 The project holds figures of its own, so that the faults found in the design review stay covered.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| transimpedance, high range, every corner | 78 to 82 dBOhm | 80.01 dBOhm | 80.96 dBOhm | 78.89 dBOhm | ac |
+| transimpedance, high range, every corner | 78 to 82 dBOhm | 79.93 dBOhm | 80.86 dBOhm | 78.84 dBOhm | ac |
 | centre frequency after trim at -40 C | 1.8 to 2.2 MHz | 2.051 MHz | 2.085 MHz | 2.014 MHz | ac |
 | centre frequency after trim at 85 C | 1.8 to 2.2 MHz | 2.038 MHz | 1.947 MHz | 1.947 MHz | ac |
 | AC image rejection at -40 C and 85 C, worst | at least 30 dB | 35.61 dB | 35.53 dB | 35.86 dB | ac |
 | wanted over converted image | at least 30 dB | 58.1 dB | 59.4 dB | 57.3 dB | irr |
-| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 46.5 dB (sample 11) | | | irr |
-| total power, worst of 16 mismatch samples | at most 5.7 mW | 4.70 mW (sample 3) | | | power |
+| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 47.3 dB (sample 16) | | | irr |
+| total power, worst of 16 mismatch samples | at most 5.7 mW | 4.68 mW (sample 14) | | | power |
+| gain loss at 400 mVpp out against a tenth of it, high range | -1 to 1 dB | 0.13 dB | 0.09 dB | 0.36 dB | compression |
+| gain loss at 400 mVpp out against a tenth of it, low range | -1 to 1 dB | -0.12 dB | -0.19 dB | 0.09 dB | compression |
 | vreg peak at enable, trimmed code | at most 1.5 V | 1.147 V | 1.218 V | 1.077 V | startup |
 | vreg peak at enable, code 7 | at most 1.5 V | 1.421 V | 1.423 V | 1.418 V | startup |
+| lowest vreg after enable, trimmed code | at least -50 mV | -6.7 mV | -9.4 mV | -3.4 mV | startup |
+| lowest vreg after enable, code 7 | at least -50 mV | -6.8 mV | -9.4 mV | -4.9 mV | startup |
 | filter output common mode against vcm | at most 50 mV | 1.0 mV | 2.4 mV | 0.3 mV | startup |
-| TIA output common mode against vcm, both ranges | at most 50 mV | 5.5 mV | 4.4 mV | 8.7 mV | startup |
+| TIA output common mode against vcm, both ranges | at most 50 mV | 5.3 mV | 6.6 mV | 6.6 mV | startup |
 | Nauta cell DC gain at the unit-G supply | at least 34 dB | 37.1 dB | 39.5 dB | 35.0 dB | nauta_cell |
 | Nauta cell output conductance, worst of 16 samples | above 0 | 0.52 uS (sample 2) | | | nauta_cell |
 | common mode left 1 us after an I and Q kick | at most 1 mV | below 1e-6 mV | below 1e-6 mV | below 1e-6 mV | filter_cm |
 | trim step, smallest and largest | 62 to 76 mV | 69.0, 69.1 mV | 69.0, 69.2 mV | 68.9, 69.0 mV | regulator_codes |
 | offset loop phase margin | at least 50 deg | 84.6 deg | 85.0 deg | 84.1 deg | regulator_loop |
 | vdd less the ibias pin voltage | at least 0.3 V | 0.80 V | 0.62 V | 0.98 V | reg_bias |
-| TIA input pair Vds above saturation | above 0 | 386 mV | 280 mV | 524 mV | tia_alone |
-| image rejection of the model alone | at least 30 dB | 36.08 dB | 35.36 dB | 35.90 dB | model_alone |
+| TIA input pair Vds above saturation | above 0 | 376 mV | 294 mV | 493 mV | tia_alone |
+| image rejection of the model alone | at least 30 dB | 36.12 dB | 35.42 dB | 35.94 dB | model_alone |
+
+A gain that rises with level counts as a negative loss in the compression rows. The power of
+4.55 mW at tt leaves room for a replica filter of about 0.9 mW within the specification's 6 mW.
 
 The drawn section is signed off on its own in signoff/okefa_section.toml by the same run, which
 ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
@@ -147,8 +152,10 @@ imports (numpy, pytest and matplotlib) first.
 | `make check` | the tests of the measurement code, the drawn section's Magic views from its script, the Verilog-A model compiled from model/ by OpenVAF, then `signoff run` on every configuration in signoff/ |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints signoff/pending, the list of
-what is not met or not built yet, before the sign-off. The list is empty now. `signoff run` would
-end with SIGNOFF OPEN while a failing row stood on it, and only SIGNOFF PASS is signed off.
+what is not met or not built yet, before the sign-off. The list now holds one row: the drawn
+TIA's own configuration, whose locked limits are in signoff/okefa_tia.limits.toml, is not built
+yet. `signoff run` ends with SIGNOFF OPEN while a failing row stands on the list, and only SIGNOFF
+PASS is signed off.
 
 Other targets, not run by CI:
 

@@ -13,7 +13,9 @@ regulator on the 3.3 V rail sets from a 3-bit trim code.
 - Transimpedance of 80 dBOhm (high range) or 60 dBOhm (low range), selected by a static pin
 - Third-order complex Butterworth band-pass centred at +2 MHz, about 2 MHz wide
 - Input-referred noise of 6.0 pA/rtHz at 2 MHz in the high range at typical
-- 4.6 mW from 1.2 V and 3.3 V at typical
+- 4.55 mW from 1.2 V and 3.3 V at typical
+- 400 mVpp differential at the output with at most 0.4 dB of gain loss in either range at every
+  corner
 - Trim of the centre frequency at test by eight codes of vreg from 0.94 V to 1.42 V
 - Static pins only (range, trim, enable), and no logic
 
@@ -31,7 +33,7 @@ regulator on the 3.3 V rail sets from a 3-bit trim code.
 
 | Block | Contents |
 |---|---|
-| okefa_tia | two-stage fully differential amplifier with class-AB outputs, Rf of 5.58 kOhm per side, Rf/9 added in the low range through a thick-oxide switch |
+| okefa_tia | two-stage fully differential amplifier with class-AB outputs driven through a floating pair (49 uA idle, 250 uA peak each way), Rf of 5.58 kOhm per side, Rf/9 added in the low range through a thick-oxide switch |
 | okefa_filter | three complex sections (node 1, inductor node, node 3) and the input cells, 32 Nauta cells of G = 60 uS, and the common-mode replica that sets vcm |
 | okefa_section | four ladder cells, four cross-coupling cells and the node capacitors of one complex node, drawn |
 | okefa_regulator | error amplifier, pass device and divider with three trim legs, and an offset loop that lets the codes reach below vref |
@@ -79,11 +81,13 @@ bcs passives).
 With en low every bias current stops, the pass device of the regulator is held off and vreg
 falls to 0 V through the divider. When en rises, vreg reaches its code's voltage and the filter
 output common mode settles to within 1% of its final value in 0.82 to 1.22 us. The output common
-mode then sits 0.3 to 2.4 mV from vcm, and each TIA output common mode 2.5 to 8.7 mV from it.
+mode then sits 0.3 to 2.4 mV from vcm, and each TIA output common mode 2.2 to 6.6 mV from it.
 
-Note that vreg dips below ground for about 0.2 us just after en rises, to -0.22 V at tt,
--0.29 V at ss_cold and -0.12 V at ff_hot, because the regulator's Miller capacitor couples the
-falling pass gate into vreg before the pass device conducts.
+Just after en rises, the regulator's Miller capacitor couples the falling pass gate into vreg
+before the pass device conducts. A copy of the regulator's tail device feeds vreg the tail current
+while vreg sits near 0 V, so the lowest vreg after enable is -6.7 mV at tt, -9.4 mV at ss_cold
+and -3.4 mV at ff_hot at the trimmed code (-6.8, -9.4 and -4.9 mV at code 7), and no n-well of
+the filter is forward biased.
 
 ![Start-up of vreg and of the output common mode, run S](startup.png)
 
@@ -103,55 +107,59 @@ corner. Mismatch rows give the worst of 16 fixed-seed samples at tt.
 
 | Run | Command | Commit |
 |---|---|---|
-| S | `signoff run signoff/okefa.toml`, report in build/signoff/okefa/spec | c65c0fb |
-| R | `make records`, doc/records.md | c65c0fb |
+| S | `signoff run signoff/okefa.toml`, report in build/signoff/okefa/spec | 7f72871 |
+| R | `make records`, doc/records.md | 7f72871 |
 
 Every extracted and schematic figure, the model's agreement with the transistors, the model alone
 and the output compression come from run S, and the other model figures from run R. Run S ended
-SIGNOFF PASS, with the two stretch rows (low-range noise and output compression) printed as
-missed. The section's own configuration (`signoff run signoff/okefa_section.toml`) also ended
-SIGNOFF PASS on the same commit. `.ci/run` on a fresh clone of 30d9287, whose later commits
-change only documents, gave every figure of run S the same.
+SIGNOFF PASS, with the low-range noise, a stretch row, printed as missed.
 
-The model agrees with the transistors on image rejection within 0.03 dB at every corner. At one
-level of the two-tone record at tt (16 uA peak per tone) the transistors put out a third-order
-product 4.6 dB above the model's, with both tones within 0.4 dB, so the model's intercept is
-about 2.3 dB optimistic. The model's compression in the low range comes from the TIA, whose
-class-AB output stage stops following at an input of 78 uA, and in the high range from the
-filter cells.
+The model agrees with the transistors on image rejection within 0.06 dB at every corner. At two
+levels of the two-tone record at tt the model's third-order product lies 0.7 dB above the
+transistors' at 8 uA peak per tone and 0.3 dB below it at 16 uA, with both tones within 0.3 dB,
+so the model's intercept is within about 0.4 dB of the transistors'. The model's cells carry the
+even-order supply current that ripples vreg, and its TIA the third-order terms that it shows at
+7 and 12 MHz. The model's compression comes from the filter cells in both ranges, and the
+transistor channel loses at most 0.36 dB at 400 mVpp in either range at every corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | image rejection at 2 MHz | equal tones at +2 and -2 MHz, trimmed | 35.72 | 36.25 | 36.25 | dB | extracted |
-| image rejection, 16 mismatch samples | tt, worst sample | 35.16 | | | dB | extracted |
+| image rejection, 16 mismatch samples | tt, worst sample | 34.86 | | | dB | extracted |
 | wanted over converted image | image tone alone | 57.34 | 58.14 | 59.39 | dB | extracted |
 | centre frequency after trim | mean of the -3 dB edges | 1.947 | 1.949 | 2.085 | MHz | extracted |
 | centre frequency after trim, -40 C and 85 C | each corner | 1.947 | | 2.085 | MHz | extracted |
-| transimpedance at +2 MHz, high range | | 78.89 | 80.01 | 80.96 | dBOhm | extracted |
-| transimpedance at +2 MHz, low range | | 58.71 | 59.89 | 60.89 | dBOhm | extracted |
-| range step | | 20.07 | 20.12 | 20.19 | dB | extracted |
-| input noise at 2 MHz, high range | source noise excluded | 4.51 | 5.95 | 7.52 | pA/rtHz | extracted |
-| input noise at 2 MHz, low range | stretch row of 40, missed | 39.1 | 53.2 | 69.4 | pA/rtHz | extracted |
-| total power | idle, trimmed | | 4.57 | | mW | extracted |
-| total power, 16 mismatch samples | tt, worst sample | | | 4.70 | mW | extracted |
+| transimpedance at +2 MHz, high range | | 78.84 | 79.93 | 80.86 | dBOhm | extracted |
+| transimpedance at +2 MHz, low range | | 58.54 | 59.68 | 60.59 | dBOhm | extracted |
+| range step | | 20.26 | 20.26 | 20.30 | dB | extracted |
+| input noise at 2 MHz, high range | source noise excluded | 4.59 | 6.05 | 7.61 | pA/rtHz | extracted |
+| input noise at 2 MHz, low range | stretch row of 40, missed | 40.5 | 54.6 | 70.8 | pA/rtHz | extracted |
+| total power | idle, trimmed | | 4.55 | | mW | extracted |
+| total power, 16 mismatch samples | tt, worst sample | | | 4.68 | mW | extracted |
 | start-up, output common mode within 1% | from en rising | 0.82 | 1.03 | 1.22 | us | extracted |
-| TIA phase margin, high range | | 76.8 | 81.2 | 85.4 | deg | extracted |
-| TIA phase margin, low range | | 65.2 | 69.6 | 69.9 | deg | extracted |
-| TIA common-mode phase margin | both ranges | 59.9 | 59.9 | 62.2 | deg | extracted |
-| regulator phase margin | worst of eight codes | 77.5 | 79.1 | 79.6 | deg | extracted |
+| lowest vreg after enable | trimmed code and code 7 | -9.4 | -6.8 | -4.9 | mV | extracted |
+| TIA phase margin, high range | | 74.9 | 78.3 | 80.0 | deg | extracted |
+| TIA phase margin, low range | | 64.8 | 68.3 | 68.9 | deg | extracted |
+| TIA common-mode phase margin | both ranges | 70.6 | 71.9 | 71.9 | deg | extracted |
+| gain loss at 400 mVpp out, high range | 2 MHz complex tone against a tenth of it | 0.09 | 0.13 | 0.36 | dB | extracted |
+| gain loss at 400 mVpp out, low range | the same; negative where the gain rises | -0.19 | -0.12 | 0.09 | dB | extracted |
+| TIA output current, low range | 250 uA peak input, source and sink | 250 | 250 | 250 | uA peak | schematic |
+| TIA output stage quiescent current | each output | 32 | 49 | 63 | uA | schematic |
+| TIA third harmonic, low range | 250 uA peak input at 2 MHz | -43.8 | -42.5 | -41.6 | dBc | schematic |
+| regulator phase margin | worst of eight codes | 77.4 | 79.1 | 79.6 | deg | extracted |
 | Nauta cell G at the trimmed supply | | | 60 | | uS | schematic |
 | Nauta cell DC gain | at the supply of the unit G | 35.0 | 37.1 | 39.5 | dB | schematic |
 | trim step | smallest and largest of seven | 68.9 | 69.0 | 69.2 | mV | schematic |
-| model less transistors, image rejection | magnitude | 0.007 | 0.007 | 0.026 | dB | model, extracted |
-| image rejection of the model alone | schematic cells | 35.36 | 36.08 | 36.08 | dB | model |
+| model less transistors, image rejection | magnitude | 0.033 | 0.033 | 0.055 | dB | model, extracted |
+| image rejection of the model alone | schematic cells | 35.42 | 36.12 | 36.12 | dB | model |
 | rejection at +7 MHz (adjacent) | relative to +2 MHz | 41.16 | 43.50 | 43.50 | dB | model |
 | rejection at -3 MHz (adjacent) | relative to +2 MHz | 41.36 | 42.30 | 42.30 | dB | model |
 | rejection at +12 MHz (alternate) | relative to +2 MHz | 59.29 | 61.27 | 61.27 | dB | model |
 | rejection at -8 MHz (alternate) | relative to +2 MHz | 59.38 | 60.66 | 60.66 | dB | model |
 | input third-order intercept | tones at +7 and +12 MHz, per tone | 321 | 432 | 432 | uA peak | model |
 | wanted gain loss, blocker 30 dB stronger | wanted 1 uA peak, blocker at +7, -3, +12 or -8 MHz | -0.05 | 0.27 | 0.42 | dB | model |
-| output 1 dB compression, high range | stretch row of 400, missed at ff_hot | 350 | 480 | 709 | mVpp | model |
-| output 1 dB compression, low range | stretch row of 400, missed | 170 | 172 | 172 | mVpp | model |
+| output 1 dB compression, high range | stretch row of 400 | 500 | 632 | 815 | mVpp | model |
+| output 1 dB compression, low range | stretch row of 400 | 597 | 730 | 884 | mVpp | model |
 
 The transistor curves come from the raw files of run S (`make datasheet`):
 
@@ -173,15 +181,15 @@ The model's selectivity and its two-tone product at the three corners, from run 
 |---|---|---|---|---|
 | okefa_section | 3 | 41,795 | 125,385 | drawn |
 | okefa_filter outside its sections | 1 | 41,795 | 41,795 | estimate |
-| okefa_tia | 2 | 9,600 | 19,200 | estimate |
-| okefa_regulator | 1 | 14,780 | 14,780 | estimate |
+| okefa_tia | 2 | 9,836 | 19,673 | estimate |
+| okefa_regulator | 1 | 14,977 | 14,977 | estimate |
 | okefa_bias | 1 | 429 | 429 | estimate |
 | replica | 1 | 128 | 128 | estimate |
-| channel | | | 201,717 | estimate |
+| channel | | | 202,387 | estimate |
 
 The section's area is its bounding box in layout/okefa_section.tcl. Each estimate is the block's
 device area (MOS W (L + 1 um), rppd and cap_cmim W L) times 3.28, the ratio of the drawn section
-to its own device area counted the same way (`python3 -m okefa.area`). The filter outside its
+to its own device area counted the same way (`python3 -m okefa.area` on 7f72871). The filter outside its
 sections holds one section's worth of cells and capacitors.
 
 ![Layout of okefa_section](okefa_section.png)

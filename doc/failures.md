@@ -90,14 +90,15 @@ needs about 200 uA per side (model_linearity in `signoff run signoff/okefa.toml`
 Fix: a floating class-AB pair on each side (a Monticelli stage): a floating PMOS and NMOS between
 the two output gates, biased from translinear stacks, hold the sum of the output gate voltages,
 so each output idles at 49 uA at tt and sources or sinks 250 uA for about 0.1 V more gate drive.
-The compression bench on the transistor channel now reads a loss of -0.12 dB (a gain that rises)
-in the low range and 0.13 dB in the high range at tt for 400 mVpp at the output.
+The compression bench on the transistor channel now reads a loss of -0.19 to 0.09 dB (negative
+where the gain rises) in the low range and 0.09 to 0.36 dB in the high range over the three
+corners for 400 mVpp at the output (`signoff run signoff/okefa.toml` on 7f72871).
 
 **Floating-pair stack sink in triode at ss_cold.** With the wells of the floating PMOS and of its
 stack copy on vdd, the body effect added about 80 mV to their gate drive at ss_cold, and the
 5 uA stack sink below them was left in triode under 1.08 V. Fix: each of these PMOS has its well
 on its own source. The stack sink keeps 28 mV above its saturation voltage at ss_cold (tia_alone
-stack_sink_vds_margin_mv).
+stack_sink_vds_margin_mv, same run).
 
 ## Regulator and bias
 
@@ -139,7 +140,9 @@ xmiller out of vreg, which has only a few pF of its own while the filter is off.
 the tail device (xkeeper) from vdd33 to vreg on tail_bias, which feeds vreg the tail current while
 vreg sits near 0 V and is off above tail_bias (0.64 to 0.81 V). The lowest vreg is now -0.4,
 -0.003 and +1.4 mV at the trimmed code and -0.02, -0.002 and +0.4 mV at code 7, and the lowest
-output common mode -0.26 mV. The vreg peaks and the final common modes are unchanged, the
+output common mode -0.26 mV (startup bench on f767a5e). With the TIA's floating class-AB stage
+the lowest vreg reads -6.7, -9.4 and -3.4 mV at the trimmed code and -6.8, -9.4 and -4.9 mV at
+code 7 (`signoff run signoff/okefa.toml` on 7f72871). The vreg peaks and the final common modes are unchanged, the
 common-mode settling moves by at most 3 ns, the phase margins by at most 0.01 degree, and the
 trim steps, ibias headroom and power not at all.
 
