@@ -26,201 +26,36 @@ the configuration, and "not measured" where the run gave no figure.
 
 ## tia_alone_ss_cold_high
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vcm_level=0.52 --samples 0 -j 8 --out build/crossings/tia_alone_ss_cold_high`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vcm_level=0.52 --samples 0 -j 4 --out build/crossings/tia_alone_ss_cold_high`
 
 ```
-tia_alone ss_cold_high vcm_level=0.52: pair_vds_margin_mv=558.47, tail_vds_margin_mv=54.714, cmfb_tail_vds_margin_mv=-28.197, cmfb_sense_vds_margin_mv=456.35, out_pmos_vds_margin_mv=590.84, out_nmos_vds_margin_mv=312.72, switch_gate_high_range_v=2.932e-12, switch_gate_low_range_drop_v=2.5665e-10, loop_unity_hz=1.9644e+07..1.2037e+08, loop_phase_deg=-120.74..-95.479, supply_a=-0.0002167..-0.0002167, output_cm_v=0.52583, vcm_v=0.52, transimpedance_high_dbohm=81.568, transimpedance_low_dbohm=61.531, range_step_db=20.037, noise_out_high_nv=28.262, noise_out_low_nv=9.1576, noise_in_high_pa=2.3594, noise_in_low_pa=7.6776, dm_phase_margin_high_deg=84.521, dm_phase_margin_low_deg=67.888, dm_unity_high_mhz=33.468, dm_unity_low_mhz=120.38, dm_loop_dc_high_db=37.896, dm_loop_dc_low_db=40.136, cm_phase_margin_high_deg=68.95, cm_phase_margin_low_deg=59.261, cm_unity_high_mhz=20.099, cm_unity_low_mhz=19.644 and 5 more
-row tia_pair_headroom, met on the schematic: 558.474 mV (at least 0) at ss_cold_high vcm_level=0.52
+tia_alone ss_cold_high vcm_level=0.52: pair_vds_margin_mv=549.58, tail_vds_margin_mv=57.757, cmfb_tail_vds_margin_mv=-30, cmfb_sense_vds_margin_mv=442.71, out_pmos_vds_margin_mv=582.07, out_nmos_vds_margin_mv=319.97, float_vds_margin_mv=288.53, stack_sink_vds_margin_mv=256.19, output_quiescent_ua=42.625, switch_gate_high_range_v=2.932e-12, switch_gate_low_range_drop_v=2.5717e-10, loop_unity_hz=2.9422e+07..1.0446e+08, loop_phase_deg=-113.32..-97.989, supply_a=-0.00022096, output_cm_v=0.52951, vcm_v=0.52, first_s=2.9517e-08..3.0077e-07, first_c=-9.5207e-09..-1.2335e-09, third_s=-8.4195e-10..-1.5138e-11, third_c=-1.1669e-09..-2.068e-11, source_p=2.5019e-05..0.00025139, sink_p=-0.00025123..-2.5006e-05, source_n=2.5019e-05..0.00025139, sink_n=-0.00025123..-2.5006e-05, transimpedance_high_dbohm=81.534, transimpedance_low_dbohm=61.438, range_step_db=20.097, noise_out_high_nv=28.994, noise_out_low_nv=9.4004, noise_in_high_pa=2.4299 and 22 more
+row tia_pair_headroom, met on the schematic: 549.575 mV (at least 0) at ss_cold_high vcm_level=0.52
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_cold_high/spec
 ```
 
 ## tia_alone_ff_hot_low
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_level=0.54 --samples 0 -j 8 --out build/crossings/tia_alone_ff_hot_low`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_level=0.54 --samples 0 -j 4 --out build/crossings/tia_alone_ff_hot_low`
 
 ```
-tia_alone ff_hot_low vcm_level=0.54: pair_vds_margin_mv=243.3, tail_vds_margin_mv=182.51, cmfb_tail_vds_margin_mv=64.885, cmfb_sense_vds_margin_mv=90.274, out_pmos_vds_margin_mv=270.36, out_nmos_vds_margin_mv=266.02, switch_gate_high_range_v=4.0027e-09, switch_gate_low_range_drop_v=3.5301e-06, loop_unity_hz=1.6387e+07..8.8426e+07, loop_phase_deg=-116.38..-101.66, supply_a=-0.00029656..-0.00029655, output_cm_v=0.54986, vcm_v=0.54, transimpedance_high_dbohm=79.855, transimpedance_low_dbohm=59.626, range_step_db=20.229, noise_out_high_nv=35.084, noise_out_low_nv=12.384, noise_in_high_pa=3.5676, noise_in_low_pa=12.929, dm_phase_margin_high_deg=78.338, dm_phase_margin_low_deg=68.379, dm_unity_high_mhz=32.7, dm_unity_low_mhz=88.426, dm_loop_dc_high_db=31.128, dm_loop_dc_low_db=33.273, cm_phase_margin_high_deg=70.563, cm_phase_margin_low_deg=63.62, cm_unity_high_mhz=16.533, cm_unity_low_mhz=16.387 and 5 more
-row tia_pair_headroom, met on the schematic: 243.296 mV (at least 0) at ff_hot_low vcm_level=0.54
+tia_alone ff_hot_low vcm_level=0.54: pair_vds_margin_mv=230.26, tail_vds_margin_mv=181, cmfb_tail_vds_margin_mv=57.995, cmfb_sense_vds_margin_mv=79.923, out_pmos_vds_margin_mv=269.82, out_nmos_vds_margin_mv=284.35, float_vds_margin_mv=300.66, stack_sink_vds_margin_mv=298.96, output_quiescent_ua=55.48, switch_gate_high_range_v=4.0027e-09, switch_gate_low_range_drop_v=3.5301e-06, loop_unity_hz=2.1969e+07..6.7346e+07, loop_phase_deg=-114.54..-104.08, supply_a=-0.00026677..-0.00026677, output_cm_v=0.54888, vcm_v=0.54, first_s=2.2637e-08..2.4112e-07, first_c=-1.0175e-08..-1.373e-09, third_s=-2.2656e-09..-2.8028e-11, third_c=-1.6185e-09..-1.832e-11, source_p=2.4552e-05..0.00024892, sink_p=-0.00024869..-2.4542e-05, source_n=2.4552e-05..0.00024892, sink_n=-0.00024869..-2.4542e-05, transimpedance_high_dbohm=79.694, transimpedance_low_dbohm=59.123, range_step_db=20.571, noise_out_high_nv=36.012, noise_out_low_nv=12.75, noise_in_high_pa=3.7302 and 22 more
+row tia_pair_headroom, met on the schematic: 230.261 mV (at least 0) at ff_hot_low vcm_level=0.54
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_hot_low/spec
 ```
 
 ## tia_alone_ff_cold
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_level=0.43 --samples 0 -j 8 --out build/crossings/tia_alone_ff_cold`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_level=0.43 --samples 0 -j 4 --out build/crossings/tia_alone_ff_cold`
 
 ```
-tia_alone ff_cold vcm_level=0.43: pair_vds_margin_mv=531.65, tail_vds_margin_mv=56.862, cmfb_tail_vds_margin_mv=-23.035, cmfb_sense_vds_margin_mv=418.88, out_pmos_vds_margin_mv=555.13, out_nmos_vds_margin_mv=219.43, switch_gate_high_range_v=3.3631e-10, switch_gate_low_range_drop_v=5.3893e-10, loop_unity_hz=2.2906e+07..1.1978e+08, loop_phase_deg=-124.03..-106.95, supply_a=-0.00022815, output_cm_v=0.43507, vcm_v=0.43, transimpedance_high_dbohm=79.862, transimpedance_low_dbohm=59.775, range_step_db=20.088, noise_out_high_nv=24.334, noise_out_low_nv=8.5461, noise_in_high_pa=2.4723, noise_in_low_pa=8.7709, dm_phase_margin_high_deg=73.049, dm_phase_margin_low_deg=58.685, dm_unity_high_mhz=44.688, dm_unity_low_mhz=119.78, dm_loop_dc_high_db=37.694, dm_loop_dc_low_db=39.753, cm_phase_margin_high_deg=65.835, cm_phase_margin_low_deg=55.965, cm_unity_high_mhz=23.537, cm_unity_low_mhz=22.905 and 5 more
-row tia_pair_headroom, met on the schematic: 531.655 mV (at least 0) at ff_cold vcm_level=0.43
+tia_alone ff_cold vcm_level=0.43: pair_vds_margin_mv=510.49, tail_vds_margin_mv=59.665, cmfb_tail_vds_margin_mv=-24.511, cmfb_sense_vds_margin_mv=405.55, out_pmos_vds_margin_mv=546.91, out_nmos_vds_margin_mv=223.2, float_vds_margin_mv=341.23, stack_sink_vds_margin_mv=316.05, output_quiescent_ua=50.179, switch_gate_high_range_v=3.3631e-10, switch_gate_low_range_drop_v=5.3775e-10, loop_unity_hz=3.5077e+07..1.1112e+08, loop_phase_deg=-122.39..-106.34, supply_a=-0.00024234, output_cm_v=0.43882, vcm_v=0.43, first_s=2.417e-08..2.4654e-07, first_c=-6.5767e-09..-8.5183e-10, third_s=-7.3476e-10..-1.0519e-11, third_c=-8.5826e-10..-1.2073e-11, source_p=2.5029e-05..0.0002514, sink_p=-0.00025127..-2.502e-05, source_n=2.5029e-05..0.0002514, sink_n=-0.00025127..-2.502e-05, transimpedance_high_dbohm=79.837, transimpedance_low_dbohm=59.701, range_step_db=20.136, noise_out_high_nv=25.003, noise_out_low_nv=8.7959, noise_in_high_pa=2.5477 and 22 more
+row tia_pair_headroom, met on the schematic: 510.491 mV (at least 0) at ff_cold vcm_level=0.43
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_cold/spec
 ```
 
 ## tia_alone_ss_hot
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_level=0.64 --samples 0 -j 8 --out build/crossings/tia_alone_ss_hot`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_level=0.64 --samples 0 -j 4 --out build/crossings/tia_alone_ss_hot`
 
-```
-tia_alone ss_hot vcm_level=0.64: pair_vds_margin_mv=258.69, tail_vds_margin_mv=185.24, cmfb_tail_vds_margin_mv=64.169, cmfb_sense_vds_margin_mv=115.36, out_pmos_vds_margin_mv=298.03, out_nmos_vds_margin_mv=366.77, switch_gate_high_range_v=4.3194e-10, switch_gate_low_range_drop_v=1.9042e-07, loop_unity_hz=1.4121e+07..8.2343e+07, loop_phase_deg=-115.73..-92.797, supply_a=-0.00028324..-0.00028324, output_cm_v=0.64787, vcm_v=0.64, transimpedance_high_dbohm=81.566, transimpedance_low_dbohm=61.444, range_step_db=20.122, noise_out_high_nv=40.947, noise_out_low_nv=13.275, noise_in_high_pa=3.4191, noise_in_low_pa=11.242, dm_phase_margin_high_deg=87.203, dm_phase_margin_low_deg=79.731, dm_unity_high_mhz=23.806, dm_unity_low_mhz=82.343, dm_loop_dc_high_db=31.304, dm_loop_dc_low_db=33.64, cm_phase_margin_high_deg=71.147, cm_phase_margin_low_deg=64.269, cm_unity_high_mhz=14.203, cm_unity_low_mhz=14.121 and 5 more
-row tia_pair_headroom, met on the schematic: 258.686 mV (at least 0) at ss_hot vcm_level=0.64
-Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_hot/spec
-```
-
-## tia_alone_ss_bcs
-
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_bcs --at vcm_level=0.52 --samples 0 -j 8 --out build/crossings/tia_alone_ss_bcs`
-
-```
-tia_alone ss_bcs vcm_level=0.52: pair_vds_margin_mv=316.48, tail_vds_margin_mv=50.836, cmfb_tail_vds_margin_mv=-32.947, cmfb_sense_vds_margin_mv=220.8, out_pmos_vds_margin_mv=347.13, out_nmos_vds_margin_mv=314.73, switch_gate_high_range_v=4.0113e-12, switch_gate_low_range_drop_v=1.6926e-10, loop_unity_hz=2.2046e+07..1.1152e+08, loop_phase_deg=-124.95..-105.81, supply_a=-0.00021701, output_cm_v=0.52856, vcm_v=0.52, transimpedance_high_dbohm=79.815, transimpedance_low_dbohm=59.692, range_step_db=20.123, noise_out_high_nv=25.19, noise_out_low_nv=8.8812, noise_in_high_pa=2.5732, noise_in_low_pa=9.2016, dm_phase_margin_high_deg=74.186, dm_phase_margin_low_deg=61.191, dm_unity_high_mhz=41.531, dm_unity_low_mhz=111.52, dm_loop_dc_high_db=35.233, dm_loop_dc_low_db=37.31, cm_phase_margin_high_deg=64.819, cm_phase_margin_low_deg=55.045, cm_unity_high_mhz=22.48, cm_unity_low_mhz=22.046 and 5 more
-row tia_pair_headroom, met on the schematic: 316.478 mV (at least 0) at ss_bcs vcm_level=0.52
-Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_bcs/spec
-```
-
-## tia_alone_ff_wcs
-
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_wcs --at vcm_level=0.54 --samples 0 -j 8 --out build/crossings/tia_alone_ff_wcs`
-
-```
-tia_alone ff_wcs vcm_level=0.54: pair_vds_margin_mv=483.19, tail_vds_margin_mv=189.94, cmfb_tail_vds_margin_mv=73.203, cmfb_sense_vds_margin_mv=323.88, out_pmos_vds_margin_mv=513.83, out_nmos_vds_margin_mv=265.51, switch_gate_high_range_v=6.1141e-09, switch_gate_low_range_drop_v=4.0119e-06, loop_unity_hz=1.4405e+07..9.0102e+07, loop_phase_deg=-114.13..-93.151, supply_a=-0.00029267..-0.00029266, output_cm_v=0.54765, vcm_v=0.54, transimpedance_high_dbohm=81.62, transimpedance_low_dbohm=61.506, range_step_db=20.114, noise_out_high_nv=39.576, noise_out_low_nv=12.788, noise_in_high_pa=3.2841, noise_in_low_pa=10.752, dm_phase_margin_high_deg=86.85, dm_phase_margin_low_deg=77.268, dm_unity_high_mhz=25.537, dm_unity_low_mhz=90.102, dm_loop_dc_high_db=33.064, dm_loop_dc_low_db=35.366, cm_phase_margin_high_deg=72.762, cm_phase_margin_low_deg=65.87, cm_unity_high_mhz=14.576, cm_unity_low_mhz=14.405 and 5 more
-row tia_pair_headroom, met on the schematic: 483.195 mV (at least 0) at ff_wcs vcm_level=0.54
-Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_wcs/spec
-```
-
-## nauta_cell
-
-Run: `signoff sim benches/crossings.toml nauta_cell --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/nauta_cell`
-
-```
-nauta_cell ss_cold_high: vreg_unit_g_v=1.1591, gain_db=39.523, g_us=60, gout_us=0.63385, vcm_v=0.52383, idd_ua=26.649, gm_over_id=18.012, g_phase_2mhz_deg=-0.52339
-nauta_cell ff_hot_low: vreg_unit_g_v=1.153, gain_db=35.01, g_us=60.001, gout_us=1.0657, vcm_v=0.54217, idd_ua=47.008, gm_over_id=10.211, g_phase_2mhz_deg=-0.55685
-nauta_cell ff_cold: vreg_unit_g_v=0.96948, gain_db=36.621, g_us=60, gout_us=0.88533, vcm_v=0.43353, idd_ua=26.192, gm_over_id=18.326, g_phase_2mhz_deg=-0.55241
-nauta_cell ss_hot: vreg_unit_g_v=1.3657, gain_db=37.842, g_us=60.001, gout_us=0.76919, vcm_v=0.64307, idd_ua=48.643, gm_over_id=9.868, g_phase_2mhz_deg=-0.52759
-nauta_cell ss_bcs: vreg_unit_g_v=1.1591, gain_db=39.523, g_us=60, gout_us=0.63385, vcm_v=0.52383, idd_ua=26.649, gm_over_id=18.012, g_phase_2mhz_deg=-0.52339
-nauta_cell ff_wcs: vreg_unit_g_v=1.153, gain_db=35.01, g_us=60.001, gout_us=1.0657, vcm_v=0.54217, idd_ua=47.008, gm_over_id=10.211, g_phase_2mhz_deg=-0.55685
-row cell_gain, met on the schematic: 35.0102 dB (at least 34) at ff_hot_low; 6 values from 35.01 to 39.523
-Not a sign-off. Schematic of okefa_nauta; runs in build/crossings/nauta_cell/spec
-```
-
-## filter_cm
-
-Run: `signoff sim benches/crossings.toml filter_cm --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/filter_cm`
-
-```
-filter_cm ss_cold_high: peak_1=0.034936, peak_l=0.071138, peak_3=0.052954, fall_1=5.3471e-07, fall_l=1.5718e-06, fall_3=2.5532e-06, end_1=1.3824e-10, end_l=7.6214e-11, end_3=-1.2254e-10, cm_kick_mv=34.936..71.138, cm_decay_us=0.034711..0.071831, cm_residual_mv=7.6214e-08..1.3824e-07
-filter_cm ff_hot_low: peak_1=0.033083, peak_l=0.064892, peak_3=0.050243, fall_1=5.3397e-07, fall_l=1.5661e-06, fall_3=2.5503e-06, end_1=-3.9715e-11, end_l=-5.0453e-11, end_3=-3.0818e-11, cm_kick_mv=33.083..64.892, cm_decay_us=0.033973..0.066061, cm_residual_mv=3.0818e-08..5.0453e-08
-filter_cm ff_cold: peak_1=0.023561, peak_l=0.05352, peak_3=0.038347, fall_1=5.3093e-07, fall_l=1.5546e-06, fall_3=2.5432e-06, end_1=3.509e-11, end_l=-8.3771e-11, end_3=9.8971e-12, cm_kick_mv=23.561..53.52, cm_decay_us=0.030927..0.054628, cm_residual_mv=9.8971e-09..8.3771e-08
-filter_cm ss_hot: peak_1=0.045206, peak_l=0.079856, peak_3=0.063627, fall_1=5.3763e-07, fall_l=1.5825e-06, fall_3=2.5601e-06, end_1=5.7198e-11, end_l=2.4136e-10, end_3=8.6223e-11, cm_kick_mv=45.206..79.856, cm_decay_us=0.037628..0.082529, cm_residual_mv=5.7198e-08..2.4136e-07
-filter_cm ss_bcs: peak_1=0.034943, peak_l=0.071209, peak_3=0.052986, fall_1=5.3468e-07, fall_l=1.5717e-06, fall_3=2.5532e-06, end_1=-1.7925e-11, end_l=-2.2712e-10, end_3=9.7523e-11, cm_kick_mv=34.943..71.209, cm_decay_us=0.034684..0.071742, cm_residual_mv=1.7925e-08..2.2712e-07
-filter_cm ff_wcs: peak_1=0.033077, peak_l=0.064834, peak_3=0.050215, fall_1=5.34e-07, fall_l=1.5661e-06, fall_3=2.5504e-06, end_1=-5.8353e-11, end_l=-1.2998e-11, end_3=-6.6951e-11, cm_kick_mv=33.077..64.834, cm_decay_us=0.033997..0.066135, cm_residual_mv=1.2997e-08..6.6951e-08
-row filter_cm_kick, met on the schematic: 2.41359e-07 mV (at most 1) at ss_hot; 18 values from 9.8971e-09 to 2.4136e-07
-Not a sign-off. Schematic of okefa_nauta; runs in build/crossings/filter_cm/spec
-```
-
-## regulator_codes
-
-Run: `signoff sim benches/crossings.toml regulator_codes --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/regulator_codes`
-
-```
-regulator_codes ss_cold_high: vreg_code0_v=0.94028, quiescent_code0_ua=39.288, vreg_code1_v=1.0095, quiescent_code1_ua=41.559, vreg_code2_v=1.0787, quiescent_code2_ua=43.831, vreg_code3_v=1.1479, quiescent_code3_ua=46.102, vreg_code4_v=1.2172, quiescent_code4_ua=48.373, vreg_code5_v=1.2864, quiescent_code5_ua=50.643, vreg_code6_v=1.3555, quiescent_code6_ua=52.912, vreg_code7_v=1.4247, quiescent_code7_ua=55.181, step_largest_mv=69.248, step_smallest_mv=69.154
-regulator_codes ff_hot_low: vreg_code0_v=0.93992, quiescent_code0_ua=41.929, vreg_code1_v=1.0088, quiescent_code1_ua=44.639, vreg_code2_v=1.0778, quiescent_code2_ua=47.348, vreg_code3_v=1.1466, quiescent_code3_ua=50.056, vreg_code4_v=1.2156, quiescent_code4_ua=52.765, vreg_code5_v=1.2844, quiescent_code5_ua=55.471, vreg_code6_v=1.3533, quiescent_code6_ua=58.176, vreg_code7_v=1.4221, quiescent_code7_ua=60.88, step_largest_mv=68.935, step_smallest_mv=68.814
-regulator_codes ff_cold: vreg_code0_v=0.94054, quiescent_code0_ua=42.026, vreg_code1_v=1.0098, quiescent_code1_ua=44.8, vreg_code2_v=1.079, quiescent_code2_ua=47.574, vreg_code3_v=1.1482, quiescent_code3_ua=50.347, vreg_code4_v=1.2175, quiescent_code4_ua=53.121, vreg_code5_v=1.2866, quiescent_code5_ua=55.892, vreg_code6_v=1.3558, quiescent_code6_ua=58.664, vreg_code7_v=1.425, quiescent_code7_ua=61.434, step_largest_mv=69.253, step_smallest_mv=69.159
-regulator_codes ss_hot: vreg_code0_v=0.93942, quiescent_code0_ua=39.365, vreg_code1_v=1.0084, quiescent_code1_ua=41.585, vreg_code2_v=1.0773, quiescent_code2_ua=43.805, vreg_code3_v=1.1463, quiescent_code3_ua=46.023, vreg_code4_v=1.2152, quiescent_code4_ua=48.243, vreg_code5_v=1.2841, quiescent_code5_ua=50.46, vreg_code6_v=1.3531, quiescent_code6_ua=52.677, vreg_code7_v=1.4219, quiescent_code7_ua=54.892, step_largest_mv=68.993, step_smallest_mv=68.857
-regulator_codes ss_bcs: vreg_code0_v=0.93966, quiescent_code0_ua=41.153, vreg_code1_v=1.0087, quiescent_code1_ua=43.918, vreg_code2_v=1.0777, quiescent_code2_ua=46.684, vreg_code3_v=1.1466, quiescent_code3_ua=49.448, vreg_code4_v=1.2158, quiescent_code4_ua=52.216, vreg_code5_v=1.2847, quiescent_code5_ua=54.978, vreg_code6_v=1.3537, quiescent_code6_ua=57.742, vreg_code7_v=1.4226, quiescent_code7_ua=60.503, step_largest_mv=69.1, step_smallest_mv=68.912
-regulator_codes ff_wcs: vreg_code0_v=0.94073, quiescent_code0_ua=41.178, vreg_code1_v=1.0099, quiescent_code1_ua=43.403, vreg_code2_v=1.079, quiescent_code2_ua=45.627, vreg_code3_v=1.1481, quiescent_code3_ua=47.85, vreg_code4_v=1.2172, quiescent_code4_ua=50.074, vreg_code5_v=1.2863, quiescent_code5_ua=52.296, vreg_code6_v=1.3553, quiescent_code6_ua=54.517, vreg_code7_v=1.4244, quiescent_code7_ua=56.738, step_largest_mv=69.13, step_smallest_mv=69.043
-row trim_step_smallest, met on the schematic: 68.8145 mV (at least 62) at ff_hot_low; 6 values from 68.814 to 69.159
-row trim_step_largest, met on the schematic: 69.253 mV (at most 76) at ff_cold; 6 values from 68.935 to 69.253
-Not a sign-off. Schematic of okefa_bias, okefa_regulator; runs in build/crossings/regulator_codes/spec
-```
-
-## reg_alone
-
-Run: `signoff sim benches/crossings.toml reg_alone --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/reg_alone`
-
-```
-reg_alone ss_cold_high: phase_margin_code0_load1857_deg=60.655, phase_margin_code1_load1857_deg=64.037, phase_margin_code2_load1857_deg=65.701, phase_margin_code3_load1857_deg=68.513, phase_margin_code4_load1857_deg=68.724, phase_margin_code5_load1857_deg=71.097, phase_margin_code6_load1857_deg=71.984, phase_margin_code7_load1857_deg=73.98, phase_margin_code0_deg=65.892, crossover_code0_mhz=3.6386, loop_gain_code0_db=52.765, phase_margin_code1_deg=68.948, crossover_code1_mhz=3.5322, loop_gain_code1_db=52.594, phase_margin_code2_deg=70.215, crossover_code2_mhz=3.3435, loop_gain_code2_db=52.425, phase_margin_code3_deg=72.734, crossover_code3_mhz=3.2403, loop_gain_code3_db=52.258, phase_margin_code4_deg=72.627, crossover_code4_mhz=3.0692, loop_gain_code4_db=52.094, phase_margin_code5_deg=74.767, crossover_code5_mhz=2.9758, loop_gain_code5_db=51.934, phase_margin_code6_deg=75.396, crossover_code6_mhz=2.8432, loop_gain_code6_db=51.776, phase_margin_code7_deg=77.179 and 16 more
-reg_alone ff_hot_low: phase_margin_code0_load1857_deg=61.505, phase_margin_code1_load1857_deg=64.731, phase_margin_code2_load1857_deg=66.25, phase_margin_code3_load1857_deg=68.871, phase_margin_code4_load1857_deg=69.196, phase_margin_code5_load1857_deg=71.394, phase_margin_code6_load1857_deg=72.245, phase_margin_code7_load1857_deg=74.06, phase_margin_code0_deg=67.298, crossover_code0_mhz=3.3663, loop_gain_code0_db=49.312, phase_margin_code1_deg=70.126, crossover_code1_mhz=3.2489, loop_gain_code1_db=49.15, phase_margin_code2_deg=71.228, crossover_code2_mhz=3.087, loop_gain_code2_db=48.988, phase_margin_code3_deg=73.525, crossover_code3_mhz=2.9794, loop_gain_code3_db=48.828, phase_margin_code4_deg=73.523, crossover_code4_mhz=2.8359, loop_gain_code4_db=48.669, phase_margin_code5_deg=75.434, crossover_code5_mhz=2.7403, loop_gain_code5_db=48.511, phase_margin_code6_deg=76.02, crossover_code6_mhz=2.6251, loop_gain_code6_db=48.355, phase_margin_code7_deg=77.603 and 16 more
-reg_alone ff_cold: phase_margin_code0_load1857_deg=56.39, phase_margin_code1_load1857_deg=59.945, phase_margin_code2_load1857_deg=61.864, phase_margin_code3_load1857_deg=64.856, phase_margin_code4_load1857_deg=65.27, phase_margin_code5_load1857_deg=67.807, phase_margin_code6_load1857_deg=68.883, phase_margin_code7_load1857_deg=71.031, phase_margin_code0_deg=62.445, crossover_code0_mhz=4.6168, loop_gain_code0_db=52.478, phase_margin_code1_deg=65.668, crossover_code1_mhz=4.4917, loop_gain_code1_db=52.308, phase_margin_code2_deg=67.164, crossover_code2_mhz=4.255, loop_gain_code2_db=52.14, phase_margin_code3_deg=69.848, crossover_code3_mhz=4.1311, loop_gain_code3_db=51.975, phase_margin_code4_deg=69.904, crossover_code4_mhz=3.9135, loop_gain_code4_db=51.813, phase_margin_code5_deg=72.188, crossover_code5_mhz=3.7996, loop_gain_code5_db=51.653, phase_margin_code6_deg=72.969, crossover_code6_mhz=3.631, loop_gain_code6_db=51.496, phase_margin_code7_deg=74.891 and 16 more
-reg_alone ss_hot: phase_margin_code0_load1857_deg=65.273, phase_margin_code1_load1857_deg=68.298, phase_margin_code2_load1857_deg=69.596, phase_margin_code3_load1857_deg=72.029, phase_margin_code4_load1857_deg=72.185, phase_margin_code5_load1857_deg=74.213, phase_margin_code6_load1857_deg=74.911, phase_margin_code7_load1857_deg=76.576, phase_margin_code0_deg=70.234, crossover_code0_mhz=2.6628, loop_gain_code0_db=49.772, phase_margin_code1_deg=72.88, crossover_code1_mhz=2.5659, loop_gain_code1_db=49.606, phase_margin_code2_deg=73.801, crossover_code2_mhz=2.4364, loop_gain_code2_db=49.442, phase_margin_code3_deg=75.934, crossover_code3_mhz=2.3487, loop_gain_code3_db=49.28, phase_margin_code4_deg=75.812, crossover_code4_mhz=2.2351, loop_gain_code4_db=49.119, phase_margin_code5_deg=77.582, crossover_code5_mhz=2.1578, loop_gain_code5_db=48.96, phase_margin_code6_deg=78.049, crossover_code6_mhz=2.0667, loop_gain_code6_db=48.804, phase_margin_code7_deg=79.513 and 16 more
-reg_alone ss_bcs: phase_margin_code0_load1857_deg=57.794, phase_margin_code1_load1857_deg=61.282, phase_margin_code2_load1857_deg=63.078, phase_margin_code3_load1857_deg=65.978, phase_margin_code4_load1857_deg=66.353, phase_margin_code5_load1857_deg=68.811, phase_margin_code6_load1857_deg=69.814, phase_margin_code7_load1857_deg=71.883, phase_margin_code0_deg=63.748, crossover_code0_mhz=4.3034, loop_gain_code0_db=51.68, phase_margin_code1_deg=66.886, crossover_code1_mhz=4.1768, loop_gain_code1_db=51.502, phase_margin_code2_deg=68.268, crossover_code2_mhz=3.959, loop_gain_code2_db=51.326, phase_margin_code3_deg=70.859, crossover_code3_mhz=3.8365, loop_gain_code3_db=51.153, phase_margin_code4_deg=70.887, crossover_code4_mhz=3.6385, loop_gain_code4_db=50.982, phase_margin_code5_deg=73.084, crossover_code5_mhz=3.5274, loop_gain_code5_db=50.814, phase_margin_code6_deg=73.805, crossover_code6_mhz=3.3726, loop_gain_code6_db=50.648, phase_margin_code7_deg=75.637 and 16 more
-reg_alone ff_wcs: phase_margin_code0_load1857_deg=63.707, phase_margin_code1_load1857_deg=66.861, phase_margin_code2_load1857_deg=68.268, phase_margin_code3_load1857_deg=70.84, phase_margin_code4_load1857_deg=71.019, phase_margin_code5_load1857_deg=73.158, phase_margin_code6_load1857_deg=73.915, phase_margin_code7_load1857_deg=75.692, phase_margin_code0_deg=68.847, crossover_code0_mhz=2.9111, loop_gain_code0_db=50.517, phase_margin_code1_deg=71.643, crossover_code1_mhz=2.8114, loop_gain_code1_db=50.363, phase_margin_code2_deg=72.659, crossover_code2_mhz=2.6681, loop_gain_code2_db=50.209, phase_margin_code3_deg=74.915, crossover_code3_mhz=2.576, loop_gain_code3_db=50.057, phase_margin_code4_deg=74.794, crossover_code4_mhz=2.449, loop_gain_code4_db=49.907, phase_margin_code5_deg=76.689, crossover_code5_mhz=2.3675, loop_gain_code5_db=49.758, phase_margin_code6_deg=77.199, crossover_code6_mhz=2.2664, loop_gain_code6_db=49.611, phase_margin_code7_deg=78.76 and 16 more
-Not a sign-off. Schematic of okefa_bias, okefa_regulator; runs in build/crossings/reg_alone/spec
-```
-
-## reg_bias
-
-Run: `signoff sim benches/crossings.toml reg_bias --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/reg_bias`
-
-```
-reg_bias ss_cold_high: ib_tia_i_on_ua=10.054, ib_tia_q_on_ua=10.054, ib_reg_on_ua=10.121, ibias_pin_v=0.45616, ibias_headroom_v=0.86384, ib_tia_i_off_na=8.6757e-07, ib_tia_q_off_na=8.6757e-07, ib_reg_off_na=3.1975e-06, ibias_pin_off_v=0.0057338
-reg_bias ff_hot_low: ib_tia_i_on_ua=10.161, ib_tia_q_on_ua=10.161, ib_reg_on_ua=10.201, ibias_pin_v=0.34398, ibias_headroom_v=0.73601, ib_tia_i_off_na=0.011958, ib_tia_q_off_na=0.011958, ib_reg_off_na=0.014272, ibias_pin_off_v=0.0087725
-reg_bias ff_cold: ib_tia_i_on_ua=10.188, ib_tia_q_on_ua=10.188, ib_reg_on_ua=10.246, ibias_pin_v=0.37003, ibias_headroom_v=0.82997, ib_tia_i_off_na=1.0876e-06, ib_tia_q_off_na=1.0876e-06, ib_reg_off_na=3.1388e-06, ibias_pin_off_v=0.0062105
-reg_bias ss_hot: ib_tia_i_on_ua=10.055, ib_tia_q_on_ua=10.055, ib_reg_on_ua=10.101, ibias_pin_v=0.4315, ibias_headroom_v=0.7685, ib_tia_i_off_na=0.0017627, ib_tia_q_off_na=0.0017627, ib_reg_off_na=0.002185, ibias_pin_off_v=0.0083062
-reg_bias ss_bcs: ib_tia_i_on_ua=10.01, ib_tia_q_on_ua=10.01, ib_reg_on_ua=10.065, ibias_pin_v=0.46224, ibias_headroom_v=0.61776, ib_tia_i_off_na=8.6757e-07, ib_tia_q_off_na=8.6757e-07, ib_reg_off_na=2.4885e-06, ibias_pin_off_v=0.0086117
-reg_bias ff_wcs: ib_tia_i_on_ua=10.526, ib_tia_q_on_ua=10.526, ib_reg_on_ua=10.618, ibias_pin_v=0.34248, ibias_headroom_v=0.97752, ib_tia_i_off_na=0.011957, ib_tia_q_off_na=0.011957, ib_reg_off_na=0.015423, ibias_pin_off_v=0.0069585
-row ibias_headroom, met on the schematic: 0.617758 V (at least 0.3) at ss_bcs; 6 values from 0.61776 to 0.97752
-Not a sign-off. Schematic of okefa_bias; runs in build/crossings/reg_bias/spec
-```
-
-## ac
-
-Run: `signoff sim benches/crossings.toml ac --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/ac`
-
-```
-ac ss_cold_high: trim_low=4.5472e+05..1.5311e+06, trim_high=1.3143e+06..4.4133e+06, code=4, centre_mhz=2.081, transimpedance_high_dbohm=81.017, transimpedance_low_dbohm=60.985, range_step_db=20.032, ac_rejection_db=35.558
-ac ff_hot_low: trim_low=8.0357e+05..1.5151e+06, trim_high=2.2834e+06..4.2964e+06, code=2, centre_mhz=1.9489, transimpedance_high_dbohm=78.822, transimpedance_low_dbohm=58.572, range_step_db=20.251, ac_rejection_db=36.117
-ac ff_cold: trim_low=1.0487e+06..2.3379e+06, trim_high=2.9832e+06..6.6279e+06, code=0, centre_mhz=2.0159, transimpedance_high_dbohm=79.073, transimpedance_low_dbohm=58.985, range_step_db=20.088, ac_rejection_db=35.845
-ac ss_hot: trim_low=4.2351e+05..1.0036e+06, trim_high=1.2194e+06..2.8897e+06, code=7, centre_mhz=1.9466, transimpedance_high_dbohm=80.88, transimpedance_low_dbohm=60.768, range_step_db=20.112, ac_rejection_db=36.323
-ac ss_bcs: trim_low=5.4697e+05..1.8417e+06, trim_high=1.5707e+06..5.2536e+06, code=3, centre_mhz=2.1198, transimpedance_high_dbohm=79.266, transimpedance_low_dbohm=59.143, range_step_db=20.124, ac_rejection_db=35.402
-ac ff_wcs: trim_low=6.6933e+05..1.2616e+06, trim_high=1.913e+06..3.6067e+06, code=4, centre_mhz=1.9636, transimpedance_high_dbohm=80.609, transimpedance_low_dbohm=60.511, range_step_db=20.098, ac_rejection_db=35.922
-ac ss_cold_high temp=-40: trim_low=4.5472e+05..1.5311e+06, trim_high=1.3143e+06..4.4133e+06, code=4, centre_mhz=2.081, transimpedance_high_dbohm=81.017, transimpedance_low_dbohm=60.985, range_step_db=20.032, ac_rejection_db=35.558
-ac ss_cold_high temp=85: trim_low=4.2293e+05..1.0036e+06, trim_high=1.2178e+06..2.8892e+06, code=7, centre_mhz=1.9464, transimpedance_high_dbohm=80.926, transimpedance_low_dbohm=60.841, range_step_db=20.085, ac_rejection_db=36.325
-ac ff_hot_low temp=-40: trim_low=1.0501e+06..2.3378e+06, trim_high=2.9873e+06..6.6283e+06, code=0, centre_mhz=2.0187, transimpedance_high_dbohm=79.051, transimpedance_low_dbohm=58.935, range_step_db=20.116, ac_rejection_db=35.826
-ac ff_hot_low temp=85: trim_low=8.0357e+05..1.5151e+06, trim_high=2.2834e+06..4.2964e+06, code=2, centre_mhz=1.9489, transimpedance_high_dbohm=78.822, transimpedance_low_dbohm=58.572, range_step_db=20.251, ac_rejection_db=36.117
-ac ff_cold temp=-40: trim_low=1.0487e+06..2.3379e+06, trim_high=2.9832e+06..6.6279e+06, code=0, centre_mhz=2.0159, transimpedance_high_dbohm=79.073, transimpedance_low_dbohm=58.985, range_step_db=20.088, ac_rejection_db=35.845
-ac ff_cold temp=85: trim_low=8.0286e+05..1.5152e+06, trim_high=2.2815e+06..4.2965e+06, code=2, centre_mhz=1.948, transimpedance_high_dbohm=78.862, transimpedance_low_dbohm=58.645, range_step_db=20.217, ac_rejection_db=36.124
-ac ss_hot temp=-40: trim_low=4.5595e+05..1.5315e+06, trim_high=1.3176e+06..4.415e+06, code=4, centre_mhz=2.0828, transimpedance_high_dbohm=80.993, transimpedance_low_dbohm=60.941, range_step_db=20.053, ac_rejection_db=35.546
-ac ss_hot temp=85: trim_low=4.2351e+05..1.0036e+06, trim_high=1.2194e+06..2.8897e+06, code=7, centre_mhz=1.9466, transimpedance_high_dbohm=80.88, transimpedance_low_dbohm=60.768, range_step_db=20.112, ac_rejection_db=36.323
-ac ss_bcs temp=-40: trim_low=5.4697e+05..1.8417e+06, trim_high=1.5707e+06..5.2536e+06, code=3, centre_mhz=2.1198, transimpedance_high_dbohm=79.266, transimpedance_low_dbohm=59.143, range_step_db=20.124, ac_rejection_db=35.402
-ac ss_bcs temp=85: trim_low=5.0799e+05..1.2051e+06, trim_high=1.455e+06..3.4406e+06, code=5, centre_mhz=1.9421, transimpedance_high_dbohm=79.118, transimpedance_low_dbohm=58.876, range_step_db=20.241, ac_rejection_db=36.441
-ac ff_wcs temp=-40: trim_low=8.7325e+05..1.943e+06, trim_high=2.5035e+06..5.5662e+06, code=1, centre_mhz=2.0051, transimpedance_high_dbohm=80.778, transimpedance_low_dbohm=60.745, range_step_db=20.033, ac_rejection_db=35.823
-ac ff_wcs temp=85: trim_low=6.6933e+05..1.2616e+06, trim_high=1.913e+06..3.6067e+06, code=4, centre_mhz=1.9636, transimpedance_high_dbohm=80.609, transimpedance_low_dbohm=60.511, range_step_db=20.098, ac_rejection_db=35.922
-row centre_frequency, met on the schematic: 2.11977 MHz (at least 1.8, at most 2.2) at ss_bcs; 6 values from 1.9466 to 2.1198
-row transimpedance_high, met on the schematic: 78.8224 dBOhm (at least 78.5, at most 81.5) at ff_hot_low; 6 values from 78.822 to 81.017
-row range_step, met on the schematic: 20.2508 dB (at least 19, at most 21) at ff_hot_low; 6 values from 20.032 to 20.251
-row transimpedance_high_corners, met on the schematic: 78.8224 dBOhm (at least 78, at most 82) at ff_hot_low; 6 values from 78.822 to 81.017
-row centre_frequency_temperature, met on the schematic: 2.11977 MHz (at least 1.8, at most 2.2) at ss_bcs temp=-40; 12 values from 1.9421 to 2.1198
-row ac_rejection_temperature, met on the schematic: 35.4021 dB (at least 30) at ss_bcs temp=-40; 12 values from 35.402 to 36.441
-Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_nauta; runs in build/crossings/ac/spec
-```
-
-## startup
-
-Run: `signoff sim benches/crossings.toml startup --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/startup`
-
-```
-startup ss_cold_high: trim_low=4.5472e+05..1.5311e+06, trim_high=1.3143e+06..4.4133e+06, code=4, cm_i_final=0.55259..0.65338, cm_q_final=0.55259..0.65338, settle_i=2.2062e-06..2.3947e-06, settle_q=2.2062e-06..2.3947e-06, vcm_final=0.55021..0.65066, tia_cm_i_final=0.55285..0.65191, tia_cm_q_final=0.55285..0.65191, vreg_peak=1.2175..1.423, cm_settle_us=1.2062..1.2062, vreg_peak_v=1.2175, cm_error_mv=2.383, tia_cm_error_mv=1.2537..2.6381, vreg_peak_code7_v=1.423
-startup ff_hot_low: trim_low=8.0357e+05..1.5151e+06, trim_high=2.2834e+06..4.2964e+06, code=2, cm_i_final=0.50264..0.67978, cm_q_final=0.50264..0.67978, settle_i=1.8618e-06..2.1062e-06, settle_q=1.8618e-06..2.1062e-06, vcm_final=0.50298..0.68, tia_cm_i_final=0.51344..0.69128, tia_cm_q_final=0.51344..0.69128, vreg_peak=1.0772..1.4181, cm_settle_us=0.86177..0.8618, vreg_peak_v=1.0773, cm_error_mv=0.3366, tia_cm_error_mv=10.459..11.278, vreg_peak_code7_v=1.4181
-startup ff_cold: trim_low=1.0487e+06..2.3379e+06, trim_high=2.9832e+06..6.6279e+06, code=0, cm_i_final=0.41966..0.64926, cm_q_final=0.41966..0.64926, settle_i=1.7609e-06..2.1156e-06, settle_q=1.761e-06..2.1156e-06, vcm_final=0.41945..0.6484, tia_cm_i_final=0.42657..0.64946, tia_cm_q_final=0.42657..0.64946, vreg_peak=0.94104..1.4208, cm_settle_us=0.76094..0.76096, vreg_peak_v=0.94104, cm_error_mv=0.2057, tia_cm_error_mv=1.0541..7.1144, vreg_peak_code7_v=1.4208
-startup ss_hot: trim_low=4.2351e+05..1.0036e+06, trim_high=1.2194e+06..2.8897e+06, code=7, cm_i_final=0.67189, cm_q_final=0.67189, settle_i=2.3763e-06..2.3763e-06, settle_q=2.3763e-06..2.3763e-06, vcm_final=0.67022, tia_cm_i_final=0.67797, tia_cm_q_final=0.67797, vreg_peak=1.4207, cm_settle_us=1.3763..1.3763, vreg_peak_v=1.4207, cm_error_mv=1.6682, tia_cm_error_mv=7.7486, vreg_peak_code7_v=1.4207
-startup ss_bcs: trim_low=5.4697e+05..1.8417e+06, trim_high=1.5707e+06..5.2536e+06, code=3, cm_i_final=0.51811..0.65223, cm_q_final=0.51811..0.65223, settle_i=1.9776e-06..2.1954e-06, settle_q=1.9775e-06..2.1954e-06, vcm_final=0.51586..0.64952, tia_cm_i_final=0.52531..0.652, tia_cm_q_final=0.52531..0.652, vreg_peak=1.1476..1.4206, cm_settle_us=0.97753..0.97756, vreg_peak_v=1.1476, cm_error_mv=2.2508, tia_cm_error_mv=2.4803..9.4483, vreg_peak_code7_v=1.4206
-startup ff_wcs: trim_low=6.6933e+05..1.2616e+06, trim_high=1.913e+06..3.6067e+06, code=4, cm_i_final=0.57478..0.68125, cm_q_final=0.57478..0.68125, settle_i=2.0828e-06..2.2508e-06, settle_q=2.0828e-06..2.2508e-06, vcm_final=0.57506..0.68145, tia_cm_i_final=0.58287..0.68832, tia_cm_q_final=0.58287..0.68832, vreg_peak=1.2157..1.4209, cm_settle_us=1.0828..1.0828, vreg_peak_v=1.2157, cm_error_mv=0.2845, tia_cm_error_mv=6.8677..7.8059, vreg_peak_code7_v=1.4209
-row startup_cm_settle, met on the schematic: 1.37635 us (at most 5) at ss_hot; 12 values from 0.76094 to 1.3763
-row vreg_peak, met on the schematic: 1.42069 V (at most 1.5) at ss_hot; 6 values from 0.94104 to 1.4207
-row vreg_peak_code7, met on the schematic: 1.42297 V (at most 1.5) at ss_cold_high; 6 values from 1.4181 to 1.423
-row filter_cm_error, met on the schematic: 2.383 mV (at most 50) at ss_cold_high; 6 values from 0.2057 to 2.383
-row tia_cm_error, met on the schematic: 11.2777 mV (at most 50) at ff_hot_low; 11 values from 1.0541 to 11.278
-Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_nauta; runs in build/crossings/startup/spec
-```
-
-## section
-
-Run: `signoff sim benches/section_crossings.toml section --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/section`
-
-```
-section ss_cold_high: trim_low=4.1173e+05..1.3927e+06, trim_high=1.2824e+06..4.2997e+06, code=4, vreg_v=1.2203, section_low=9.7335e+05, section_high=3.0107e+06, centre_mhz=1.992, peak_db=-0.23348
-section ff_hot_low: trim_low=6.9328e+05..1.3135e+06, trim_high=2.2315e+06..4.1948e+06, code=3, vreg_v=1.1502, section_low=9.6949e+05, section_high=3.1017e+06, centre_mhz=2.0356, peak_db=-0.44617
-section ff_cold: trim_low=9.1981e+05..2.0494e+06, trim_high=2.8974e+06..6.439e+06, code=0, vreg_v=0.94308, section_low=9.1988e+05, section_high=2.8972e+06, centre_mhz=1.9086, peak_db=-0.34994
-section ss_hot: trim_low=3.7579e+05..9.0298e+05, trim_high=1.1968e+06..2.8274e+06, code=7, vreg_v=1.4263, section_low=9.0307e+05, section_high=2.8273e+06, centre_mhz=1.8652, peak_db=-0.3005
-section ss_bcs: trim_low=4.8998e+05..1.6514e+06, trim_high=1.5191e+06..5.0756e+06, code=3, vreg_v=1.1503, section_low=9.8449e+05, section_high=3.0347e+06, centre_mhz=2.0096, peak_db=-0.21665
-section ff_wcs: trim_low=5.8335e+05..1.1064e+06, trim_high=1.8863e+06..3.5537e+06, code=5, vreg_v=1.2892, section_low=9.6566e+05, section_high=3.1002e+06, centre_mhz=2.033, peak_db=-0.4611
-row section_centre_frequency, met: 1.86516 MHz (at least 1.8, at most 2.2) at ss_hot; 6 values from 1.8652 to 2.0356
-Not a sign-off. Extracted netlists; runs in build/crossings/section/spec
 ```

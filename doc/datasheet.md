@@ -108,7 +108,7 @@ corner. Mismatch rows give the worst of 16 fixed-seed samples at tt.
 | Run | Command | Commit |
 |---|---|---|
 | S | `signoff run signoff/okefa.toml`, report in build/signoff/okefa/spec | 7f72871 |
-| R | `make records`, doc/records.md | 7f72871 |
+| R | `make records`, doc/records.md | 7f72871 at tt, 70dc09e at ss_cold and ff_hot, which changes only documents |
 
 Every extracted and schematic figure, the model's agreement with the transistors, the model alone
 and the output compression come from run S, and the other model figures from run R. Run S ended
@@ -152,12 +152,12 @@ transistor channel loses at most 0.36 dB at 400 mVpp in either range at every co
 | trim step | smallest and largest of seven | 68.9 | 69.0 | 69.2 | mV | schematic |
 | model less transistors, image rejection | magnitude | 0.033 | 0.033 | 0.055 | dB | model, extracted |
 | image rejection of the model alone | schematic cells | 35.42 | 36.12 | 36.12 | dB | model |
-| rejection at +7 MHz (adjacent) | relative to +2 MHz | 41.16 | 43.50 | 43.50 | dB | model |
+| rejection at +7 MHz (adjacent) | relative to +2 MHz | 41.17 | 43.51 | 43.51 | dB | model |
 | rejection at -3 MHz (adjacent) | relative to +2 MHz | 41.36 | 42.30 | 42.30 | dB | model |
-| rejection at +12 MHz (alternate) | relative to +2 MHz | 59.29 | 61.27 | 61.27 | dB | model |
+| rejection at +12 MHz (alternate) | relative to +2 MHz | 59.30 | 61.28 | 61.28 | dB | model |
 | rejection at -8 MHz (alternate) | relative to +2 MHz | 59.38 | 60.66 | 60.66 | dB | model |
-| input third-order intercept | tones at +7 and +12 MHz, per tone | 321 | 432 | 432 | uA peak | model |
-| wanted gain loss, blocker 30 dB stronger | wanted 1 uA peak, blocker at +7, -3, +12 or -8 MHz | -0.05 | 0.27 | 0.42 | dB | model |
+| input third-order intercept | tones at +7 and +12 MHz, per tone | 376 | 376 | 411 | uA peak | model |
+| wanted gain loss, blocker 30 dB stronger | wanted 1 uA peak, blocker at +7, -3, +12 or -8 MHz | -0.08 | 0.13 | 0.19 | dB | model |
 | output 1 dB compression, high range | stretch row of 400 | 500 | 632 | 815 | mVpp | model |
 | output 1 dB compression, low range | stretch row of 400 | 597 | 730 | 884 | mVpp | model |
 

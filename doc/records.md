@@ -12,8 +12,8 @@ bench is defined in benches/records.toml, which CI does not run.
 
 ## Runs
 
-Every run was made on commit c65c0fb, with no mismatch samples. A commit that ends in -dirty had
-changes that were not committed.
+Every run was made on commit 70dc09e, 7f72871, with no mismatch samples. A commit that ends in
+-dirty had changes that were not committed.
 
 | Corner | Process | vdd | vdd33 | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -23,9 +23,9 @@ changes that were not committed.
 
 | Corner | Command | Exit code | Run time | Trim code |
 |---|---|---|---|---|
-| tt | `signoff sim benches/records.toml records --corner tt --samples 0 -j 1 --out build/records/tt` | 0 | 392 s | 3 |
-| ss_cold | `signoff sim benches/records.toml records --corner ss_cold --samples 0 -j 1 --out build/records/ss_cold` | 0 | 273 s | 4 |
-| ff_hot | `signoff sim benches/records.toml records --corner ff_hot --samples 0 -j 1 --out build/records/ff_hot` | 0 | 260 s | 2 |
+| tt | `signoff sim benches/records.toml records --corner tt --samples 0 -j 1 --out build/records/tt` | 0 | 743 s | 3 |
+| ss_cold | `signoff sim benches/records.toml records --corner ss_cold --samples 0 -j 1 --out build/records/ss_cold` | 0 | 411 s | 4 |
+| ff_hot | `signoff sim benches/records.toml records --corner ff_hot --samples 0 -j 1 --out build/records/ff_hot` | 0 | 458 s | 2 |
 
 ## Selectivity
 
@@ -36,11 +36,11 @@ lie at +7 and -3 MHz, and the alternate ones at +12 and -8 MHz.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| transimpedance at +2 MHz | 80.04 dBOhm | 80.97 dBOhm | 78.95 dBOhm |
+| transimpedance at +2 MHz | 79.97 dBOhm | 80.90 dBOhm | 78.88 dBOhm |
 | image rejection at -2 MHz | 36.34 dB | 35.58 dB | 36.20 dB |
-| rejection at +7 MHz (adjacent) | 43.50 dB | 41.16 dB | 43.48 dB |
+| rejection at +7 MHz (adjacent) | 43.51 dB | 41.17 dB | 43.48 dB |
 | rejection at -3 MHz (adjacent) | 42.30 dB | 41.36 dB | 42.17 dB |
-| rejection at +12 MHz (alternate) | 61.27 dB | 59.29 dB | 61.20 dB |
+| rejection at +12 MHz (alternate) | 61.28 dB | 59.30 dB | 61.22 dB |
 | rejection at -8 MHz (alternate) | 60.66 dB | 59.38 dB | 60.55 dB |
 
 ![Complex response](selectivity.png)
@@ -58,12 +58,12 @@ the sweep runs past compression.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input third-order intercept, per tone | 432 uA peak | 321 uA peak | 343 uA peak |
-| slope of the product over the lowest four levels | 3.000 dB/dB | 3.000 dB/dB | 3.000 dB/dB |
-| product over the empty +1 MHz bin, lowest four levels | 101 dB | 104 dB | 96 dB |
+| input third-order intercept, per tone | 376 uA peak | 411 uA peak | 395 uA peak |
+| slope of the product over the lowest four levels | 3.003 dB/dB | 2.995 dB/dB | 3.006 dB/dB |
+| product over the empty +1 MHz bin, lowest four levels | 104 dB | 88 dB | 88 dB |
 | lowest level, per tone | 1.0 uA peak | 1.0 uA peak | 1.0 uA peak |
 | highest level, per tone | 90.5 uA peak | 90.5 uA peak | 90.5 uA peak |
-| 1 dB compression of the +7 MHz tone, per tone | 67.8 uA peak | 70.4 uA peak | 66.4 uA peak |
+| 1 dB compression of the +7 MHz tone, per tone | 37.7 uA peak | 37.2 uA peak | 40.2 uA peak |
 
 ![Two-tone product referred to the input](two_tone.png)
 
@@ -80,10 +80,10 @@ on the noise is not seen. The channel's noise comes from the noise bench on the 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| blocker at +7 MHz (adjacent) | 0.250 dB | -0.045 dB | 0.388 dB |
-| blocker at -3 MHz (adjacent) | 0.273 dB | -0.038 dB | 0.424 dB |
-| blocker at +12 MHz (alternate) | 0.166 dB | -0.041 dB | 0.240 dB |
-| blocker at -8 MHz (alternate) | 0.174 dB | -0.039 dB | 0.252 dB |
+| blocker at +7 MHz (adjacent) | 0.125 dB | 0.015 dB | 0.185 dB |
+| blocker at -3 MHz (adjacent) | 0.101 dB | -0.051 dB | 0.181 dB |
+| blocker at +12 MHz (alternate) | 0.071 dB | -0.057 dB | 0.123 dB |
+| blocker at -8 MHz (alternate) | 0.059 dB | -0.084 dB | 0.118 dB |
 
 ## Output compression
 
@@ -93,25 +93,30 @@ below its value at the lowest level, and the input is the level that gives it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| output, high range | 480.4 mVpp | 708.7 mVpp | 349.9 mVpp |
-| input, high range | 26.9 uA peak | 35.5 uA peak | 22.2 uA peak |
-| output, low range | 172.3 mVpp | 169.6 mVpp | 172.5 mVpp |
-| input, low range | 97.6 uA peak | 85.9 uA peak | 111.3 uA peak |
+| output, high range | 631.6 mVpp | 814.6 mVpp | 500.4 mVpp |
+| input, high range | 35.6 uA peak | 41.2 uA peak | 31.9 uA peak |
+| output, low range | 729.9 mVpp | 884.5 mVpp | 597.3 mVpp |
+| input, low range | 424.1 uA peak | 461.8 uA peak | 396.8 uA peak |
 
 ## Transistor cross-check
 
-At tt, one level of the two-tone record (16 uA peak per tone) was run on the transistor channel,
+At tt, 2 levels of the two-tone record (8, 16 uA peak per tone) were run on the transistor channel,
 with the extracted section and the other blocks as schematics, through the same deck and record as
-the model. The model's figures are from its own sweep at that level. The trim search chose code 3 on
-the transistors and 3 on the model.
+the model. The model's figures are from its own sweep at those levels. The trim search chose code 3
+on the transistors and 3 on the model.
 
-| Figure | Transistors | Model |
-|---|---|---|
-| +7 MHz tone at the output | 1.056 mV | 1.070 mV |
-| +12 MHz tone at the output | 0.132 mV | 0.138 mV |
-| product at +2 MHz at the output | 375.3 uV | 219.9 uV |
+| Figure | Level | Transistors | Model |
+|---|---|---|---|
+| +7 MHz tone at the output | 8 uA | 0.527 mV | 0.531 mV |
+| +12 MHz tone at the output | 8 uA | 0.066 mV | 0.068 mV |
+| product at +2 MHz at the output | 8 uA | 31.9 uV | 34.7 uV |
+| +7 MHz tone at the output | 16 uA | 1.050 mV | 1.060 mV |
+| +12 MHz tone at the output | 16 uA | 0.132 mV | 0.136 mV |
+| product at +2 MHz at the output | 16 uA | 255.7 uV | 247.1 uV |
 
-The model's product is 4.6 dB below that of the transistors.
+At 8 uA the model's product is 0.7 dB above that of the transistors.
+
+At 16 uA the model's product is 0.3 dB below that of the transistors.
 
 ## Not run
 
