@@ -40,7 +40,10 @@ The product's datasheet is [doc/datasheet.md](doc/datasheet.md), and the long re
 model are in [doc/records.md](doc/records.md).
 
 Every figure in the tables below was made by `signoff run signoff/okefa.toml` on commit 7f72871
-(report in build/signoff/okefa/spec/table.md), which ended SIGNOFF PASS. The mismatch figures
+(report in build/signoff/okefa/spec/table.md), which ended SIGNOFF PASS. `.ci/run` on a fresh
+clone of 70dc09e (whose commit after 7f72871 changes only documents) with an empty HOME gave every
+figure the same and ended SIGNOFF PASS on both configurations, in 16.5 minutes on 8 cores while
+`make records` ran beside it. The mismatch figures
 come from its 16 fixed-seed samples at tt. Each channel figure is from transistors, with the
 extracted section and the other blocks as schematics, and each model figure from the Verilog-A
 channel fitted at the corner by the cell and TIA benches. The report's netlist column reads
@@ -116,9 +119,10 @@ extraction for the section and the Nauta cell it places, and the planted layout 
 
 Six crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low
 supplies, fast and cold, slow and hot, and each process corner with the other corner's passives)
-were run outside CI by `make crossings`, and every row there is met. doc/crossings.md holds every
+were run outside CI by `make crossings` on e7a7fca, and every row there is met. doc/crossings.md holds every
 figure and the command that made it. The centre after trim lies from 1.94 to 2.12 MHz over those
-crossings at -40 C and 85 C, and the section alone from 1.87 to 2.04 MHz.
+crossings at -40 C and 85 C, and the section alone from 1.87 to 2.04 MHz. The lowest vreg after
+enable there is -11.3 mV, at ss_cold_high.
 
 ![Layout of okefa_section](doc/okefa_section.png)
 
