@@ -257,7 +257,7 @@ def write(corners):
 
 
 def cross_check(values, corners):
-    checked = [corner for corner in corners if "code_transistors" in values[corner]]
+    checked = [corner for corner in corners if any(name.startswith("check_") for name in values[corner])]
     if not checked:
         return paragraph("The two-tone run on the transistor channel gave no figures, and failed.")
     lines = []
