@@ -1,4 +1,4 @@
-.subckt okefa_bias ibias en ib_tia_i ib_tia_q ib_reg vdd vss
+.subckt okefa_bias ibias en ib_tia_i ib_tia_q ib_reg ib_tune vdd vss
 
 * input diode
 * the cascode gates sit on en, so the lv diode alone sets the pin voltage
@@ -13,6 +13,8 @@ xtia_q_cascode ib_tia_q en tia_q_drain vss sg13_hv_nmos w=10u l=1u ng=2
 xtia_q tia_q_drain ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
 xreg_cascode ib_reg en reg_drain vss sg13_hv_nmos w=10u l=1u ng=2 $ hv, its drain reaches the 3.3 V domain
 xreg reg_drain ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
+xtune_cascode ib_tune en tune_drain vss sg13_hv_nmos w=10u l=1u ng=2
+xtune tune_drain ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
 
 * enable
 xen_inv_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

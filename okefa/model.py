@@ -256,9 +256,10 @@ def model_cards(cell, tia):
 
 
 def model_netlist(folder, cell, tia):
-    """Bias and regulator from the netlist, the section's topology with its extracted wiring, the model blocks."""
+    """Bias, regulator and servo blocks from the netlist, the section's topology with its extracted wiring, the model blocks."""
     blocks = subcircuits(os.environ["SIGNOFF_NETLIST"])
-    missing = [name for name in ("okefa_bias", "okefa_regulator") if name not in blocks]
+    servo = ("okefa_nauta_half", "okefa_replica", "okefa_tune")
+    missing = [name for name in ("okefa_bias", "okefa_regulator") + servo if name not in blocks]
     if missing:
         raise BenchError(f"the netlist lacks {', '.join(missing)}")
 
@@ -272,6 +273,7 @@ def model_netlist(folder, cell, tia):
     path = os.path.join(folder, "okefa_model_channel.spice")
     with open(path, "w") as handle:
         handle.write(blocks["okefa_bias"] + blocks["okefa_regulator"] + section)
+        handle.write("".join(blocks[name] for name in servo))
         handle.write(body_of(os.path.join(ROOT, "model", "okefa_model.spice")))
         handle.write(model_cards(cell, tia))
     return path

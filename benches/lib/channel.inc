@@ -1,46 +1,44 @@
-* channel under test with its bench source, load and pin drivers
-.param trim_code=3 range_high=1 q_phase=-90 ac_i=1 ac_q=1 tone_pos=0 tone_neg=0 f_if=2e6
-.param en_low={vdd} en_delay=1u
-
+* channel under test, its code, modes and drive static from the bench
 .include ../../circuits/okefa_filter.spice
-.include ../../circuits/okefa.spice
-
-xchan iinp iinn qinp qinn ioutp ioutn qoutp qoutn vdd vdd33 0 vref ibias en range trim2 trim1 trim0 vreg okefa
-
-* supplies and reference
-vsupply vdd 0 {vdd}
-vsupply33 vdd33 0 {vdd33}
-vreference vref_drive 0 1.1
-rreference vref_drive vref 1k
-ibias_bench vdd ibias 10u
-
-* static pins through 1 kohm with 10 ns edges
-ven en_drive 0 pulse({en_low} {vdd} {en_delay} 10n 10n 1 2)
-ren en_drive en 1k
-vrange range_drive 0 {vdd*range_high}
-rrange range_drive range 1k
+.include ../../circuits/okefa_core.spice
+.include environment.inc
 .include trim_pins.inc
 
-* mixer model per branch, floating, 2 kohm per pin to a common node, noiseless
-rmixer_ip iinp mixer_i 2k noisy=0
-rmixer_in iinn mixer_i 2k noisy=0
-cmixer_ip iinp 0 1p
-cmixer_in iinn 0 1p
-rmixer_qp qinp mixer_q 2k noisy=0
-rmixer_qn qinn mixer_q 2k noisy=0
-cmixer_qp qinp 0 1p
-cmixer_qn qinn 0 1p
+.param fine_code=32 fine_on=0 replica_on=0 drive_on=0 drive_ac=0
 
-* quadrature currents, pushed into the p pin and drawn from the n pin
-ii_ac iinn iinp dc 0 ac {ac_i} 0
-iq_ac qinn qinp dc 0 ac {ac_q} {q_phase}
-ii_wanted iinn iinp dc 0 sin(0 {tone_pos} {f_if} 0 0 90)
-iq_wanted qinn qinp dc 0 sin(0 {tone_pos} {f_if} 0 0 0)
-ii_image iinn iinp dc 0 sin(0 {tone_neg} {f_if} 0 0 90)
-iq_image qinn qinp dc 0 sin(0 {tone_neg} {f_if} 0 0 180)
+xchan iinp iinn qinp qinn ioutp ioutn qoutp qoutn vdd vdd33 0 vref ibias en range trim2 trim1 trim0
++ fine5 fine4 fine3 fine2 fine1 fine0 fine_en replica_en detector_en
++ p0 p1 p2 p3 p4 p5 p6 p7 dump strobe decision vreg okefa_core
 
-* adc sampling input
-cadc_ip ioutp 0 1p
-cadc_in ioutn 0 1p
-cadc_qp qoutp 0 1p
-cadc_qn qoutn 0 1p
+* fine code and enables, trim mode unless a bench turns them on
+vfine5 fine5 0 {vdd*(floor(fine_code/32)-2*floor(fine_code/64))}
+vfine4 fine4 0 {vdd*(floor(fine_code/16)-2*floor(fine_code/32))}
+vfine3 fine3 0 {vdd*(floor(fine_code/8)-2*floor(fine_code/16))}
+vfine2 fine2 0 {vdd*(floor(fine_code/4)-2*floor(fine_code/8))}
+vfine1 fine1 0 {vdd*(floor(fine_code/2)-2*floor(fine_code/4))}
+vfine0 fine0 0 {vdd*(fine_code-2*floor(fine_code/2))}
+vfine_en fine_en 0 {vdd*fine_on}
+vreplica_en replica_en 0 {vdd*replica_on}
+vdetector_en detector_en 0 {vdd*replica_on}
+vdump dump 0 {vdd}
+vstrobe strobe 0 0
+
+* replica drive: quadrature ac for the replica's response, or smooth 2 MHz phases with a few ns
+* edges, which set no breakpoints and leave the trim-mode transients as fast as before
+.param drive_sharpness=50
+vp0 p0 p0_wave dc 0 ac {drive_ac} 0
+vp1 p1 p1_wave dc 0 ac {drive_ac} -45
+vp2 p2 p2_wave dc 0 ac {drive_ac} -90
+vp3 p3 p3_wave dc 0 ac {drive_ac} -135
+vp4 p4 p4_wave dc 0 ac {drive_ac} -180
+vp5 p5 p5_wave dc 0 ac {drive_ac} -225
+vp6 p6 p6_wave dc 0 ac {drive_ac} -270
+vp7 p7 p7_wave dc 0 ac {drive_ac} -315
+bp0 p0_wave 0 v = {vdd*drive_on}*0.5*(1 + tanh({drive_sharpness}*cos(2*pi*{f_if}*time)))
+bp1 p1_wave 0 v = {vdd*drive_on}*0.5*(1 + tanh({drive_sharpness}*cos(2*pi*{f_if}*time - pi/4)))
+bp2 p2_wave 0 v = {vdd*drive_on}*0.5*(1 + tanh({drive_sharpness}*cos(2*pi*{f_if}*time - pi/2)))
+bp3 p3_wave 0 v = {vdd*drive_on}*0.5*(1 + tanh({drive_sharpness}*cos(2*pi*{f_if}*time - 3*pi/4)))
+bp4 p4_wave 0 v = {vdd*drive_on}*0.5*(1 + tanh({drive_sharpness}*cos(2*pi*{f_if}*time - pi)))
+bp5 p5_wave 0 v = {vdd*drive_on}*0.5*(1 + tanh({drive_sharpness}*cos(2*pi*{f_if}*time - 5*pi/4)))
+bp6 p6_wave 0 v = {vdd*drive_on}*0.5*(1 + tanh({drive_sharpness}*cos(2*pi*{f_if}*time - 3*pi/2)))
+bp7 p7_wave 0 v = {vdd*drive_on}*0.5*(1 + tanh({drive_sharpness}*cos(2*pi*{f_if}*time - 7*pi/4)))

@@ -1,0 +1,60 @@
+* search of the 9-bit code on the replica's f0 in ac, as the loop's decisions would run it
+.control
+let servo_code = 256
+let servo_steps = vector(9)
+let servo_steps[0] = 128
+let servo_steps[1] = 64
+let servo_steps[2] = 32
+let servo_steps[3] = 16
+let servo_steps[4] = 8
+let servo_steps[5] = 4
+let servo_steps[6] = 2
+let servo_steps[7] = 1
+let servo_steps[8] = 1
+let servo_index = 0
+while servo_index < 9
+  let servo_coarse = floor(servo_code/64)
+  let servo_fine = servo_code - 64*servo_coarse
+  alterparam trim_code = $&servo_coarse
+  alterparam fine_code = $&servo_fine
+  alterparam fine_on = 1
+  alterparam replica_on = 1
+  alterparam drive_ac = 1
+  reset
+  ac dec 200 200k 20meg
+
+  let servo_low = -1
+  let servo_high = -1
+  let servo_hmag = abs(v(xchan.replica_ip) - v(xchan.replica_in) + j(v(xchan.replica_qp) - v(xchan.replica_qn)))
+  let servo_hhalf = vecmax(servo_hmag)/sqrt(2)
+  meas ac servo_low when servo_hmag=$&servo_hhalf rise=1
+  meas ac servo_high when servo_hmag=$&servo_hhalf fall=last
+  if servo_low <= 0 | servo_high <= servo_low
+    echo "servo_search: no replica f0 at code $&servo_code"
+    quit 1
+  end
+  let servo_f0 = (servo_low + servo_high)/2
+
+  * a slow replica raises the code
+  if servo_f0 < 2e6
+    let servo_code = servo_code + servo_steps[servo_index]
+  else
+    let servo_code = servo_code - servo_steps[servo_index]
+  end
+  if servo_code > 511
+    let servo_code = 511
+  end
+  if servo_code < 0
+    let servo_code = 0
+  end
+  echo "servo_search code $&servo_code after f0 $&servo_f0"
+  let servo_index = servo_index + 1
+end
+let servo_coarse = floor(servo_code/64)
+let servo_fine = servo_code - 64*servo_coarse
+alterparam trim_code = $&servo_coarse
+alterparam fine_code = $&servo_fine
+alterparam drive_ac = 0
+reset
+echo "servo_code = $&servo_code"
+.endc
