@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup irr check test signoff layout model picture crossings datasheet records
+.PHONY: setup irr check test signoff layout model logic picture crossings datasheet records
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -9,8 +9,8 @@ setup:
 irr: setup
 	signoff sim signoff/okefa.toml irr --corner tt --samples 0
 
-# tests, the drawn section and the model, then sign-off of every configuration
-check: setup test layout model signoff
+# tests, the drawn section, the model and the logic, then sign-off of every configuration
+check: setup test layout model logic signoff
 
 # the section's Magic views, from its script
 layout:
@@ -24,6 +24,20 @@ model: $(MODELS)
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# the tune logic for Icarus: its testbench, and its d_cosim wrappers for the analog benches
+LOGIC := rtl/okefa_tune_logic.sv
+COSIM := build/logic/okefa_tune_cosim.vvp build/logic/okefa_tune_cosim_clocked.vvp
+
+logic: $(COSIM) build/logic/okefa_tune_tb.vvp
+
+$(COSIM): build/logic/%.vvp: benches/logic/okefa_tune_cosim.sv $(LOGIC)
+	@mkdir -p build/logic
+	iverilog -g2012 -s $* -o $@ $^
+
+build/logic/okefa_tune_tb.vvp: benches/logic/okefa_tune_tb.sv $(LOGIC)
+	@mkdir -p build/logic
+	iverilog -g2012 -s okefa_tune_tb -o $@ $^
 
 # picture of the section for the docs, not run by CI
 picture: layout
