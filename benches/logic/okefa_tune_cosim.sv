@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 // d_cosim may reorder separate ports, so the block is reached through one
-// input vector and one output vector
+// input vector and one output vector. The shim takes the first node of a
+// vector as its most significant bit, so an instance card lists decision first
+// and clk last, strobe first and coarse[0] last.
 module okefa_tune_cosim (
     input  logic [6:0]  din,
     output logic [21:0] dout
