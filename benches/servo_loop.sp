@@ -1,0 +1,22 @@
+okefa servo loop: search, tracking and hold of the replica, detector, fine DAC and regulator
+.include lib/servo_loop.inc
+.param static_on=0 static_code=0 static_replica=0 drive_ac=0 en_low=0
+.save v(vdd) v(vreg) v(tune) v(strobe)
+.save v(logic_coarse2) v(logic_coarse1) v(logic_coarse0)
+.save v(logic_fine5) v(logic_fine4) v(logic_fine3) v(logic_fine2) v(logic_fine1) v(logic_fine0)
+
+.control
+* enable at 1 us, search from 4 us, tracking, then hold from 46 us
+tran 10n 50u 0 20n
+let half = v(vdd)[0]/2
+meas tran tune_up when v(tune)=$&half rise=1
+meas tran search_done when v(strobe)=$&half fall=9
+let search_time_us = (search_done - tune_up)*1e6
+echo "search_time_us = $&search_time_us"
+meas tran vreg_peak max v(vreg) from=$&tune_up to=50u
+echo "vreg_peak_v = $&vreg_peak"
+meas tran vreg_held avg v(vreg) from=48u to=50u
+echo "vreg_held_v = $&vreg_held"
+.include lib/held_code.inc
+.endc
+.end

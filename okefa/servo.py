@@ -1,0 +1,83 @@
+"""Command benches of the servo mode: a transient with the tune logic, then an ac deck at the code it found.
+
+d_cosim runs its Verilog once per ngspice run, so the ac run at the found code is a second deck of the
+same circuit, with the code held by static sources. Both decks take the same header and netlist and
+list their devices in the same order, so a mismatch sample draws the same devices in both.
+"""
+
+import os
+import re
+import sys
+
+from okefa import channel, model, rawfile, spectrum
+from okefa.model import BenchError, show
+
+ROOT = model.ROOT
+BENCHES = model.BENCHES
+IF = 2e6
+
+
+def run(folder, name, deck, code=None):
+    text = f"okefa {name}\n{model.header()}.include {os.environ['SIGNOFF_NETLIST']}\n"
+    if code is not None:
+        text += f".param servo_code={code}\n"
+    text += model.body(os.path.join(BENCHES, deck)).replace("$ROOT", ROOT)
+    return model.ngspice(folder, name, text)
+
+
+def figure(output, name):
+    values = re.findall(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"{name} printed {len(values)} times")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {values[0]}") from None
+
+
+def search(folder, name, deck, names):
+    """The transient: every figure it prints, and the code that the logic holds at its end."""
+    output = run(folder, name, deck)
+    for item in names:
+        show(item, figure(output, item))
+    code = figure(output, "code")
+    if code != int(code) or not 0 <= code <= 511:
+        raise BenchError(f"the logic held no valid code: {code}")
+    show("code", code)
+    return int(code)
+
+
+def loop(folder):
+    code = search(folder, "servo_loop", "servo_loop.sp", ("search_time_us", "vreg_peak_v", "vreg_held_v"))
+    output = run(folder, "servo_loop_ac", "servo_loop_ac.sp", code)
+    show("replica_f0_mhz", figure(output, "replica_f0_mhz"))
+
+
+def whole_channel(folder):
+    code = search(folder, "servo_channel", "servo_channel.sp", ("search_time_us", "vreg_peak_v"))
+    time, both = spectrum.complex_output(rawfile.read(os.path.join(folder, "servo.raw")))
+    wanted, image = spectrum.tone_bins(time, both, IF, 20)
+    show("rejection_db", spectrum.ratio_db(wanted, image))
+
+    run(folder, "servo_channel_ac", "servo_channel_ac.sp", code)
+    frequency, gain = channel.read_gain(os.path.join(folder, "servo_ac.raw"))
+    show("centre_mhz", channel.centre(frequency, gain) / 1e6)
+
+
+BENCHES_BY_NAME = {"loop": loop, "channel": whole_channel}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES_BY_NAME:
+        sys.exit(f"usage: python3 -m okefa.servo {'|'.join(BENCHES_BY_NAME)}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set")
+    try:
+        BENCHES_BY_NAME[argv[1]](folder)
+    except (OSError, ValueError, KeyError, BenchError, spectrum.MeasureError) as error:
+        sys.exit(f"{argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
