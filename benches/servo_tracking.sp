@@ -35,7 +35,8 @@ cdetector_qn outqn 0 25f
 
 .control
 * The channel's input is set to 1 uA, so that what it puts on vreg reaches the replica's outputs
-* far below the replica's own response in one sweep. At 1 A it moved a mismatch sample's f0 by 20%.
+* far below the replica's own response in one sweep. At 1 A the replica's f0 in the mismatch samples
+* at tt moved by up to 20 percent.
 alterparam ac_i = 1e-6
 alterparam ac_q = 1e-6
 
@@ -69,7 +70,7 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * centre drift at code 3, 5 K either side of the corner's temperature
-* option temp holds until the next reset, and the kit's MOS, rppd and MIM models follow it
+* option temp holds until the next reset. A lone sg13_lv_nmos and rppd were checked to follow it.
 alterparam trim_code = 3
 reset
 let temp_cold = $temp - 5
