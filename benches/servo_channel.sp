@@ -1,6 +1,6 @@
 okefa whole channel in servo mode: search, hold, then the acceptance tones
 .include lib/channel_servo.inc
-.param static_on=0 static_code=0 static_replica=0 drive_ac=0 en_low=0
+.param static_on=0 static_code=0 static_replica=0 drive_ac=0 drive_mean=0 en_low=0
 .save v(vdd) v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(vreg) v(tune) v(strobe)
 .save v(logic_coarse2) v(logic_coarse1) v(logic_coarse0)
 .save v(logic_fine5) v(logic_fine4) v(logic_fine3) v(logic_fine2) v(logic_fine1) v(logic_fine0)

@@ -1,6 +1,6 @@
 okefa servo loop: search, tracking and hold of the replica, detector, fine DAC and regulator
 .include lib/servo_loop.inc
-.param static_on=0 static_code=0 static_replica=0 drive_ac=0 en_low=0
+.param static_on=0 static_code=0 static_replica=0 drive_ac=0 drive_mean=0 en_low=0
 .save v(vdd) v(vreg) v(tune) v(strobe)
 .save v(logic_coarse2) v(logic_coarse1) v(logic_coarse0)
 .save v(logic_fine5) v(logic_fine4) v(logic_fine3) v(logic_fine2) v(logic_fine1) v(logic_fine0)

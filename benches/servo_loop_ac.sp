@@ -1,6 +1,6 @@
 okefa servo loop: the replica's f0 at the code that the loop's transient found
 .include lib/servo_loop.inc
-.param static_on=1 static_code={servo_code} static_replica=1 drive_ac=1 en_low={vdd}
+.param static_on=1 static_code={servo_code} static_replica=1 drive_ac={0.63662*vdd} drive_mean=1 en_low={vdd}
 .save v(replica_ip) v(replica_in) v(replica_qp) v(replica_qn)
 
 .control

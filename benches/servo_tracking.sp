@@ -1,37 +1,10 @@
 okefa channel centre against the replica's f0 at every coarse code
 .include lib/channel.inc
 
-* replica on the channel's vreg, enabled
-.param phase_fundamental={0.63662*vdd}
-xreplica p0 p1 p2 p3 p4 p5 p6 p7 outip outin outqp outqn replica_enable vreg vrep vdd 0 okefa_replica
-vreplica_enable replica_enable_drive 0 {vdd}
-rreplica_enable replica_enable_drive replica_enable 1k
+* replica and detector on, the phases as their fundamentals about the square's mean
+.param replica_on=1 drive_ac={0.63662*vdd} drive_mean=1
 
-* phases as their fundamentals about the square's mean, p_k lagging p0 by k times 45 degrees
-vp0 p0_drive 0 dc {vdd/2} ac {phase_fundamental} 0
-vp1 p1_drive 0 dc {vdd/2} ac {phase_fundamental} -45
-vp2 p2_drive 0 dc {vdd/2} ac {phase_fundamental} -90
-vp3 p3_drive 0 dc {vdd/2} ac {phase_fundamental} -135
-vp4 p4_drive 0 dc {vdd/2} ac {phase_fundamental} -180
-vp5 p5_drive 0 dc {vdd/2} ac {phase_fundamental} -225
-vp6 p6_drive 0 dc {vdd/2} ac {phase_fundamental} -270
-vp7 p7_drive 0 dc {vdd/2} ac {phase_fundamental} -315
-rp0 p0_drive p0 500
-rp1 p1_drive p1 500
-rp2 p2_drive p2 500
-rp3 p3_drive p3 500
-rp4 p4_drive p4 500
-rp5 p5_drive p5 500
-rp6 p6_drive p6 500
-rp7 p7_drive p7 500
-
-* detector transconductor inputs
-cdetector_ip outip 0 25f
-cdetector_in outin 0 25f
-cdetector_qp outqp 0 25f
-cdetector_qn outqn 0 25f
-
-.save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(outip) v(outin) v(outqp) v(outqn)
+.save v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(xchan.replica_ip) v(xchan.replica_in) v(xchan.replica_qp) v(xchan.replica_qn)
 
 .control
 * The channel's input is set to 1 uA, so that what it puts on vreg reaches the replica's outputs
@@ -55,7 +28,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   let replica_low = -1
   let replica_high = -1
-  let replica_hmag = abs(v(outip) - v(outin) + j(v(outqp) - v(outqn)))
+  let replica_hmag = abs(v(xchan.replica_ip) - v(xchan.replica_in) + j(v(xchan.replica_qp) - v(xchan.replica_qn)))
   let replica_half = vecmax(replica_hmag)/sqrt(2)
   meas ac replica_low when replica_hmag=$&replica_half rise=1
   meas ac replica_high when replica_hmag=$&replica_half fall=last

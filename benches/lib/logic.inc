@@ -37,12 +37,12 @@ bfine0 fine0 0 v = v(static) > 0.5 ? {vdd}*(v(static_code) - 2*floor(v(static_co
 bfine_en fine_en 0 v = v(static) > 0.5 ? {vdd} : v(logic_fine_en)
 breplica_en replica_en 0 v = v(static_replica) > 0.5 ? {vdd} : v(logic_replica_en)
 
-* quadrature ac drive of the replica, from drive_ac of the deck
-vp0 p0 p0_logic dc 0 ac {drive_ac} 0
-vp1 p1 p1_logic dc 0 ac {drive_ac} -45
-vp2 p2 p2_logic dc 0 ac {drive_ac} -90
-vp3 p3 p3_logic dc 0 ac {drive_ac} -135
-vp4 p4 p4_logic dc 0 ac {drive_ac} -180
-vp5 p5 p5_logic dc 0 ac {drive_ac} -225
-vp6 p6 p6_logic dc 0 ac {drive_ac} -270
-vp7 p7 p7_logic dc 0 ac {drive_ac} -315
+* quadrature ac drive of the replica about the phases' mean, from drive_ac and drive_mean of the deck
+vp0 p0 p0_logic dc {drive_mean*vdd/2} ac {drive_ac} 0
+vp1 p1 p1_logic dc {drive_mean*vdd/2} ac {drive_ac} -45
+vp2 p2 p2_logic dc {drive_mean*vdd/2} ac {drive_ac} -90
+vp3 p3 p3_logic dc {drive_mean*vdd/2} ac {drive_ac} -135
+vp4 p4 p4_logic dc {drive_mean*vdd/2} ac {drive_ac} -180
+vp5 p5 p5_logic dc {drive_mean*vdd/2} ac {drive_ac} -225
+vp6 p6 p6_logic dc {drive_mean*vdd/2} ac {drive_ac} -270
+vp7 p7 p7_logic dc {drive_mean*vdd/2} ac {drive_ac} -315

@@ -1,5 +1,8 @@
 * search of the 9-bit code on the replica's f0 in ac, as the loop's decisions would run it
 .control
+* the channel's own ac input is kept small, because what it puts on vreg reaches the replica's outputs
+alterparam ac_i = 1e-6
+alterparam ac_q = 1e-6
 let servo_code = 256
 let servo_steps = vector(9)
 let servo_steps[0] = 128
@@ -19,7 +22,8 @@ while servo_index < 9
   alterparam fine_code = $&servo_fine
   alterparam fine_on = 1
   alterparam replica_on = 1
-  alterparam drive_ac = 1
+  alterparam drive_ac = 0.76
+  alterparam drive_mean = 1
   reset
   ac dec 200 200k 20meg
 
@@ -55,6 +59,9 @@ let servo_fine = servo_code - 64*servo_coarse
 alterparam trim_code = $&servo_coarse
 alterparam fine_code = $&servo_fine
 alterparam drive_ac = 0
+alterparam drive_mean = 0
+alterparam ac_i = 1
+alterparam ac_q = 1
 reset
 echo "servo_code = $&servo_code"
 .endc
