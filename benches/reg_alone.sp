@@ -22,7 +22,7 @@ rtrim2 trim2_source trim2 1k
 xbias ibias en ib_tia_i ib_tia_q ib_reg vdd 0 okefa_bias
 vtia_i ib_tia_i 0 0.6
 vtia_q ib_tia_q 0 0.6
-xreg vref trim2 trim1 trim0 ib_reg vreg vdd vdd33 0 okefa_regulator
+xreg vref trim2 trim1 trim0 ib_reg vreg vdd vdd33 0 tap okefa_regulator
 
 * filter load model and loop injection
 rfilter vreg 0 {rload}

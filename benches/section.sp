@@ -16,7 +16,7 @@ ibias_bench vdd ibias 10u
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 xbias ibias en ib_tia_i ib_tia_q ib_reg vdd 0 okefa_bias
-xregulator vref trim2 trim1 trim0 ib_reg vreg vdd vdd33 0 okefa_regulator
+xregulator vref trim2 trim1 trim0 ib_reg vreg vdd vdd33 0 tap okefa_regulator
 
 * the TIA bias outputs sink into the core rail, where the TIAs would take them
 rtia_i vdd ib_tia_i 1k

@@ -1,4 +1,4 @@
-.subckt okefa_regulator vref trim2 trim1 trim0 ib vreg vdd vdd33 vss
+.subckt okefa_regulator vref trim2 trim1 trim0 ib vreg vdd vdd33 vss tap
 
 * bias mirror
 xbias_diode ib ib vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2 $ takes the 10 uA sunk by the bias block
@@ -8,7 +8,7 @@ xtail tail tail_bias vss vss sg13_hv_nmos w=20u l=2u ng=4 $ 10 uA, gm/id 11, sat
 
 * error amplifier
 xinput_ref gate vref tail vss sg13_hv_nmos w=40u l=1u ng=4 $ weak inversion, gm/id 22 at 5 uA
-xinput_fb mirror feedback tail vss sg13_hv_nmos w=40u l=1u ng=4
+xinput_fb mirror tap tail vss sg13_hv_nmos w=40u l=1u ng=4
 xload_diode mirror mirror vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2 $ gm/id 7, l 2u for output resistance and matching
 xload gate mirror vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
 
@@ -38,33 +38,33 @@ xoffset_resistor offset_sense vss vss rppd w=0.5u l=26.8u b=9 $ 140 kohm, 7.9 uA
 xoffset_compensation offset_gate vss cap_cmim w=25u l=25u $ 0.94 pF, dominant pole of the follower loop
 xoffset_pull_down offset_gate offset_gate offset_sense vss sg13_hv_nmos w=0.5u l=20u ng=1 $ 20 nA in use, a dc path for the follower gate with the bias off
 xoffset_diode offset_drain offset_drain vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
-xoffset feedback offset_drain vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
+xoffset tap offset_drain vdd33 vdd33 sg13_hv_pmos w=10u l=2u ng=2
 
 * feedback divider
 * vreg = vref (1 + rtop (g_fixed + code g_step)) - i_offset rtop, in steps of 69 mV from 0.94 V.
 * The offset current lets code 0 sit below vref, where the fast and cold cells need their supply.
 vprobe vreg divider_top 0 $ loop probe, a wire in the layout
-xtop divider_top feedback vss rppd w=0.5u l=27.1u b=1 $ 28.1 kohm, its offset drop is 0.22 V
-xfixed_1 feedback fixed_1 vss rppd w=0.5u l=21u b=9 $ same as the code 0 leg, so that vreg falls to 0 V with the bias off
+xtop divider_top tap vss rppd w=0.5u l=27.1u b=1 $ 28.1 kohm, its offset drop is 0.22 V
+xfixed_1 tap fixed_1 vss rppd w=0.5u l=21u b=9 $ same as the code 0 leg, so that vreg falls to 0 V with the bias off
 xfixed_2 fixed_1 fixed_2 vss rppd w=0.5u l=21u b=9
 xfixed_3 fixed_2 fixed_3 vss rppd w=0.5u l=21u b=9
 xfixed_4 fixed_3 vss vss rppd w=0.5u l=21u b=9
 
 * trim legs, each leg's unit 110 kohm
-xleg0_1 feedback leg0_1 vss rppd w=0.5u l=21u b=9
+xleg0_1 tap leg0_1 vss rppd w=0.5u l=21u b=9
 xleg0_2 leg0_1 leg0_2 vss rppd w=0.5u l=21u b=9
 xleg0_3 leg0_2 leg0_3 vss rppd w=0.5u l=21u b=9
 xleg0_4 leg0_3 leg0_switch vss rppd w=0.5u l=21u b=9
 xswitch0 leg0_switch trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ widths scale with leg conductance, so ron keeps the steps equal
-xleg1_1 feedback leg1_1 vss rppd w=0.5u l=21u b=9
+xleg1_1 tap leg1_1 vss rppd w=0.5u l=21u b=9
 xleg1_2 leg1_1 leg1_switch vss rppd w=0.5u l=21u b=9
 xswitch1 leg1_switch trim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xleg2_1 feedback leg2_switch vss rppd w=0.5u l=21u b=9
+xleg2_1 tap leg2_switch vss rppd w=0.5u l=21u b=9
 xswitch2 leg2_switch trim2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * estimated wire loads
 xwire_gate gate vss cparasitic c=100f
-xwire_feedback feedback vss cparasitic c=30f
+xwire_feedback tap vss cparasitic c=30f
 xwire_mirror mirror vss cparasitic c=10f
 
 .ends okefa_regulator
