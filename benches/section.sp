@@ -15,12 +15,13 @@ rreference vref_drive vref 1k
 ibias_bench vdd ibias 10u
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-xbias ibias en ib_tia_i ib_tia_q ib_reg vdd 0 okefa_bias
-xregulator vref trim2 trim1 trim0 ib_reg vreg vdd vdd33 0 okefa_regulator
+xbias ibias en ib_tia_i ib_tia_q ib_reg ib_tune vdd 0 okefa_bias
+xregulator vref trim2 trim1 trim0 ib_reg vreg vdd vdd33 0 tap okefa_regulator
 
 * the TIA bias outputs sink into the core rail, where the TIAs would take them
 rtia_i vdd ib_tia_i 1k
 rtia_q vdd ib_tia_q 1k
+rtune vdd33 ib_tune 1k
 
 .include lib/trim_pins.inc
 
