@@ -234,4 +234,14 @@ xdrive5_n gate5 fine5_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbypass5_p bypass5 fine5 switch_supply vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xbypass5_n bypass5 fine5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* estimated wire loads of the latch, which also keep its regeneration within reach of the
+* simulator's timestep at ss_cold
+xwire_latch_op latch_op vss cparasitic c=3f
+xwire_latch_on latch_on vss cparasitic c=3f
+xwire_latch_dp latch_dp vss cparasitic c=3f
+xwire_latch_dn latch_dn vss cparasitic c=3f
+xwire_latch_tail latch_tail vss cparasitic c=3f
+xwire_held held vss cparasitic c=2f
+xwire_held_b held_b vss cparasitic c=2f
+
 .ends okefa_tune

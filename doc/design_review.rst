@@ -190,3 +190,83 @@ a six-node model of the ladder with ideal transconductors.
        in the model cell, third-order terms in the model TIA fitted to a two-tone through the
        mixer's resistance.
      - records cross-check at 8 and 16 uA per tone at tt (make records, outside CI)
+
+Servo mode
+----------
+
+The plan of the replica tuning loop was read against the trimmed channel's netlists and recorded
+runs before the loop was built, and its faults fixed in the plan (Okefa design review, "Review of
+the servo-mode plan" and "Review of the hold, the drawn channel and the narrow mode"). The rows keep
+that review's numbers. Each row names the figure that covers it; the figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A replica copied from the section carries the ADC's 1 pF per side, which nodes 1 and L of
+       the filter do not, and sits 4 to 6% below the channel's centre at the same code (tt code 4:
+       2.185 against 2.082 MHz), so a loop that locks it leaves the filter near 2.1 MHz.
+     - serious
+     - A replica of its own without the ADC load, half-width input and termination cells, one
+       full cell for each cross direction and four capacitor units a node, sized so that its f0
+       equals the channel's centre at the same vreg.
+     - servo_tracking and servo_tracking_mismatch (channel centre over replica f0 within 1.5% at
+       all eight coarse codes, every corner and 16 samples)
+   * - 22
+     - An analog hold on an integrator capacitor drifts: 47 pA of leakage on 50 pF moves vreg
+       0.29 V/s, out of the 10% row within a second, and a reset that passes through a clock that
+       may stop leaves stale state.
+     - serious
+     - A digital hold: the detector's sign drives a search and then an up/down register in the
+       logic, which sets the three coarse legs and a fine current DAC; trim mode leaves the
+       register unused and the DAC off; en low clears the register asynchronously.
+     - every trim-mode row with the servo blocks present and off; tune_logic (clear by en and
+       freeze cases); planted fault no_clear_by_en
+   * - 23
+     - Nothing bounds vreg in servo mode: a symmetric V-to-I from code 4 reaches 1.53 V, and a
+       start from codes 5 to 7 reaches 1.6 to 1.73 V, past the lv rating.
+     - serious
+     - The code sets vreg, the fine DAC spans about 37 mV either side of its coarse leg, and every
+       search starts from mid-scale.
+     - servo_vreg_peak (at most 1.5 V at every corner, crossings), tune_vreg_top (code 511)
+   * - 24
+     - A full-size replica and two full detector cells add about 1.25 mW, and the servo raises
+       the filter's vreg a few percent, so tt reaches about 6.05 mW.
+     - serious
+     - Half-width replica cells where the tracking allows, small detector transconductors on the
+       replica's switched supply, replica and detector off in hold.
+     - servo_power (at most 6 mW over 16 samples at tt), power and power_mismatch in trim mode,
+       tune_hold_power
+   * - 25
+     - Whole-channel servo transients at about 1.4 CPU-seconds per microsecond over corners,
+       temperatures and samples add 20 to 30 minutes to CI.
+     - serious
+     - Tracking in AC over the samples, the loop on a small bench of its own, one whole-channel
+       servo transient at each corner and temperature, no drift transient because the hold is
+       digital.
+     - CI time (README)
+   * - 26
+     - A search that tune cuts after its first trial at ff_hot leaves a trial code, vreg near
+       1.18 V against 1.09 V needed, and the centre 18% high for the whole hold.
+     - serious
+     - The clock of the divider, window counter and strobe is gated by tune's synchronised level
+       or a step in progress; a cut step is parked with no decision; the regulator and DAC read
+       only the decided code; a cut search restarts from mid-scale; every tune-high resets the
+       divider and window, dumps the integrator and blanks 2 us.
+     - tune_logic (tune falling in every clk cycle of a step, one-window pulses),
+       tune_hold_toggles, planted fault dac_from_trial
+   * - 27
+     - The centre budget counted the hold as zero and the code step at a quarter of its size, and
+       a fine DAC fed from a bench current leaves gaps between coarse codes at a -10% resistor
+       corner.
+     - serious
+     - A 6-bit fine DAC of about 1.15 mV whose unit current is vref across an rppd resistor; the
+       drift per kelvin at a frozen code is printed and the datasheet gives the re-track rule.
+     - servo_centre at every corner and at -40 and 85 C, tune_fine_overlap and
+       tune_fine_overlap_mismatch, tune_fine_step, centre_drift_pct_per_k of servo_tracking

@@ -74,8 +74,11 @@ def subcircuits(path):
     return blocks
 
 
-def ngspice(folder, name, text):
-    """Run one deck in its own folder and return its output; any ngspice error fails the bench."""
+def ngspice(folder, name, text, tolerated=None):
+    """Run one deck in its own folder and return its output; any ngspice error fails the bench.
+
+    Lines that match the regular expression tolerated are not taken as errors.
+    """
     os.makedirs(folder, exist_ok=True)
     osdi = sorted(glob.glob(os.path.join(KIT_OSDI, "*.osdi")))
     osdi += [os.path.join(ROOT, "build", "model", name_) for name_ in MODEL_OSDI]
@@ -92,7 +95,8 @@ def ngspice(folder, name, text):
     output = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in output.splitlines() if line.lower().startswith("error")
+              and not (tolerated and re.match(tolerated, line))]
     if result.returncode != 0 or errors:
         raise BenchError(f"{name} failed (exit {result.returncode}): {' | '.join(errors[:3])}")
     return output

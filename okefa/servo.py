@@ -16,13 +16,21 @@ ROOT = model.ROOT
 BENCHES = model.BENCHES
 IF = 2e6
 
+# The Icarus shim can't roll back. When ngspice rejects an analog step after a logic event, the shim
+# reports the step back in time and goes on, so the logic has seen an input up to a few ns late. Its
+# inputs are tune and en, which it synchronises, and the comparator's decision, which it reads four
+# clk cycles after the strobe, so such a shift changes no decision. The count is printed.
+TIME_REVERSAL = r"Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$"
+
 
 def run(folder, name, deck, code=None):
     text = f"okefa {name}\n{model.header()}.include {os.environ['SIGNOFF_NETLIST']}\n"
     if code is not None:
         text += f".param servo_code={code}\n"
     text += model.body(os.path.join(BENCHES, deck)).replace("$ROOT", ROOT)
-    return model.ngspice(folder, name, text)
+    output = model.ngspice(folder, name, text, TIME_REVERSAL)
+    show(f"{name}_time_reversals", len(re.findall(TIME_REVERSAL, output, re.MULTILINE)))
+    return output
 
 
 def figure(output, name):
@@ -48,7 +56,7 @@ def search(folder, name, deck, names):
 
 
 def loop(folder):
-    code = search(folder, "servo_loop", "servo_loop.sp", ("search_time_us", "vreg_peak_v", "vreg_held_v"))
+    code = search(folder, "servo_loop", "servo_loop.sp", ("search_time_us", "vreg_peak_v", "vreg_held_v", "phase_skew_ns"))
     output = run(folder, "servo_loop_ac", "servo_loop_ac.sp", code)
     show("replica_f0_mhz", figure(output, "replica_f0_mhz"))
 

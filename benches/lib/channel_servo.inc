@@ -4,6 +4,9 @@
 .include environment.inc
 .include logic.inc
 
+* the reference pin decoupled on the board
+creference vref 0 10p
+
 xchan iinp iinn qinp qinn ioutp ioutn qoutp qoutn vdd vdd33 0 vref ibias en range coarse2 coarse1 coarse0
 + fine5 fine4 fine3 fine2 fine1 fine0 fine_en replica_en detector_en
 + p0 p1 p2 p3 p4 p5 p6 p7 dump strobe decision vreg okefa_core

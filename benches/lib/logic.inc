@@ -1,4 +1,4 @@
-* tune logic through d_cosim with its own 32 MHz clock, tune from the bench
+* tune logic through d_cosim, its 32 MHz clock a digital oscillator, tune from the bench
 * Every code pin and enable passes a mux that an ac deck turns to static sources. An ac run sees
 * the logic's outputs as they were at time zero, and d_cosim can't run a second analysis in one
 * ngspice run, so the code that a transient found is run in ac by a second deck.
@@ -9,15 +9,57 @@ rtune tune_drive tune 1k
 .include trim_pins.inc
 
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model logic_out dac_bridge out_low=0 out_high={vdd}
-.model tune_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/okefa_tune_cosim_clocked.vvp"]
+* 3 ns edges out of the logic: with the bridges' default of 1 ns, complementary phases switching
+* together stopped runs at ss_cold with a timestep too small; every output has the same edge, so
+* the phases keep their relative timing
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
+.model tune_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/okefa_tune_cosim.vvp"]
 
-alogic_in [decision trim2 trim1 trim0 tune en 0] [d_decision d_trim2 d_trim1 d_trim0 d_tune d_en d_clk] logic_in
+.model clock d_osc cntl_array=[-1 1] freq_array=[32meg 32meg]
+.model sample d_dff
+.model invert d_inverter
+aclock 0 d_clk clock
+aclock_b d_clk d_clk_b invert
+
+* Inputs reach the logic through flip-flops on clk's falling edge, so that d_cosim sees events only
+* on the clock's grid. The Icarus shim can't roll back, and events at analog time points that
+* ngspice then rejected reached it out of order and stopped runs with a timestep too small.
+alogic_in [decision trim2 trim1 trim0 tune en] [a_decision a_trim2 a_trim1 a_trim0 a_tune a_en] logic_in
+asample_decision a_decision d_clk_b null null d_decision null sample
+asample_trim2 a_trim2 d_clk_b null null d_trim2 null sample
+asample_trim1 a_trim1 d_clk_b null null d_trim1 null sample
+asample_trim0 a_trim0 d_clk_b null null d_trim0 null sample
+asample_tune a_tune d_clk_b null null d_tune null sample
+asample_en a_en d_clk_b null null d_en null sample
 alogic [d_decision d_trim2 d_trim1 d_trim0 d_tune d_en d_clk]
 + [d_strobe d_dump d_detector_en d_replica_en d_fine_en d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
 + d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_coarse2 d_coarse1 d_coarse0] tune_logic
-alogic_out [d_strobe d_dump d_detector_en d_replica_en d_fine_en d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
-+ d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_coarse2 d_coarse1 d_coarse0]
+* outputs retimed on the falling edge as well, so that the bridges, whose edges the analog sees,
+* take events only from XSPICE's own flip-flops, which roll back with a rejected step
+aretime_strobe d_strobe d_clk_b null null q_strobe null sample
+aretime_dump d_dump d_clk_b null null q_dump null sample
+aretime_detector_en d_detector_en d_clk_b null null q_detector_en null sample
+aretime_replica_en d_replica_en d_clk_b null null q_replica_en null sample
+aretime_fine_en d_fine_en d_clk_b null null q_fine_en null sample
+aretime_p7 d_p7 d_clk_b null null q_p7 null sample
+aretime_p6 d_p6 d_clk_b null null q_p6 null sample
+aretime_p5 d_p5 d_clk_b null null q_p5 null sample
+aretime_p4 d_p4 d_clk_b null null q_p4 null sample
+aretime_p3 d_p3 d_clk_b null null q_p3 null sample
+aretime_p2 d_p2 d_clk_b null null q_p2 null sample
+aretime_p1 d_p1 d_clk_b null null q_p1 null sample
+aretime_p0 d_p0 d_clk_b null null q_p0 null sample
+aretime_fine5 d_fine5 d_clk_b null null q_fine5 null sample
+aretime_fine4 d_fine4 d_clk_b null null q_fine4 null sample
+aretime_fine3 d_fine3 d_clk_b null null q_fine3 null sample
+aretime_fine2 d_fine2 d_clk_b null null q_fine2 null sample
+aretime_fine1 d_fine1 d_clk_b null null q_fine1 null sample
+aretime_fine0 d_fine0 d_clk_b null null q_fine0 null sample
+aretime_coarse2 d_coarse2 d_clk_b null null q_coarse2 null sample
+aretime_coarse1 d_coarse1 d_clk_b null null q_coarse1 null sample
+aretime_coarse0 d_coarse0 d_clk_b null null q_coarse0 null sample
+alogic_out [q_strobe q_dump q_detector_en q_replica_en q_fine_en q_p7 q_p6 q_p5 q_p4 q_p3 q_p2 q_p1 q_p0
++ q_fine5 q_fine4 q_fine3 q_fine2 q_fine1 q_fine0 q_coarse2 q_coarse1 q_coarse0]
 + [strobe dump detector_en logic_replica_en logic_fine_en p7_logic p6_logic p5_logic p4_logic p3_logic p2_logic p1_logic p0_logic
 + logic_fine5 logic_fine4 logic_fine3 logic_fine2 logic_fine1 logic_fine0 logic_coarse2 logic_coarse1 logic_coarse0] logic_out
 
