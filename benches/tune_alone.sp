@@ -67,50 +67,47 @@ vgm_outn gm_outn gm_cm 0
 xgm_trip gm_trip gm_trip gm_trip gm_trip vrep_gm 0 okefa_nauta
 
 .control
+* Every vector is made here, before the first analysis, because only these survive the plots
+* that later analyses open.
 let supply = 0
 let supply33 = 0
 let lock = -1
-let last_v = 0
-let last_g = 0
+let v = 0
 let g = 0
 let trip_v = 0
-let step_count = 0
-let integrated = 0
-let decided = 0
-let low = 0
-let high = 0
-let middle = 0
-let flip = 0
-let level = 0
-let code_v = 0
-let v = 0
+let last_v = 0
+let last_g = 0
 let vint = 0
 let lag_v = 0
 let lead_v = 0
 let lag_decision = 0
 let lead_decision = 0
-let detector_ua = 0
-let detector_logic_ua = 0
-let slope = 0
 let lag_level = 0
 let lead_level = 0
+let detector_ua = 0
+let detector_logic_ua = 0
 let detector_uw = 0
+let slope = 0
+let decided = 0
+let low = 0
+let high = 0
+let middle = 0
+let step_count = 0
+let flip = 0
 let offset_pct = 0
 let vregs = vector(64)
+let remainder = 0
 let bit = 0
 let level = 0
-let remainder = 0
 let steps = 0
 let step_mean = 0
 let step_smallest = 0
 let step_largest = 0
 let span = 0
 let top = 0
-let low_code_v = 0
 let overlap = 0
-let tap_na = 0
-let hold_uw = 0
-let rep_ua = 0
+let tap_current = 0
+let power = 0
 
 op
 let supply = v(vdd)
@@ -139,8 +136,9 @@ end
 echo "vrep_lock_v = $&lock"
 alterparam vrep_level = $&lock
 
-* integrated voltage a degree either side of lock
-save v(xtune.int_p) v(xtune.int_n) v(xtune.sum_p) v(xtune.sum_n) v(decision) i(vrep_supply) i(vtune)
+* voltage across the feedback capacitors at the strobe, a degree either side of lock
+save v(xtune.int_p) v(xtune.int_n) v(xtune.sum_p) v(xtune.sum_n) v(decision) v(vreg)
+save i(vrep_supply) i(vtune) i(vtune33) i(vtap_sense)
 alterparam phase = -1
 reset
 tran 1n 2.96u 0 2n
@@ -202,8 +200,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   op
   let vregs[$code] = v(vreg)
   if $code = 32
-    let tap_na = 1e9*i(vtap_sense)
-    echo "tap_code32_na = $&tap_na"
+    let tap_current = 1e9*i(vtap_sense)
+    echo "tap_code32_na = $&tap_current"
   end
 end
 let steps = 1e3*(vregs[1,63] - vregs[0,62])
@@ -246,26 +244,26 @@ echo "vreg_top_v = $&top"
 * tap current with the dac off, at both ends of the code
 alter vfine_en dc = 0
 op
-let tap_na = 1e12*i(vtap_sense)
-echo "tap_off_pa = $&tap_na"
+let tap_current = 1e12*i(vtap_sense)
+echo "tap_off_pa = $&tap_current"
 foreach position 5 4 3 2 1 0
   alter vfine$position dc = 0
 end
 op
-let tap_na = 1e12*i(vtap_sense)
-echo "tap_off_pa = $&tap_na"
+let tap_current = 1e12*i(vtap_sense)
+echo "tap_off_pa = $&tap_current"
 
-* hold, replica and detector off, dac on at code 32
+* hold, replica and detector off, dac on at code 32, then trim mode with the dac off
 alter vrep_supply dc = 0
 alter vrep_cm dc = 0
 alter vfine5 dc = $&supply
 alter vfine_en dc = $&supply
 op
-let hold_uw = -1e6*(supply*i(vtune) + supply33*i(vtune33) + v(vrep)*i(vrep_supply))
-echo "hold_power_uw = $&hold_uw"
+let power = -1e6*(supply*i(vtune) + supply33*i(vtune33))
+echo "hold_power_uw = $&power"
 alter vfine_en dc = 0
 op
-let hold_uw = -1e6*(supply*i(vtune) + supply33*i(vtune33))
-echo "trim_power_uw = $&hold_uw"
+let power = -1e6*(supply*i(vtune) + supply33*i(vtune33))
+echo "trim_power_uw = $&power"
 .endc
 .end
