@@ -3,7 +3,7 @@
 # specification's ranges, through signoff sim. The output is generated.
 
 corners=ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs
-benches="nauta_cell filter_cm regulator_codes reg_alone reg_bias ac startup"
+benches="nauta_cell filter_cm regulator_codes reg_alone reg_bias ac startup servo_loop"
 out=build/crossings
 
 cat <<TEXT

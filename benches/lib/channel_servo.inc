@@ -5,7 +5,7 @@
 .include logic.inc
 
 * the reference pin decoupled on the board
-creference vref 0 10p
+creference vref 0 100p
 
 xchan iinp iinn qinp qinn ioutp ioutn qoutp qoutn vdd vdd33 0 vref ibias en range coarse2 coarse1 coarse0
 + fine5 fine4 fine3 fine2 fine1 fine0 fine_en replica_en detector_en

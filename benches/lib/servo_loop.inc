@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vsupply33 vdd33 0 {vdd33}
 vreference vref_drive 0 1.1
 rreference vref_drive vref 1k
-creference vref 0 10p
+creference vref 0 100p
 ibias_bench vdd ibias 10u
 ven en_drive 0 pulse({en_low} {vdd} {en_delay} 10n 10n 1 2)
 ren en_drive en 1k

@@ -294,6 +294,62 @@ inverters at twice the loads) turns the cell's differential output conductance f
 35.36 to 17.55 dB at ss_cold and from 35.90 to 20.83 dB at ff_hot, which fails model_rejection
 (faults check of `signoff run signoff/okefa.toml` on c65c0fb).
 
+## Servo mode
+
+**Replica f0 scattered up to 20% over the mismatch samples.** The tracking bench drove the channel
+and the replica in one AC sweep, and the channel's 1 A AC input reached vreg and, once mismatch
+unbalanced the replica's cells, its outputs. Fix: the channel's input is 1 uA in that sweep, and
+the figures no longer change between 1 uA and 1 nA.
+
+**Tracking that moved with the corner.** With half-width cross cells the replica sat +1.8 to
++3.5% from the channel at ss_cold and -1.7 to -0.7% at ff_hot, because the 0.875 um NMOS of a
+half-width cell carries 0.49 of the full device's current at tt but 0.45 at ss_cold. Fix: one full
+okefa_nauta for each cross direction; the input and termination cells stay half-width.
+
+**Drive that lagged 1.5 degrees.** The distributed capacitance of long rppd resistors in the
+drive's attenuator delayed it at 2 MHz. Fix: every resistance halved and the compensation
+capacitors resized; the drive now leads by about 1 degree, which cancels the input cells' lag.
+
+**Header drop tilting f0 over the codes.** A 240 um header dropped 2.3 mV at code 7, about 0.2% of
+f0. Fix: 1200 um.
+
+**Second analysis after d_cosim.** An AC run after the transient in one ngspice run restarted the
+Icarus shim, which printed mismatched port counts (signoff reads them as errors) and left the
+logic without ports. Fix: the servo benches are command benches that run the transient and then a
+second deck of the same circuit, with the code that the transient found held by static sources.
+
+**Timestep too small with the logic in the channel.** The Icarus shim can't roll back, so logic
+events at analog time points that ngspice then rejected reached it out of order, and the runs
+stopped at random times with a timestep too small (at 10.2, 15.5 and 39.5 us in three runs at
+tt). Fix: the logic's inputs and outputs pass XSPICE flip-flops on clk's falling edge, so that
+d_cosim sees events only on the clock's grid. Three more causes stopped runs at ss_cold: the
+bridges' 1 ns edges with complementary phases switching together (fix: 3 ns edges on every
+output), trapezoidal integration as the replica and the fine DAC started (fix: gear in the servo
+transients) and the comparator's latch regeneration on nodes with no wiring load (fix: estimated
+wire loads of 2 to 3 fF).
+
+**A wrong decision at ff_hot.** With the first comparator the loop went up from code 192 at
+ff_hot with -0.43 V across the integrator and locked the replica at 2.056 MHz (+2.8%). The latch
+read the integrator's two sides through pairs whose gates sat far apart in common mode. Fix: the
+comparator reads the integrator through clamped coupling capacitors.
+
+**First decision taken before the fine DAC was up.** At ss_cold the DAC's follower loop took about
+4 us to start, because its tail switch had a vdd gate, so the first window measured mid-scale with
+no fine current and the search went down from 256 and ended there (replica at 1.933 MHz). Fix: the
+tail switch's gate is level-shifted to vdd33.
+
+**Tune logic testbench.** Three faults of the testbench itself were met. A 3 ns tune pulse is
+never sampled, so the block rightly stays in trim mode, and the cut-search loop checked it too
+early (it now waits 4 clk and accepts trim mode for an unsampled pulse). A decision at the park
+edge was missed, because the park always comes within 3 clk of tune falling (the testbench now
+learns the strobe's full length and treats a short strobe as a cut window with no decision
+allowed). A redundant reset of the window counter in the park state hid a missing one elsewhere,
+and was removed.
+
+**XSPICE forces trtol to 1.** A deck with A devices runs with trtol 1 unless the control variable
+xtrtol is set, which made the loop bench about 1.8 times slower. Fix: xtrtol 7, the default of the
+other benches.
+
 ## Checks made on the way
 
 rppd makes noise in .noise: a 2.62 kOhm rppd (w = 2 um, l = 20 um) into an open circuit gave
