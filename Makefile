@@ -27,7 +27,7 @@ build/model/%.osdi: model/%.va
 
 # the tune logic for Icarus: its testbench, and its d_cosim wrappers for the analog benches
 LOGIC := rtl/okefa_tune_logic.sv
-COSIM := build/logic/okefa_tune_cosim.vvp build/logic/okefa_tune_cosim_clocked.vvp
+COSIM := build/logic/okefa_tune_cosim.vvp
 
 logic: $(COSIM) build/logic/okefa_tune_tb.vvp
 

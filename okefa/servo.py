@@ -15,6 +15,7 @@ from okefa.model import BenchError, show
 ROOT = model.ROOT
 BENCHES = model.BENCHES
 IF = 2e6
+LOGIC = "okefa_tune_cosim.vvp"
 
 # The Icarus shim can't roll back. When ngspice rejects an analog step after a logic event, the shim
 # reports the step back in time and goes on, so the logic has seen an input up to a few ns late. Its
@@ -24,11 +25,24 @@ TIME_REVERSAL = r"Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$"
 
 
 def run(folder, name, deck, code=None):
+    # ngspice lower-cases the netlist, the path in sim_args too, so the compiled logic is linked
+    # into the run folder under a lower-case name
+    logic = os.path.join(ROOT, "build", "logic", LOGIC)
+    if not os.path.isfile(logic):
+        raise BenchError(f"missing {logic} (make logic)")
+    link = os.path.join(folder, LOGIC)
+    os.makedirs(folder, exist_ok=True)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(logic, link)
+
     text = f"okefa {name}\n{model.header()}.include {os.environ['SIGNOFF_NETLIST']}\n"
     if code is not None:
         text += f".param servo_code={code}\n"
-    text += model.body(os.path.join(BENCHES, deck)).replace("$ROOT", ROOT)
+    text += model.body(os.path.join(BENCHES, deck)).replace(f"$ROOT/build/logic/{LOGIC}", LOGIC)
     output = model.ngspice(folder, name, text, TIME_REVERSAL)
+    if "mismatched XSPICE/co-simulator" in output:
+        raise BenchError(f"{name}: d_cosim found no ports in {LOGIC}")
     show(f"{name}_time_reversals", len(re.findall(TIME_REVERSAL, output, re.MULTILINE)))
     return output
 

@@ -26,32 +26,3 @@ module okefa_tune_cosim (
     );
 
 endmodule
-
-// the same block with its own 32 MHz clock, din[0] unused, so that an analog
-// bench needs no clock source of its own
-module okefa_tune_cosim_clocked (
-    input  logic [6:0]  din,
-    output logic [21:0] dout
-);
-
-    logic clk = 1'b0;
-
-    always #15.625 clk = ~clk;
-
-    okefa_tune_logic logic_block (
-        .clk(clk),
-        .en(din[1]),
-        .tune(din[2]),
-        .trim(din[5:3]),
-        .decision(din[6]),
-        .coarse(dout[2:0]),
-        .fine(dout[8:3]),
-        .phase(dout[16:9]),
-        .fine_en(dout[17]),
-        .replica_en(dout[18]),
-        .detector_en(dout[19]),
-        .dump(dout[20]),
-        .strobe(dout[21])
-    );
-
-endmodule

@@ -16,6 +16,9 @@ is what sets this design apart.
         range ────┘      │ vcm ◄──── replica inverter
                          │                 ▲ vreg
   ibias, en ──► okefa_bias ──────► okefa_regulator ◄── vref, trim2..0, vdd33
+  clk, tune ──► okefa_tune_logic ──► code ──► coarse legs of okefa_regulator, fine DAC of okefa_tune
+                      ▲          └─► phases ──► okefa_replica (on vreg) ──► detector of okefa_tune
+                      └─────────────────── decision ◄──────────────────────────────┘
 ```
 
 Every block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv, sg13_hv, rppd,
@@ -33,6 +36,15 @@ The TIAs have no switch in the high-range feedback path, and the low range adds 
 thick-oxide switch whose gate a level shifter drives to vdd33. Each TIA output is a class-AB pair
 driven through a floating PMOS and NMOS pair, so that it idles at 49 uA and sources or sinks
 250 uA, enough for 400 mVpp at the filter output in the low range.
+
+The channel has a second mode, the servo mode, in which no trim is needed at test. A replica
+complex pole on the same vreg is driven in quadrature at 2 MHz from the radio's 32 MHz clock, a
+detector integrates its phase error over windows of four reference periods, and the tune logic
+(rtl/okefa_tune_logic.sv) runs a successive-approximation search of a 9-bit code on the
+comparator's sign. The three upper bits drive the trim legs and the six lower ones a fine current
+DAC into the regulator's divider tap, about 1.18 mV of vreg a step. The analog part of the channel
+is okefa_core, with the code as static pins, and the logic beside it is its own block. With tune
+low after enable the channel is exactly the trimmed channel, with the servo blocks present and off.
 
 ## Results
 
@@ -140,12 +152,28 @@ enable there is -11.3 mV, at ss_cold_high.
 | en | input | 0 or vdd | high enables the channel |
 | range | input | 0 or vdd | high selects the high range (80 dBOhm), low the low range (60 dBOhm) |
 | trim2, trim1, trim0 | input | 0 or vdd | trim code 0 to 7, a higher code gives a higher vreg and centre frequency |
-| vreg | output | 0.94 to 1.42 V | filter supply, for observation only |
+| vreg | output | 0.94 to 1.42 V (trim mode), 0.90 to 1.46 V (servo mode) | filter supply, for observation only |
+| clk | input | 0 or vdd | 32 MHz from the radio's crystal oscillator, used in servo mode only; may stop while tune is low |
+| tune | input | 0 or vdd | high searches (first time after en) or tracks, low holds the code |
 
 The complex output is z = I + jQ with I = v(ioutp) - v(ioutn) and Q = v(qoutp) - v(qoutn). A tone at
 positive frequency has I leading Q by 90 degrees.
 
-## Use
+## Servo mode
+
+| Phase | tune | What the logic does |
+|---|---|---|
+| trim mode | low since en rose | coarse legs from trim2..0, fine DAC, replica and detector off |
+| search | first high after en | blanks 2 us with the replica on, then 9 decisions of one window each from code 256, steps 128 down to 1 and a last 1; about 40 us |
+| tracking | later highs, after a search completed | blanks 2 us, then one decision a window, the code up or down by one |
+| hold | low | the code is frozen and the logic is static even with clk running, replica and detector off, fine DAC on |
+
+en low clears the code to 256 and the mode to trim asynchronously. The regulator and the DAC read
+only the register of decided codes, so a search that tune cuts short holds the last decided code
+and starts again from 256 at the next tune-high. The SoC raises tune once after enable, while the
+radio is idle, for at least 45 us, and again between packets to follow the die's temperature (see
+the datasheet for the drift at a held code). In hold no 2 MHz edge of the loop reaches the channel.
+
 
 Two commands do all the set-up and the work. Both install the Python packages that the project
 imports (numpy, pytest and matplotlib) first.
@@ -153,7 +181,7 @@ imports (numpy, pytest and matplotlib) first.
 | Command | What it does |
 |---|---|
 | `make irr` | trim search and the acceptance transient at typical, printing the trim code and the rejection |
-| `make check` | the tests of the measurement code, the drawn section's Magic views from its script, the Verilog-A model compiled from model/ by OpenVAF, then `signoff run` on every configuration in signoff/ |
+| `make check` | the tests of the measurement code, the drawn section's Magic views from its script, the Verilog-A model compiled from model/ by OpenVAF, the tune logic compiled by Icarus for d_cosim, then `signoff run` on every configuration in signoff/ |
 
 `make check` is the test command that CI runs (`.ci/run`). It prints signoff/pending, the list of
 what is not met or not built yet, before the sign-off. The list now holds one row: the drawn
@@ -182,16 +210,18 @@ Other targets, not run by CI:
 | KLayout, netgen | DRC with the kit's deck and LVS, through signoff; the layout picture |
 | IHP SG13G2 PDK under $PDK_ROOT | device models, device generators and rule decks |
 | Python 3 with numpy, pytest and matplotlib | measurement code and its tests, the plots of the datasheet and the records |
+| Icarus Verilog 13, with ngspice's d_cosim shim | the tune logic's testbench, and the logic in the servo benches |
 | GNU make, patch | the two commands, and planted faults |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit per block, and the channel okefa |
-| benches/ | ngspice testbenches, in lib/ the channel harness, the trim search and the loop-gain margin, in model/ the decks of the model benches, and the configurations and scripts of the crossings and the records |
+| circuits/ | one subcircuit per block, and the analog channel okefa_core |
+| rtl/ | the tune logic in SystemVerilog |
+| benches/ | ngspice testbenches, in lib/ the channel harness, the logic's d_cosim wiring, the trim and servo searches and the loop-gain margin, in logic/ the tune logic's testbench and d_cosim wrapper, in model/ the decks of the model benches, and the configurations and scripts of the crossings and the records |
 | model/ | the Verilog-A Nauta cell and TIA, and the model blocks that put them in the channel |
-| okefa/ | measurement code (raw-file reader, complex FFT, AC and noise arithmetic), the model benches, the records and the area estimate |
+| okefa/ | measurement code (raw-file reader, complex FFT, AC and noise arithmetic), the model benches, the servo benches, the records and the area estimate |
 | tests/ | tests of the measurement code and the trim search, their cases, and the planted faults |
 | layout/ | the section's Magic script and the script of its picture |
 | signoff/ | the configurations of the channel and the drawn section, the copies of the locked limits and the pending list |

@@ -313,6 +313,30 @@ capacitors resized; the drive now leads by about 1 degree, which cancels the inp
 **Header drop tilting f0 over the codes.** A 240 um header dropped 2.3 mV at code 7, about 0.2% of
 f0. Fix: 1200 um.
 
+**Lossy integrator.** On a bare capacitor the detector's transconductors (gm/gds about 70 at
+l 3u) lost most of the window's charge through their own output conductance, an offset of about
+0.5 degrees. Fix: a virtual-ground integrator, an okefa_nauta cell with crossed 0.7 pF feedback
+capacitors.
+
+**Commutation switch with a dead zone.** A transmission gate at the cells' trip point measured
+115 kOhm at ss_cold, and at tt its RC already lagged 0.38 degrees. Fix: each half of each
+transconductor inverter is steered through its own device, which carries a forced current and
+works as a cascode.
+
+**Comparator that read the ripple.** The latch took the virtual ground's 25 to 50 mV ripple for
+charge, and later, reading across the feedback capacitors through two pairs at different common
+modes, weighed it unequally. Fix: both inputs pass capacitors clamped to one bias node in dump.
+
+**Steering mismatch and gate delay.** A vgs mismatch of the steering devices steps the input drains
+in time with the phases and is not chopped (sigma 0.10% of f0), and the phase gates delayed the
+commutation about 200 ps (0.13%). Fix: larger steering devices (sigma 0.06%) and gates three times
+wider.
+
+**Fine DAC mirror and leakage.** The weak-inversion sinks ran 12% high because their drains sat at
+other voltages than the diode's, and off lv switches leaking about 15 nA/um at ff_hot cut the
+overlap of neighbouring coarse codes below zero. Fix: a replica switch sets the switch-gate
+supply, off bits run into vdd, and an hv PMOS disconnects the sinks from the tap with fine_en low.
+
 **Second analysis after d_cosim.** An AC run after the transient in one ngspice run restarted the
 Icarus shim, which printed mismatched port counts (signoff reads them as errors) and left the
 logic without ports. Fix: the servo benches are command benches that run the transient and then a
