@@ -4,13 +4,22 @@ okefa power in servo mode at the code the replica asks for
 .save v(xchan.replica_ip) v(xchan.replica_in) v(xchan.replica_qp) v(xchan.replica_qn)
 .include lib/servo_search.inc
 
+* the reference pin decoupled on the board, as in the servo transients
+creference vref 0 100p
+
 .control
 * searching: replica, detector and fine DAC on, the replica driven by its 2 MHz phases
 alterparam fine_on = 1
 alterparam replica_on = 1
 alterparam drive_on = 1
 reset
+option method=gear
 tran 10n 4u 0 20n
+let stop = time[length(time) - 1]
+if stop < 3.99e-6
+  echo "servo_power: the transient stopped at $&stop s"
+  quit 1
+end
 meas tran current_vdd avg i(vsupply) from=2u to=4u
 meas tran current_vdd33 avg i(vsupply33) from=2u to=4u
 let supply = v(vdd)
