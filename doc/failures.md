@@ -370,6 +370,21 @@ learns the strobe's full length and treats a short strobe as a cut window with n
 allowed). A redundant reset of the window counter in the park state hid a missing one elsewhere,
 and was removed.
 
+**Servo power of 0 mW.** In run V seven of the 16 samples of servo_power stopped at 0.12 us with
+a timestep too small at vref, and the averages over the missing 2 to 4 us read 0, printed as
+-0 mW. Fix: the bench decouples vref with 100 pF and runs gear, as the servo transients do, and a
+transient that stops short of 4 us now fails the run.
+
+**Logic not found from a clone with capitals in its path.** ngspice lower-cases the netlist, the
+path in d_cosim's sim_args too, so in run V every servo transient ran with no logic (code 0, no
+strobe) and d_cosim only warned. Fix: the compiled logic is linked into the run folder under a
+lower-case name, and a d_cosim with no ports fails the run.
+
+**Servo transients that still stop.** After every fix above, four of 16 mismatch samples of the
+loop bench and six of the power bench stopped with a timestep too small (run U), at vref or with
+no cause recorded, at times that move from run to run. Not fixed yet; the rows stand in
+signoff/pending with the figures of the samples that finished.
+
 **XSPICE forces trtol to 1.** A deck with A devices runs with trtol 1 unless the control variable
 xtrtol is set, which made the loop bench about 1.8 times slower. Fix: xtrtol 7, the default of the
 other benches.
