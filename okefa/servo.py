@@ -2,7 +2,8 @@
 
 d_cosim runs its Verilog once per ngspice run, so the ac run at the found code is a second deck of the
 same circuit, with the code held by static sources. Both decks take the same header and netlist and
-list their devices in the same order, so a mismatch sample draws the same devices in both.
+list their devices in the same order, so that a mismatch sample should draw the same devices in
+both; no comparison of the two decks' operating points has been made to show it.
 """
 
 import os

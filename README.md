@@ -155,7 +155,10 @@ Run U was read at 04:15 while it was still running, and the servo transients are
 in four of the loop bench's samples and six of the power bench's, ngspice stopped with a timestep
 too small (at vref, or with no cause recorded), and the channel's servo transient at -40 and 85 C
 at ss_cold and ff_hot had not finished. Those rows stand in signoff/pending. Every run of the
-servo transients that finished met its row. The tune logic's testbench runs with no corner. The detector offset and the coarse-code overlap
+servo transients that finished met its row. The loop, replica and tune-block figures (servo_loop, tune_alone) are on schematics; the
+channel figures (servo_channel, servo_tracking, servo_power) are on the transistor channel with
+the extracted section, as the trim-mode channel figures are. The tune logic's testbench runs with
+no corner. The detector offset and the coarse-code overlap
 were also run once over 16 mismatch samples at tt on the tune block's own branch (commit 5d3813f,
 `signoff sim signoff/okefa.toml tune_alone --samples 16`): the offset lay from -0.19 to +0.08% and
 the overlap was at least 3.43 mV. Those two rows are not sampled in CI, because tune_alone takes
