@@ -14,7 +14,10 @@ alterparam replica_on = 1
 alterparam drive_on = 1
 reset
 option method=gear
-tran 10n 4u 0 20n
+* Steps of at most 4 ns: the detector's steering pairs hand over at each phase edge, and steps of
+* 20 ns that reached across an edge stopped 7 of 16 mismatch samples with a timestep too small.
+* The runner (okefa/servo.py) runs a stopped transient again with other integration settings.
+tran 2n 4u 0 4n
 let stop = time[length(time) - 1]
 if stop < 3.99e-6
   echo "servo_power: the transient stopped at $&stop s"

@@ -1,4 +1,5 @@
-"""Command benches of the servo mode: a transient with the tune logic, then an ac deck at the code it found.
+"""Command benches of the servo mode: a transient with the tune logic, then an ac deck at the code it found;
+and the power bench, a deck of its own whose transient is run again in the same way when it stops.
 
 d_cosim runs its Verilog once per ngspice run, so the ac run at the found code is a second deck of the
 same circuit, with the code held by static sources. Both decks take the same header and netlist and
@@ -24,6 +25,25 @@ LOGIC = "okefa_tune_cosim.vvp"
 # clk cycles after the strobe, so such a shift changes no decision. The count is printed.
 TIME_REVERSAL = r"Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$"
 
+# Some mismatch samples stop with a timestep too small, at times that move with the step history,
+# most often where the detector's steering pairs hand over at a phase edge. Such a transient is run
+# again with other integration settings, the design unchanged; the attempt that finished is printed.
+SI = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
+TRAN = re.compile(r"(?m)^(tran \S+ \S+ 0) (\d+(?:\.\d+)?)([unp])$")
+
+
+def halved_tmax(text):
+    def half(match):
+        return f"{match.group(1)} {float(match.group(2)) * SI[match.group(3)] / 2:.4g}"
+    return TRAN.sub(half, text)
+
+
+RETRIES = (
+    ("gear, as written", lambda text: text),
+    ("trapezoidal", lambda text: text.replace("option method=gear", "option method=trap")),
+    ("gear, half the largest step", halved_tmax),
+)
+
 
 def run(folder, name, deck, code=None):
     # ngspice lower-cases the netlist, the path in sim_args too, so the compiled logic is linked
@@ -41,11 +61,33 @@ def run(folder, name, deck, code=None):
     if code is not None:
         text += f".param servo_code={code}\n"
     text += model.body(os.path.join(BENCHES, deck)).replace(f"$ROOT/build/logic/{LOGIC}", LOGIC)
-    output = model.ngspice(folder, name, text, TIME_REVERSAL)
+    output = transient(folder, name, text)
     if "mismatched XSPICE/co-simulator" in output:
         raise BenchError(f"{name}: d_cosim found no ports in {LOGIC}")
     show(f"{name}_time_reversals", len(re.findall(TIME_REVERSAL, output, re.MULTILINE)))
     return output
+
+
+def transient(folder, name, text):
+    """The deck's output, from the first of RETRIES whose run was not stopped by a timestep too small."""
+    for attempt, (label, change) in enumerate(RETRIES, 1):
+        variant = change(text)
+        if attempt > 1 and variant == text:
+            raise BenchError(f"{name}: the retry '{label}' changes nothing in the deck")
+        try:
+            output = model.ngspice(folder, name, variant, TIME_REVERSAL)
+        except BenchError:
+            log = os.path.join(folder, f"{name}.log")
+            with open(log) as handle:
+                stop = re.search(r"Timestep too small; time = (\S+),", handle.read())
+            if not stop or attempt == len(RETRIES):
+                raise
+            os.replace(log, os.path.join(folder, f"{name}_attempt{attempt}.log"))
+            print(f"{name}: attempt {attempt} ({label}) stopped with a timestep too small at {stop.group(1)} s")
+            continue
+        show(f"{name}_attempt", attempt)
+        return output
+    raise BenchError(f"{name}: no attempt ran")
 
 
 def figure(output, name):
@@ -87,7 +129,12 @@ def whole_channel(folder):
     show("centre_mhz", channel.centre(frequency, gain) / 1e6)
 
 
-BENCHES_BY_NAME = {"loop": loop, "channel": whole_channel}
+def power(folder):
+    output = run(folder, "servo_power", "servo_power.sp")
+    show("power_servo_mw", figure(output, "power_servo_mw"))
+
+
+BENCHES_BY_NAME = {"loop": loop, "channel": whole_channel, "power": power}
 
 
 def main(argv):

@@ -1,5 +1,8 @@
 module okefa_tune_logic #(
-    parameter logic [3:0] SETTLE = 4'd4,
+    // reference periods of blank before the first window after a tune-high, 2 us at 2 MHz
+    parameter logic [3:0] FIRST_BLANK = 4'd4,
+    // reference periods of blank after a decision; the replica's pole settles in about 0.15 us
+    parameter logic [3:0] SETTLE = 4'd2,
     parameter logic [3:0] WINDOW = 4'd4
 ) (
     input  logic       clk,
@@ -34,6 +37,7 @@ module okefa_tune_logic #(
     logic        servo, active;
     logic [7:0]  johnson;
     logic [3:0]  periods;
+    logic        first_blank;
     logic [8:0]  code, raise_trial, lower_trial;
     logic [3:0]  decisions;
     logic [8:0]  step, raised, lowered;
@@ -78,6 +82,7 @@ module okefa_tune_logic #(
             state <= PARK;
             servo <= 1'b0;
             active <= 1'b0;
+            first_blank <= 1'b1;
             code <= MIDSCALE;
             decisions <= 4'd0;
             johnson <= 8'd0;
@@ -89,6 +94,7 @@ module okefa_tune_logic #(
             // park without a decision
             state <= PARK;
             active <= 1'b0;
+            first_blank <= 1'b1;
             johnson <= 8'd0;
             periods <= 4'd0;
             phase <= 8'd0;
@@ -112,9 +118,10 @@ module okefa_tune_logic #(
 
                 BLANK:
                     if (period_start) begin
-                        if (periods == SETTLE) begin
+                        if (periods == (first_blank ? FIRST_BLANK : SETTLE)) begin
                             state <= INTEGRATE;
                             dump <= 1'b0;
+                            first_blank <= 1'b0;
                             periods <= 4'd1;
                         end else begin
                             periods <= periods + 4'd1;

@@ -5,10 +5,11 @@ module okefa_tune_tb;
     localparam realtime HALF_CLK = 15.625;
     localparam realtime CLK_PERIOD = 31.25;
     localparam realtime REF_PERIOD = 500.0;
-    localparam int SETTLE = 4;
+    localparam int FIRST_BLANK = 4;
+    localparam int SETTLE = 2;
     localparam int WINDOW = 4;
     localparam int STEP_CLOCKS = 16 * (SETTLE + 1 + WINDOW);
-    localparam int FIRST_STEP_CLOCKS = 3 + 16 * SETTLE + 1 + 16 * WINDOW + 4;
+    localparam int FIRST_STEP_CLOCKS = 3 + 16 * FIRST_BLANK + 1 + 16 * WINDOW + 4;
     localparam realtime SEARCH_BUDGET = 100000.0;
     localparam realtime LONG_HOLD = 500000.0;
     localparam real FINE_STEP_MV = 1.15;
@@ -208,7 +209,7 @@ module okefa_tune_tb;
         window_code = applied;
         if (!close(phase_rise_at, now)) fail("window did not start on a rising edge of phase[0]");
         if (now - code_moved_at < SETTLE * REF_PERIOD) fail("window started before the code had settled");
-        if (replica_en !== 1'b1 || now - drive_on_at < SETTLE * REF_PERIOD)
+        if (replica_en !== 1'b1 || now - drive_on_at < FIRST_BLANK * REF_PERIOD)
             fail("window started before the replica had settled");
         if (fine_en !== 1'b1) fail("window in trim mode");
     end
