@@ -1,6 +1,6 @@
 okefa whole channel in servo mode: search, hold, then the acceptance tones
 .include lib/channel_servo.inc
-.param static_on=0 static_code=0 static_replica=0 drive_ac=0 drive_mean=0 en_low=0 tune_rise=2.5u tune_fall=35.5u
+.param static_on=0 static_code=0 static_replica=0 drive_ac=0 drive_mean=0 en_low=0 tune_rise=2.5u tune_fall=26.5u clk_stop=27.5u
 .save v(vdd) v(ioutp) v(ioutn) v(qoutp) v(qoutn) v(vreg) v(tune) v(strobe)
 .save v(logic_coarse2) v(logic_coarse1) v(logic_coarse0)
 .save v(logic_fine5) v(logic_fine4) v(logic_fine3) v(logic_fine2) v(logic_fine1) v(logic_fine0)
@@ -11,11 +11,12 @@ okefa whole channel in servo mode: search, hold, then the acceptance tones
 * runs stopped with a timestep too small as the replica and the fine dac started at ss_cold.
 set xtrtol=7
 option method=gear
-* enable at 1 us, search from 2.5 us, hold from 35.5 us, the last 20 cycles of the tones taken
+* enable at 1 us, search from 2.5 us, hold from 26.5 us, the last 20 cycles of the tones taken;
+* clk stops 1 us after tune falls, as it may while tune is low
 alterparam tone_pos = 5u
 alterparam tone_neg = 5u
 reset
-tran 2n 46.05u 0 8n
+tran 2n 37.05u 0 8n
 write servo.raw v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 
 let half = v(vdd)[0]/2
@@ -23,7 +24,7 @@ meas tran tune_up when v(tune)=$&half rise=1
 meas tran search_done when v(strobe)=$&half fall=9
 let search_time_us = (search_done - tune_up)*1e6
 echo "search_time_us = $&search_time_us"
-meas tran vreg_peak max v(vreg) from=$&tune_up to=46u
+meas tran vreg_peak max v(vreg) from=$&tune_up to=37u
 echo "vreg_peak_v = $&vreg_peak"
 .include lib/held_code.inc
 .endc

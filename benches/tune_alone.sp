@@ -48,10 +48,11 @@ vp2 p2 0 pulse(0 {vdd} 499.5n 1n 1n 249n 500n)
 vp4 p4 0 pulse(0 {vdd} 624.5n 1n 1n 249n 500n)
 vp6 p6 0 pulse(0 {vdd} 749.5n 1n 1n 249n 500n)
 
-* one window of 4 periods from a rising edge of p0, strobe at its end and dump 30 ns later
+* one window of 2 periods from a rising edge of p0, as the logic runs it, strobe at its end and
+* dump 30 ns later
 vdetector_en detector_en 0 pwl(0 0 10n 0 11n {vdd})
-vdump dump 0 pwl(0 {vdd} 874.5n {vdd} 875.5n 0 2904.5n 0 2905.5n {vdd})
-vstrobe strobe 0 pwl(0 0 2874.5n 0 2875.5n {vdd})
+vdump dump 0 pwl(0 {vdd} 874.5n {vdd} 875.5n 0 1904.5n 0 1905.5n {vdd})
+vstrobe strobe 0 pwl(0 0 1874.5n 0 1875.5n {vdd})
 
 xtune inip inin inqp inqn vrep p0 p2 p4 p6 detector_en dump strobe decision
 + fine5 fine4 fine3 fine2 fine1 fine0 fine_en ib_tune vref tap_dac vdd_tune vdd33_tune 0 okefa_tune
@@ -141,18 +142,18 @@ save v(xtune.int_p) v(xtune.int_n) v(xtune.sum_p) v(xtune.sum_n) v(decision) v(v
 save i(vrep_supply) i(vtune) i(vtune33) i(vtap_sense)
 alterparam phase = -1
 reset
-tran 1n 2.96u 0 2n
+tran 1n 1.96u 0 2n
 let vint = v(xtune.int_p) - v(xtune.int_n) + v(xtune.sum_p) - v(xtune.sum_n)
-meas tran lag_v find vint at=2875n
-meas tran lag_decision find v(decision) at=2950n
-meas tran detector_ua avg i(vrep_supply) from=0.9u to=2.8u
-meas tran detector_logic_ua avg i(vtune) from=0.9u to=2.8u
+meas tran lag_v find vint at=1875n
+meas tran lag_decision find v(decision) at=1950n
+meas tran detector_ua avg i(vrep_supply) from=0.9u to=1.8u
+meas tran detector_logic_ua avg i(vtune) from=0.9u to=1.8u
 alterparam phase = 1
 reset
-tran 1n 2.96u 0 2n
+tran 1n 1.96u 0 2n
 let vint = v(xtune.int_p) - v(xtune.int_n) + v(xtune.sum_p) - v(xtune.sum_n)
-meas tran lead_v find vint at=2875n
-meas tran lead_decision find v(decision) at=2950n
+meas tran lead_v find vint at=1875n
+meas tran lead_decision find v(decision) at=1950n
 let slope = 1e3*(lag_v - lead_v)/2
 let lag_level = lag_decision gt supply/2
 let lead_level = lead_decision gt supply/2
@@ -170,8 +171,8 @@ while step_count < 5
   let middle = (low + high)/2
   alterparam phase = $&middle
   reset
-  tran 1n 2.96u 0 2n
-  meas tran decided find v(decision) at=2950n
+  tran 1n 1.96u 0 2n
+  meas tran decided find v(decision) at=1950n
   if decided > supply/2
     let low = middle
   else

@@ -3,7 +3,9 @@ module okefa_tune_logic #(
     parameter logic [3:0] FIRST_BLANK = 4'd4,
     // reference periods of blank after a decision; the replica's pole settles in about 0.15 us
     parameter logic [3:0] SETTLE = 4'd2,
-    parameter logic [3:0] WINDOW = 4'd4
+    // reference periods integrated for a decision; the comparator's offset of a few mV stands
+    // against about 145 mV a degree of replica phase after two periods
+    parameter logic [3:0] WINDOW = 4'd2
 ) (
     input  logic       clk,
     input  logic       en,

@@ -2,7 +2,7 @@
 * Every code pin and enable passes a mux that an ac deck turns to static sources. An ac run sees
 * the logic's outputs as they were at time zero, and d_cosim can't run a second analysis in one
 * ngspice run, so the code that a transient found is run in ac by a second deck.
-.param tune_rise=4u tune_fall=46u trim_code=3
+.param tune_rise=4u tune_fall=46u trim_code=3 clk_stop=1
 
 vtune tune_drive 0 pwl(0 0 {tune_rise} 0 {tune_rise+10n} {vdd} {tune_fall} {vdd} {tune_fall+10n} 0)
 rtune tune_drive tune 1k
@@ -15,10 +15,13 @@ rtune tune_drive tune 1k
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
 .model tune_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/okefa_tune_cosim.vvp"]
 
-.model clock d_osc cntl_array=[-1 1] freq_array=[32meg 32meg]
+* clk runs at 32 MHz until clk_stop, then at 1 Hz, which stops it for the length of any run; clk
+* may stop while tune is low, and a stopped clock leaves the analog time steps to the analog
+.model clock d_osc cntl_array=[0 1] freq_array=[1 32meg]
 .model sample d_dff
 .model invert d_inverter
-aclock 0 d_clk clock
+vclock_run clock_run 0 pwl(0 1 {clk_stop} 1 {clk_stop+1n} 0)
+aclock clock_run d_clk clock
 aclock_b d_clk d_clk_b invert
 
 * Inputs reach the logic through flip-flops on clk's falling edge, so that d_cosim sees events only
