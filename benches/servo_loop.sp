@@ -13,7 +13,7 @@ set xtrtol=7
 option method=gear
 
 * enable at 1 us, search from 2.5 us for 23.3 us, hold from 26.5 us
-tran 10n 27.5u 0 20n
+tran 10n 27.5u 0 10n
 let half = v(vdd)[0]/2
 meas tran tune_up when v(tune)=$&half rise=1
 meas tran search_done when v(strobe)=$&half fall=9

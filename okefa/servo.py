@@ -27,21 +27,25 @@ TIME_REVERSAL = r"Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$"
 
 # Some mismatch samples stop with a timestep too small, at times that move with the step history,
 # most often where the detector's steering pairs hand over at a phase edge. Such a transient is run
-# again with other integration settings, the design unchanged; the attempt that finished is printed.
+# again with smaller steps, the design unchanged, and the attempt that finished is printed. Gear
+# throughout: a trapezoidal retry of a loop sample rang on the steering nodes and ended 6 codes
+# from the gear runs.
 SI = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
-TRAN = re.compile(r"(?m)^(tran \S+ \S+ 0) (\d+(?:\.\d+)?)([unp])$")
+TRAN = re.compile(r"(?m)^(tran \S+ \S+ 0) (\d+(?:\.\d+)?)([unp]|e-\d+)$")
 
 
 def halved_tmax(text):
     def half(match):
-        return f"{match.group(1)} {float(match.group(2)) * SI[match.group(3)] / 2:.4g}"
+        unit = match.group(3)
+        value = float(match.group(2)) * (SI[unit] if unit in SI else float("1" + unit))
+        return f"{match.group(1)} {value / 2:.4g}"
     return TRAN.sub(half, text)
 
 
 RETRIES = (
-    ("gear, as written", lambda text: text),
-    ("trapezoidal", lambda text: text.replace("option method=gear", "option method=trap")),
-    ("gear, half the largest step", halved_tmax),
+    ("as written", lambda text: text),
+    ("half the largest step", halved_tmax),
+    ("a quarter of the largest step", lambda text: halved_tmax(halved_tmax(text))),
 )
 
 

@@ -382,8 +382,31 @@ lower-case name, and a d_cosim with no ports fails the run.
 
 **Servo transients that still stop.** After every fix above, four of 16 mismatch samples of the
 loop bench and six of the power bench stopped with a timestep too small (run U), at vref or with
-no cause recorded, at times that move from run to run. Not fixed yet; the rows stand in
-signoff/pending with the figures of the samples that finished.
+no cause recorded. The power bench, which has no logic, showed the pattern. Over 58 stops in nine
+failing samples and the variants below, every one came within 20 ns before an edge of p0/p4 or
+p2/p6, the phases that hand the detector's steering pairs over, none nearer an edge of the odd
+phases, which drive the replica alone. In sample 7, with the detector off or the replica's drive
+off the run went through, and with the MOS devices at nominal (resistor and capacitor mismatch
+kept) it went through too. Tighter or looser tolerances (reltol, vntol, abstol, trtol), KLU in
+place of Sparse 1.3, backward Euler, rshunt, gmin and 2 fF on the steering nodes each moved the
+stop or left it where it was, and 100 iterations a time point left every stop at the same time.
+Steps of at most 4 ns in the power bench cleared the two samples tried, and two of 16 samples
+still stopped in a later run. Not fixed at the root. What stands instead: the runner
+(okefa/servo.py) runs a stopped transient again with half and then a quarter of the largest
+step, gear throughout and the design unchanged, and prints the attempt that finished; the power
+bench became a command bench of the same runner. A first ladder retried with trapezoidal
+integration: power samples 8 and 9 then finished (5.527 and 5.488 mW), but loop sample 10 ended
+at code 230 and a replica f0 of 1.979 MHz, against codes 236 and 234 with gear and steps of at
+most 10 and 5 ns, so trapezoidal retries were dropped, and the loop bench's largest step is now
+10 ns.
+
+**Search too long for CI.** The whole-channel servo transient took about 10 CPU-minutes, most of
+it in the 32 MHz clock's events and the phases' edges during the 40.3 us search. Fix: the blank
+after a decision is two reference periods (the replica's pole settles in about 0.15 us), the first
+blank after tune rises stays at four (2 us), and a window is two periods, where the comparator's
+few millivolts of offset stand against about 145 mV a degree; the search takes 23.3 us. The
+channel bench stops clk 1 us after tune falls, as the SoC may, since the analog core has no clk
+pin and the logic's testbench shows no toggle in hold.
 
 **XSPICE forces trtol to 1.** A deck with A devices runs with trtol 1 unless the control variable
 xtrtol is set, which made the loop bench about 1.8 times slower. Fix: xtrtol 7, the default of the
