@@ -5,18 +5,23 @@ okefa whole channel in servo mode: search, hold, then the acceptance tones
 .save v(logic_coarse2) v(logic_coarse1) v(logic_coarse0)
 .save v(logic_fine5) v(logic_fine4) v(logic_fine3) v(logic_fine2) v(logic_fine1) v(logic_fine0)
 
+* The acceptance tones, equal at +2 and -2 MHz, rise over 0.5 us as tune falls: the SoC raises tune
+* while the radio is idle, so the search runs on a quiet channel.
+.param tone_amp=5u tone_start=26.5u tone_ramp=0.5e-6
+bwanted_i iinn iinp i = {tone_amp}*min(1, max(0, (time - {tone_start})/{tone_ramp}))*cos(2*pi*{f_if}*time)
+bwanted_q qinn qinp i = {tone_amp}*min(1, max(0, (time - {tone_start})/{tone_ramp}))*sin(2*pi*{f_if}*time)
+bimage_i iinn iinp i = {tone_amp}*min(1, max(0, (time - {tone_start})/{tone_ramp}))*cos(2*pi*{f_if}*time)
+bimage_q qinn qinp i = -{tone_amp}*min(1, max(0, (time - {tone_start})/{tone_ramp}))*sin(2*pi*{f_if}*time)
+
 .control
 * XSPICE sets trtol to 1 in a deck with A devices; the analog part runs at the default of the
 * other benches, because the logic's edges are breakpoints anyway. Gear, because trapezoidal
 * runs stopped with a timestep too small as the replica and the fine dac started at ss_cold.
 set xtrtol=7
 option method=gear
-* enable at 1 us, search from 2.5 us, hold from 26.5 us, the last 20 cycles of the tones taken;
-* clk stops 1 us after tune falls, as it may while tune is low
-alterparam tone_pos = 5u
-alterparam tone_neg = 5u
-reset
-tran 2n 37.05u 0 8n
+* enable at 1 us, search from 2.5 us, hold and tones from 26.5 us, the last 20 cycles of the tones
+* taken from 30 us; clk stops 1 us after tune falls, as it may while tune is low
+tran 2n 40.05u 0 8n
 write servo.raw v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 
 let half = v(vdd)[0]/2
@@ -24,7 +29,7 @@ meas tran tune_up when v(tune)=$&half rise=1
 meas tran search_done when v(strobe)=$&half fall=9
 let search_time_us = (search_done - tune_up)*1e6
 echo "search_time_us = $&search_time_us"
-meas tran vreg_peak max v(vreg) from=$&tune_up to=37u
+meas tran vreg_peak max v(vreg) from=$&tune_up to=40u
 echo "vreg_peak_v = $&vreg_peak"
 .include lib/held_code.inc
 .endc
