@@ -268,5 +268,6 @@ that review's numbers. Each row names the figure that covers it; the figures are
      - serious
      - A 6-bit fine DAC of about 1.15 mV whose unit current is vref across an rppd resistor; the
        drift per kelvin at a frozen code is printed and the datasheet gives the re-track rule.
-     - servo_centre at every corner and at -40 and 85 C, tune_fine_overlap and
-       tune_fine_overlap_mismatch, tune_fine_step, centre_drift_pct_per_k of servo_tracking
+     - servo_centre at every corner and at -40 and 85 C, tune_fine_overlap (at the corners in
+       CI; over 16 samples once outside CI, see README), tune_fine_step,
+       centre_drift_pct_per_k of servo_tracking

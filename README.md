@@ -39,7 +39,7 @@ driven through a floating PMOS and NMOS pair, so that it idles at 49 uA and sour
 
 The channel has a second mode, the servo mode, in which no trim is needed at test. A replica
 complex pole on the same vreg is driven in quadrature at 2 MHz from the radio's 32 MHz clock, a
-detector integrates its phase error over windows of four reference periods, and the tune logic
+detector integrates its phase error over windows of two reference periods, and the tune logic
 (rtl/okefa_tune_logic.sv) runs a successive-approximation search of a 9-bit code on the
 comparator's sign. The three upper bits drive the trim legs and the six lower ones a fine current
 DAC into the regulator's divider tap, about 1.18 mV of vreg a step. The analog part of the channel
@@ -214,14 +214,14 @@ positive frequency has I leading Q by 90 degrees.
 | Phase | tune | What the logic does |
 |---|---|---|
 | trim mode | low since en rose | coarse legs from trim2..0, fine DAC, replica and detector off |
-| search | first high after en | blanks 2 us with the replica on, then 9 decisions of one window each from code 256, steps 128 down to 1 and a last 1; about 40 us |
-| tracking | later highs, after a search completed | blanks 2 us, then one decision a window, the code up or down by one |
+| search | first high after en | blanks 2 us with the replica on, then 9 decisions from code 256, steps 128 down to 1 and a last 1, each a window of two reference periods and the next after a 1 us blank; 23.3 us |
+| tracking | later highs, after a search completed | blanks 2 us, then one decision a window with 1 us blanks between, the code up or down by one |
 | hold | low | the code is frozen and the logic is static even with clk running, replica and detector off, fine DAC on |
 
 en low clears the code to 256 and the mode to trim asynchronously. The regulator and the DAC read
 only the register of decided codes, so a search that tune cuts short holds the last decided code
 and starts again from 256 at the next tune-high. The SoC raises tune once after enable, while the
-radio is idle, for at least 45 us, and again between packets to follow the die's temperature (see
+radio is idle, for at least 25 us, and again between packets to follow the die's temperature (see
 the datasheet for the drift at a held code). In hold no 2 MHz edge of the loop reaches the channel.
 
 

@@ -18,7 +18,7 @@ regulator on the 3.3 V rail sets from a 3-bit trim code.
   corner
 - Trim of the centre frequency at test by eight codes of vreg from 0.94 V to 1.42 V
 - Static pins (range, trim, enable) in trim mode; in servo mode a 9-bit code from a replica tuning
-  loop, searched in 40 us from the radio's 32 MHz clock and held while the radio receives
+  loop, searched in 23.3 us from the radio's 32 MHz clock and held while the radio receives
 
 ## Block diagram
 
@@ -216,10 +216,12 @@ chosen once at test holds over temperature.
 ### Servo mode
 
 In servo mode no trim is needed at test. After en rises the SoC starts clk and raises tune for at
-least 45 us while the radio is idle. The tune logic blanks 2 us with the replica on, then searches
-the 9-bit code in nine windows of four reference periods (40.3 us from tune rising) and holds the
-code when tune falls. The code's upper three bits select the trim legs and its lower six a fine
-current DAC at the regulator's tap, so vreg runs from 0.90 to 1.46 V in steps of about 1.18 mV, and
+least 25 us while the radio is idle: a 2 MHz signal at the input during the search reaches the
+replica through the shared vreg at the detector's own frequency (with 5 uA tones on, one search at
+tt and 85 C ended 6.5% high). The tune logic blanks 2 us with the replica on, then searches
+the 9-bit code in nine windows of two reference periods with 1 us blanks between them (23.3 us
+from tune rising) and holds the code when tune falls. The code's upper three bits select the trim
+legs and its lower six a fine current DAC at the regulator's tap, so vreg runs from 0.90 to 1.46 V in steps of about 1.18 mV, and
 neighbouring coarse codes overlap by at least 4.9 mV at every corner. A held code does not follow
 temperature: at a held code the centre falls by 0.25 to 0.28% per kelvin as the die warms (run V).
 The SoC therefore raises tune again between packets whenever the die may have warmed by more than

@@ -408,6 +408,15 @@ few millivolts of offset stand against about 145 mV a degree; the search takes 2
 channel bench stops clk 1 us after tune falls, as the SoC may, since the analog core has no clk
 pin and the logic's testbench shows no toggle in hold.
 
+**Search with the tones on.** With windows of two periods, the whole-channel bench at tt and 85 C
+ended at code 384 and a centre of 2.131 MHz (+6.5%), where the same bench had found code 334
+(1.981 MHz) with four-period windows; from 256, code 384 is reached only if the second decision
+went up, where the code had to come down. The acceptance
+tones ran from time zero, so the search ran on a channel carrying 2 MHz tones, which reach the
+replica through the shared vreg at the detector's own frequency. Fix: the bench raises the tones
+as tune falls, as in use, where the SoC searches while the radio is idle; all nine runs then lay
+from 1.997 to 2.017 MHz. The datasheet states the condition.
+
 **XSPICE forces trtol to 1.** A deck with A devices runs with trtol 1 unless the control variable
 xtrtol is set, which made the loop bench about 1.8 times slower. Fix: xtrtol 7, the default of the
 other benches.
