@@ -121,48 +121,39 @@ figures above are those of run S; the trim-mode benches of run V below, on the c
 servo blocks present and off, printed the same figures where they were read (irr, power and
 noise at every corner).
 
-The servo mode's rows are the project's own. Their figures come from the runs named in the last
-column, on the servo mode's final design (commit 1b48cb4; a9eb0a8 changes the power bench alone):
-run U is `signoff sim signoff/okefa.toml BENCH --samples 16` (servo_loop, servo_power) or
-`--samples 0` (servo_channel, at the corners and at -40 and 85 C) in a fresh clone, and run V the
-`.ci/run` of 2fc83ab, stopped in its last benches (see Use), for the benches that need no logic
-and whose files 1b48cb4 leaves unchanged.
+The servo mode's rows are the project's own. Their figures come from run X, the `.ci/run` of
+0441904 in a fresh clone with an empty HOME, which ended SIGNOFF PASS for both configurations.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.14 to 0.02% | -0.09 to 0.09% | -0.45 to -0.05% | V, servo_tracking |
-| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.46% (sample 2), 0.42% (sample 5) | | | V, servo_tracking |
-| centre drift at a held code (code 3) | | -0.275 %/K | -0.274 %/K | -0.250 %/K | V, servo_tracking |
-| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 2.0057 MHz (code 240) | 1.9897 MHz (code 272) | 2.0112 MHz (code 178) | U, servo_loop |
-| the same, worst of 16 mismatch samples | 1.98 to 2.02 MHz | 1.9962 to 2.0085 MHz in the 7 samples that finished; samples 1, 2, 5 and 7 stopped with a timestep too small, 12 to 16 had not finished | | | U, servo_loop |
-| search time from tune rising | at most 100 us | 40.28 us | 40.28 us | 40.28 us | U, servo_loop |
-| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | U, servo_loop |
-| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0103 MHz (code 240) | 1.9864 MHz (code 270) | 2.0169 MHz (code 180) | U, servo_channel |
-| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 1.9993 MHz at -40 C, 1.9807 MHz at 85 C | not finished | not finished | U, servo_channel |
-| image rejection in hold after the search | at least 30 dB | 35.90 dB | 36.23 dB | 35.68 dB | U, servo_channel |
-| the same at -40 C and 85 C | at least 30 dB | 36.07 dB at -40 C, 35.98 dB at 85 C | not finished | not finished | U, servo_channel |
-| power in servo mode, worst of 16 mismatch samples | at most 6 mW | 5.561 mW (sample 4), worst of the 7 samples that finished; 6 stopped with a timestep too small at vref, 3 had not finished | | | U, servo_power |
-| detector offset, as a share of f0 | -0.25 to 0.25% | -0.027% | -0.082% | -0.082% | V, tune_alone |
-| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | V, tune_alone |
-| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182, 1.182 mV | 1.177, 1.177 mV | 1.188, 1.187 mV | V, tune_alone |
-| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | V, tune_alone |
-| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | V, tune_alone |
-| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | V, tune_alone |
-| failures found by the tune logic's testbench | 0 | 0 | | | V, tune_logic |
-| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | V, tune_logic |
+| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.14 to 0.02% | -0.09 to 0.09% | -0.45 to -0.05% | X, servo_tracking |
+| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.46% (sample 2), 0.42% | | | X, servo_tracking |
+| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 1.9975 MHz (code 238) | 1.9897 MHz (code 272) | 2.0112 MHz (code 178) | X, servo_loop |
+| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9943 to 2.0085 MHz | | | X, servo_loop |
+| search time from tune rising | at most 100 us | 23.28 us | 23.28 us | 23.28 us | X, servo_loop |
+| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | X, servo_loop |
+| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0103 MHz (code 240) | 1.9968 MHz (code 272) | 2.0169 MHz (code 180) | X, servo_channel |
+| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 1.9993, 2.0111 MHz | 1.9968, 2.0041 MHz | 2.0078, 2.0169 MHz | X, servo_channel |
+| image rejection in hold after the search | at least 30 dB | 35.92 dB | 36.20 dB | 35.70 dB | X, servo_channel |
+| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.84 dB | 36.20, 35.98 dB | 35.95, 35.70 dB | X, servo_channel |
+| power in servo mode, 16 mismatch samples | at most 6 mW | 5.480 to 5.561 mW | | | X, servo_power |
+| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | X, tune_alone |
+| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | X, tune_alone |
+| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | X, tune_alone |
+| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | X, tune_alone |
+| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | X, tune_alone |
+| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | X, tune_alone |
+| failures found by the tune logic's testbench | 0 | 0 | | | X, tune_logic |
+| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | X, tune_logic |
 
-Run U was read at 04:15 while it was still running, and the servo transients are not robust yet:
-in four of the loop bench's samples and six of the power bench's, ngspice stopped with a timestep
-too small (at vref, or with no cause recorded), and the channel's servo transient at -40 and 85 C
-at ss_cold and ff_hot had not finished. Those rows stand in signoff/pending. Every run of the
-servo transients that finished met its row. The loop, replica and tune-block figures (servo_loop, tune_alone) are on schematics; the
-channel figures (servo_channel, servo_tracking, servo_power) are on the transistor channel with
-the extracted section, as the trim-mode channel figures are. The tune logic's testbench runs with
-no corner. The detector offset and the coarse-code overlap
-were also run once over 16 mismatch samples at tt on the tune block's own branch (commit 5d3813f,
-`signoff sim signoff/okefa.toml tune_alone --samples 16`): the offset lay from -0.19 to +0.08% and
-the overlap was at least 3.43 mV. Those two rows are not sampled in CI, because tune_alone takes
-about 5 minutes a run; the loop's own mismatch row covers them.
+In run X, ngspice stopped four loop runs and two power samples with a timestep too small; each
+finished on a retry with smaller steps (okefa/servo.py, doc/failures.md), three loop runs on the
+second attempt and one on the third. The loop, replica and tune-block figures are on schematics;
+the channel figures (servo_channel, servo_tracking, servo_power) are on the transistor channel with
+the extracted section. The detector offset and the coarse-code overlap were also run once over 16
+mismatch samples at tt on commit 5d3813f, with the windows of four periods that the logic then
+used (offset -0.19 to +0.08%, overlap at least 3.43 mV); that run has not been repeated with the
+present two-period windows, and tune_alone is not sampled in CI.
 
 The drawn section is signed off on its own in signoff/okefa_section.toml by the same run, which
 ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
@@ -176,15 +167,14 @@ extraction for the section and the Nauta cell it places, and the planted layout 
 
 Six crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low
 supplies, fast and cold, slow and hot, and each process corner with the other corner's passives)
-were run outside CI by `make crossings` on e7a7fca, and every row there is met. doc/crossings.md holds every
-figure and the command that made it. The centre after trim lies from 1.94 to 2.12 MHz over those
-crossings at -40 C and 85 C, and the section alone from 1.87 to 2.04 MHz. The lowest vreg after
-enable there is -11.3 mV, at ss_cold_high. `make crossings` now also runs the servo loop bench, but
-doc/crossings.md has not been regenerated since: a rerun on 2fc83ab was stopped for lack of time
-after the loop bench had finished at two crossings (`signoff sim benches/crossings.toml servo_loop`),
-where the replica's f0 at the code found was 1.998 MHz at ff_cold (code 32) and 1.994 MHz at
-ss_cold_high (code 274), with vreg peaks of 1.217 and 1.319 V. The other four crossings of the loop
-were not run.
+were run outside CI by `make crossings` on 33f015c, and every row there is met. doc/crossings.md
+holds every figure and the command that made it. The centre after trim lies from 1.94 to 2.12 MHz
+over those crossings at -40 C and 85 C, and the section alone from 1.87 to 2.04 MHz. The lowest
+vreg after enable there is -10.5 mV, at ss_cold_high. The servo loop bench found a replica f0 from
+1.994 MHz (ss_cold_high, code 274) to 2.018 MHz (ff_hot_low, code 180), and its highest vreg peak
+was 1.484 V, at ss_hot (code 502). Later commits changed the loop bench's numerics (steps of at
+most 10 ns, no trapezoidal retry) and not its circuits; its runs at the crossings all finished on
+their first attempt.
 
 ![Layout of okefa_section](doc/okefa_section.png)
 
@@ -233,16 +223,15 @@ imports (numpy, pytest and matplotlib) first.
 | `make irr` | trim search and the acceptance transient at typical, printing the trim code and the rejection |
 | `make check` | the tests of the measurement code, the drawn section's Magic views from its script, the Verilog-A model compiled from model/ by OpenVAF, the tune logic compiled by Icarus for d_cosim, then `signoff run` on every configuration in signoff/ |
 
-`make check` is the test command that CI runs (`.ci/run`). With the servo benches it takes far
-longer than the 30 minutes on 8 cores that CI aims at: run V was stopped after 57 minutes, still
-in its last benches and before its faults, once its servo transients were seen to fail on the
-upper-case path of its clone (ngspice lower-cased the path of the compiled logic; fixed in
-1b48cb4). No full CI run of the final commit was made in this change. The whole-channel servo transient takes about 10 CPU-minutes
-a run, because the logic's 32 MHz edges are breakpoints of every analog step, and it runs at
-nine conditions; the loop bench takes about 2.7 minutes over 19 runs. It prints signoff/pending, the list of
+`make check` is the test command that CI runs (`.ci/run`). It takes far longer than the 30
+minutes on 8 cores that CI aims at: run X took 77.5 minutes on 8 cores (spec rows 61 minutes,
+planted faults 15.5). The largest shares are the whole-channel servo transient (about 9.5
+minutes a run at nine conditions), the power bench's 16 samples (about 3 minutes each), the loop
+bench's 19 runs (about 2 minutes each), the acceptance transient over its samples and the model's
+linearity bench (about 19 minutes a corner). It prints signoff/pending, the list of
 what is not met or not built yet, before the sign-off. The list holds the drawn TIA's own
 configuration, whose locked limits are in signoff/okefa_tia.limits.toml and which is not built
-yet, and four servo rows whose runs did not all finish (see the servo table). `signoff run` ends with SIGNOFF OPEN while a failing row stands on the list, and only SIGNOFF
+yet. `signoff run` ends with SIGNOFF OPEN while a failing row stands on the list, and only SIGNOFF
 PASS is signed off.
 
 Other targets, not run by CI:

@@ -26,7 +26,7 @@ the configuration, and "not measured" where the run gave no figure.
 
 ## tia_alone_ss_cold_high
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vcm_level=0.52 --samples 0 -j 4 --out build/crossings/tia_alone_ss_cold_high`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vcm_level=0.52 --samples 0 -j 3 --out build/crossings/tia_alone_ss_cold_high`
 
 ```
 tia_alone ss_cold_high vcm_level=0.52: pair_vds_margin_mv=549.58, tail_vds_margin_mv=57.757, cmfb_tail_vds_margin_mv=-30, cmfb_sense_vds_margin_mv=442.71, out_pmos_vds_margin_mv=582.07, out_nmos_vds_margin_mv=319.97, float_vds_margin_mv=288.53, stack_sink_vds_margin_mv=256.19, output_quiescent_ua=42.625, switch_gate_high_range_v=2.932e-12, switch_gate_low_range_drop_v=2.5717e-10, loop_unity_hz=2.9422e+07..1.0446e+08, loop_phase_deg=-113.32..-97.989, supply_a=-0.00022096, output_cm_v=0.52951, vcm_v=0.52, first_s=2.9517e-08..3.0077e-07, first_c=-9.5207e-09..-1.2335e-09, third_s=-8.4195e-10..-1.5138e-11, third_c=-1.1669e-09..-2.068e-11, source_p=2.5019e-05..0.00025139, sink_p=-0.00025123..-2.5006e-05, source_n=2.5019e-05..0.00025139, sink_n=-0.00025123..-2.5006e-05, transimpedance_high_dbohm=81.534, transimpedance_low_dbohm=61.438, range_step_db=20.097, noise_out_high_nv=28.994, noise_out_low_nv=9.4004, noise_in_high_pa=2.4299 and 22 more
@@ -36,7 +36,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_col
 
 ## tia_alone_ff_hot_low
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_level=0.54 --samples 0 -j 4 --out build/crossings/tia_alone_ff_hot_low`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_level=0.54 --samples 0 -j 3 --out build/crossings/tia_alone_ff_hot_low`
 
 ```
 tia_alone ff_hot_low vcm_level=0.54: pair_vds_margin_mv=230.26, tail_vds_margin_mv=181, cmfb_tail_vds_margin_mv=57.995, cmfb_sense_vds_margin_mv=79.923, out_pmos_vds_margin_mv=269.82, out_nmos_vds_margin_mv=284.35, float_vds_margin_mv=300.66, stack_sink_vds_margin_mv=298.96, output_quiescent_ua=55.48, switch_gate_high_range_v=4.0027e-09, switch_gate_low_range_drop_v=3.5301e-06, loop_unity_hz=2.1969e+07..6.7346e+07, loop_phase_deg=-114.54..-104.08, supply_a=-0.00026677..-0.00026677, output_cm_v=0.54888, vcm_v=0.54, first_s=2.2637e-08..2.4112e-07, first_c=-1.0175e-08..-1.373e-09, third_s=-2.2656e-09..-2.8028e-11, third_c=-1.6185e-09..-1.832e-11, source_p=2.4552e-05..0.00024892, sink_p=-0.00024869..-2.4542e-05, source_n=2.4552e-05..0.00024892, sink_n=-0.00024869..-2.4542e-05, transimpedance_high_dbohm=79.694, transimpedance_low_dbohm=59.123, range_step_db=20.571, noise_out_high_nv=36.012, noise_out_low_nv=12.75, noise_in_high_pa=3.7302 and 22 more
@@ -46,7 +46,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_hot
 
 ## tia_alone_ff_cold
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_level=0.43 --samples 0 -j 4 --out build/crossings/tia_alone_ff_cold`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_level=0.43 --samples 0 -j 3 --out build/crossings/tia_alone_ff_cold`
 
 ```
 tia_alone ff_cold vcm_level=0.43: pair_vds_margin_mv=510.49, tail_vds_margin_mv=59.665, cmfb_tail_vds_margin_mv=-24.511, cmfb_sense_vds_margin_mv=405.55, out_pmos_vds_margin_mv=546.91, out_nmos_vds_margin_mv=223.2, float_vds_margin_mv=341.23, stack_sink_vds_margin_mv=316.05, output_quiescent_ua=50.179, switch_gate_high_range_v=3.3631e-10, switch_gate_low_range_drop_v=5.3775e-10, loop_unity_hz=3.5077e+07..1.1112e+08, loop_phase_deg=-122.39..-106.34, supply_a=-0.00024234, output_cm_v=0.43882, vcm_v=0.43, first_s=2.417e-08..2.4654e-07, first_c=-6.5767e-09..-8.5183e-10, third_s=-7.3476e-10..-1.0519e-11, third_c=-8.5826e-10..-1.2073e-11, source_p=2.5029e-05..0.0002514, sink_p=-0.00025127..-2.502e-05, source_n=2.5029e-05..0.0002514, sink_n=-0.00025127..-2.502e-05, transimpedance_high_dbohm=79.837, transimpedance_low_dbohm=59.701, range_step_db=20.136, noise_out_high_nv=25.003, noise_out_low_nv=8.7959, noise_in_high_pa=2.5477 and 22 more
@@ -56,7 +56,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_col
 
 ## tia_alone_ss_hot
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_level=0.64 --samples 0 -j 4 --out build/crossings/tia_alone_ss_hot`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_level=0.64 --samples 0 -j 3 --out build/crossings/tia_alone_ss_hot`
 
 ```
 tia_alone ss_hot vcm_level=0.64: pair_vds_margin_mv=261.16, tail_vds_margin_mv=183.16, cmfb_tail_vds_margin_mv=55.687, cmfb_sense_vds_margin_mv=105.69, out_pmos_vds_margin_mv=298.41, out_nmos_vds_margin_mv=387.47, float_vds_margin_mv=245.53, stack_sink_vds_margin_mv=231.17, output_quiescent_ua=47.949, switch_gate_high_range_v=4.3194e-10, switch_gate_low_range_drop_v=1.9042e-07, loop_unity_hz=1.8274e+07..5.744e+07, loop_phase_deg=-104.28..-96.606, supply_a=-0.00024654..-0.00024654, output_cm_v=0.64538, vcm_v=0.64, first_s=2.7991e-08..2.959e-07, first_c=-1.4569e-08..-1.9705e-09, third_s=-2.3976e-09..-3.8048e-11, third_c=-2.1717e-09..-3.1241e-11, source_p=2.4543e-05..0.00024888, sink_p=-0.00024859..-2.4527e-05, source_n=2.4543e-05..0.00024888, sink_n=-0.00024859..-2.4527e-05, transimpedance_high_dbohm=81.4, transimpedance_low_dbohm=60.971, range_step_db=20.429, noise_out_high_nv=41.882, noise_out_low_nv=13.608, noise_in_high_pa=3.5648 and 22 more
@@ -66,7 +66,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_hot
 
 ## tia_alone_ss_bcs
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_bcs --at vcm_level=0.52 --samples 0 -j 4 --out build/crossings/tia_alone_ss_bcs`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_bcs --at vcm_level=0.52 --samples 0 -j 3 --out build/crossings/tia_alone_ss_bcs`
 
 ```
 tia_alone ss_bcs vcm_level=0.52: pair_vds_margin_mv=321.63, tail_vds_margin_mv=55.812, cmfb_tail_vds_margin_mv=-33.489, cmfb_sense_vds_margin_mv=205.32, out_pmos_vds_margin_mv=341.97, out_nmos_vds_margin_mv=330.08, float_vds_margin_mv=71.379, stack_sink_vds_margin_mv=28.19, output_quiescent_ua=31.857, switch_gate_high_range_v=4.0112e-12, switch_gate_low_range_drop_v=1.6765e-10, loop_unity_hz=3.198e+07..8.4389e+07, loop_phase_deg=-122.2..-110.73, supply_a=-0.00019641, output_cm_v=0.53399, vcm_v=0.52, first_s=2.3361e-08..2.4351e-07, first_c=-7.6472e-09..-1.1001e-09, third_s=-1.1602e-09..-3.5013e-11, third_c=-1.14e-09..-3.3259e-11, source_p=2.4842e-05..0.00025055, sink_p=-0.00025045..-2.4828e-05, source_n=2.4842e-05..0.00025055, sink_n=-0.00025045..-2.4828e-05, transimpedance_high_dbohm=79.721, transimpedance_low_dbohm=59.381, range_step_db=20.34, noise_out_high_nv=25.752, noise_out_low_nv=9.0957, noise_in_high_pa=2.6593 and 22 more
@@ -76,7 +76,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_bcs
 
 ## tia_alone_ff_wcs
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_wcs --at vcm_level=0.54 --samples 0 -j 4 --out build/crossings/tia_alone_ff_wcs`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_wcs --at vcm_level=0.54 --samples 0 -j 3 --out build/crossings/tia_alone_ff_wcs`
 
 ```
 tia_alone ff_wcs vcm_level=0.54: pair_vds_margin_mv=458.48, tail_vds_margin_mv=186.67, cmfb_tail_vds_margin_mv=65.089, cmfb_sense_vds_margin_mv=315.43, out_pmos_vds_margin_mv=510.92, out_nmos_vds_margin_mv=275.95, float_vds_margin_mv=523.92, stack_sink_vds_margin_mv=529.68, output_quiescent_ua=63.645, switch_gate_high_range_v=6.1141e-09, switch_gate_low_range_drop_v=4.0119e-06, loop_unity_hz=1.9544e+07..7.1076e+07, loop_phase_deg=-103.62..-95.746, supply_a=-0.00028514..-0.00028514, output_cm_v=0.54498, vcm_v=0.54, first_s=2.9014e-08..3.0034e-07, first_c=-1.3106e-08..-1.6639e-09, third_s=-1.7336e-09..-1.8286e-11, third_c=-1.6834e-09..-1.6785e-11, source_p=2.4777e-05..0.00025004, sink_p=-0.00024978..-2.4765e-05, source_n=2.4777e-05..0.00025004, sink_n=-0.00024978..-2.4765e-05, transimpedance_high_dbohm=81.539, transimpedance_low_dbohm=61.293, range_step_db=20.246, noise_out_high_nv=40.765, noise_out_low_nv=13.192, noise_in_high_pa=3.4147 and 22 more
@@ -86,7 +86,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_wcs
 
 ## nauta_cell
 
-Run: `signoff sim benches/crossings.toml nauta_cell --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 4 --out build/crossings/nauta_cell`
+Run: `signoff sim benches/crossings.toml nauta_cell --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/nauta_cell`
 
 ```
 nauta_cell ss_cold_high: vreg_unit_g_v=1.1591, gain_db=39.523, g_us=60, gout_us=0.63385, vcm_v=0.52383, idd_ua=26.649, gm_over_id=18.012, g_phase_2mhz_deg=-0.52339
@@ -101,7 +101,7 @@ Not a sign-off. Schematic of okefa_nauta; runs in build/crossings/nauta_cell/spe
 
 ## filter_cm
 
-Run: `signoff sim benches/crossings.toml filter_cm --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 4 --out build/crossings/filter_cm`
+Run: `signoff sim benches/crossings.toml filter_cm --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/filter_cm`
 
 ```
 filter_cm ss_cold_high: peak_1=0.034936, peak_l=0.071138, peak_3=0.052954, fall_1=5.3471e-07, fall_l=1.5718e-06, fall_3=2.5532e-06, end_1=1.3824e-10, end_l=7.6214e-11, end_3=-1.2254e-10, cm_kick_mv=34.936..71.138, cm_decay_us=0.034711..0.071831, cm_residual_mv=7.6214e-08..1.3824e-07
@@ -116,7 +116,7 @@ Not a sign-off. Schematic of okefa_nauta; runs in build/crossings/filter_cm/spec
 
 ## regulator_codes
 
-Run: `signoff sim benches/crossings.toml regulator_codes --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 4 --out build/crossings/regulator_codes`
+Run: `signoff sim benches/crossings.toml regulator_codes --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/regulator_codes`
 
 ```
 regulator_codes ss_cold_high: vreg_code0_v=0.94028, quiescent_code0_ua=39.288, vreg_code1_v=1.0095, quiescent_code1_ua=41.559, vreg_code2_v=1.0787, quiescent_code2_ua=43.831, vreg_code3_v=1.1479, quiescent_code3_ua=46.102, vreg_code4_v=1.2172, quiescent_code4_ua=48.373, vreg_code5_v=1.2864, quiescent_code5_ua=50.643, vreg_code6_v=1.3555, quiescent_code6_ua=52.912, vreg_code7_v=1.4247, quiescent_code7_ua=55.181, step_largest_mv=69.248, step_smallest_mv=69.154
@@ -132,7 +132,7 @@ Not a sign-off. Schematic of okefa_bias, okefa_regulator; runs in build/crossing
 
 ## reg_alone
 
-Run: `signoff sim benches/crossings.toml reg_alone --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 4 --out build/crossings/reg_alone`
+Run: `signoff sim benches/crossings.toml reg_alone --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/reg_alone`
 
 ```
 reg_alone ss_cold_high: phase_margin_code0_load1857_deg=60.65, phase_margin_code1_load1857_deg=64.032, phase_margin_code2_load1857_deg=65.698, phase_margin_code3_load1857_deg=68.51, phase_margin_code4_load1857_deg=68.721, phase_margin_code5_load1857_deg=71.095, phase_margin_code6_load1857_deg=71.981, phase_margin_code7_load1857_deg=73.978, phase_margin_code0_deg=65.889, crossover_code0_mhz=3.6394, loop_gain_code0_db=52.765, phase_margin_code1_deg=68.947, crossover_code1_mhz=3.5329, loop_gain_code1_db=52.594, phase_margin_code2_deg=70.213, crossover_code2_mhz=3.3442, loop_gain_code2_db=52.425, phase_margin_code3_deg=72.733, crossover_code3_mhz=3.241, loop_gain_code3_db=52.258, phase_margin_code4_deg=72.626, crossover_code4_mhz=3.0698, loop_gain_code4_db=52.094, phase_margin_code5_deg=74.766, crossover_code5_mhz=2.9764, loop_gain_code5_db=51.934, phase_margin_code6_deg=75.395, crossover_code6_mhz=2.8437, loop_gain_code6_db=51.776, phase_margin_code7_deg=77.178 and 16 more
@@ -140,40 +140,40 @@ reg_alone ff_hot_low: phase_margin_code0_load1857_deg=61.5, phase_margin_code1_l
 reg_alone ff_cold: phase_margin_code0_load1857_deg=56.382, phase_margin_code1_load1857_deg=59.938, phase_margin_code2_load1857_deg=61.858, phase_margin_code3_load1857_deg=64.851, phase_margin_code4_load1857_deg=65.266, phase_margin_code5_load1857_deg=67.803, phase_margin_code6_load1857_deg=68.879, phase_margin_code7_load1857_deg=71.028, phase_margin_code0_deg=62.441, crossover_code0_mhz=4.6181, loop_gain_code0_db=52.478, phase_margin_code1_deg=65.664, crossover_code1_mhz=4.4931, loop_gain_code1_db=52.308, phase_margin_code2_deg=67.161, crossover_code2_mhz=4.2562, loop_gain_code2_db=52.14, phase_margin_code3_deg=69.846, crossover_code3_mhz=4.1323, loop_gain_code3_db=51.975, phase_margin_code4_deg=69.902, crossover_code4_mhz=3.9146, loop_gain_code4_db=51.813, phase_margin_code5_deg=72.186, crossover_code5_mhz=3.8007, loop_gain_code5_db=51.653, phase_margin_code6_deg=72.967, crossover_code6_mhz=3.6321, loop_gain_code6_db=51.496, phase_margin_code7_deg=74.891 and 16 more
 reg_alone ss_hot: phase_margin_code0_load1857_deg=65.269, phase_margin_code1_load1857_deg=68.295, phase_margin_code2_load1857_deg=69.594, phase_margin_code3_load1857_deg=72.027, phase_margin_code4_load1857_deg=72.183, phase_margin_code5_load1857_deg=74.212, phase_margin_code6_load1857_deg=74.91, phase_margin_code7_load1857_deg=76.575, phase_margin_code0_deg=70.233, crossover_code0_mhz=2.6633, loop_gain_code0_db=49.772, phase_margin_code1_deg=72.879, crossover_code1_mhz=2.5663, loop_gain_code1_db=49.606, phase_margin_code2_deg=73.8, crossover_code2_mhz=2.4369, loop_gain_code2_db=49.442, phase_margin_code3_deg=75.933, crossover_code3_mhz=2.3491, loop_gain_code3_db=49.28, phase_margin_code4_deg=75.812, crossover_code4_mhz=2.2355, loop_gain_code4_db=49.119, phase_margin_code5_deg=77.582, crossover_code5_mhz=2.1583, loop_gain_code5_db=48.961, phase_margin_code6_deg=78.049, crossover_code6_mhz=2.0671, loop_gain_code6_db=48.804, phase_margin_code7_deg=79.513 and 16 more
 reg_alone ss_bcs: phase_margin_code0_load1857_deg=57.785, phase_margin_code1_load1857_deg=61.274, phase_margin_code2_load1857_deg=63.071, phase_margin_code3_load1857_deg=65.972, phase_margin_code4_load1857_deg=66.347, phase_margin_code5_load1857_deg=68.805, phase_margin_code6_load1857_deg=69.809, phase_margin_code7_load1857_deg=71.879, phase_margin_code0_deg=63.742, crossover_code0_mhz=4.3046, loop_gain_code0_db=51.68, phase_margin_code1_deg=66.881, crossover_code1_mhz=4.178, loop_gain_code1_db=51.502, phase_margin_code2_deg=68.264, crossover_code2_mhz=3.9602, loop_gain_code2_db=51.326, phase_margin_code3_deg=70.855, crossover_code3_mhz=3.8377, loop_gain_code3_db=51.153, phase_margin_code4_deg=70.883, crossover_code4_mhz=3.6396, loop_gain_code4_db=50.982, phase_margin_code5_deg=73.081, crossover_code5_mhz=3.5284, loop_gain_code5_db=50.814, phase_margin_code6_deg=73.803, crossover_code6_mhz=3.3736, loop_gain_code6_db=50.649, phase_margin_code7_deg=75.635 and 16 more
-reg_alone ff_wcs: phase_margin_code0_load1857_deg=63.705, phase_margin_code1_load1857_deg=66.859, phase_margin_code2_load1857_deg=68.266, phase_margin_code3_load1857_deg=70.839, phase_margin_code4_load1857_deg=71.018, phase_margin_code5_load1857_deg=73.157, phase_margin_code6_load1857_deg=73.915, phase_margin_code7_load1857_deg=75.692, phase_margin_code0_deg=68.846, crossover_code0_mhz=2.9116, loop_gain_code0_db=50.517, phase_margin_code1_deg=71.643, crossover_code1_mhz=2.812, loop_gain_code1_db=50.363, phase_margin_code2_deg=72.659, crossover_code2_mhz=2.6685, loop_gain_code2_db=50.209, phase_margin_code3_deg=74.916, crossover_code3_mhz=2.5765, loop_gain_code3_db=50.057, phase_margin_code4_deg=74.794, crossover_code4_mhz=2.4495, loop_gain_code4_db=49.907, phase_margin_code5_deg=76.689, crossover_code5_mhz=2.3679, loop_gain_code5_db=49.758, phase_margin_code6_deg=77.199, crossover_code6_mhz=2.2668, loop_gain_code6_db=49.611, phase_margin_code7_deg=78.761 and 16 more
+reg_alone ff_wcs: phase_margin_code0_load1857_deg=63.705, phase_margin_code1_load1857_deg=66.859, phase_margin_code2_load1857_deg=68.266, phase_margin_code3_load1857_deg=70.839, phase_margin_code4_load1857_deg=71.018, phase_margin_code5_load1857_deg=73.157, phase_margin_code6_load1857_deg=73.915, phase_margin_code7_load1857_deg=75.692, phase_margin_code0_deg=68.846, crossover_code0_mhz=2.9116, loop_gain_code0_db=50.517, phase_margin_code1_deg=71.643, crossover_code1_mhz=2.812, loop_gain_code1_db=50.363, phase_margin_code2_deg=72.659, crossover_code2_mhz=2.6685, loop_gain_code2_db=50.209, phase_margin_code3_deg=74.916, crossover_code3_mhz=2.5765, loop_gain_code3_db=50.057, phase_margin_code4_deg=74.794, crossover_code4_mhz=2.4494, loop_gain_code4_db=49.907, phase_margin_code5_deg=76.689, crossover_code5_mhz=2.3679, loop_gain_code5_db=49.758, phase_margin_code6_deg=77.199, crossover_code6_mhz=2.2668, loop_gain_code6_db=49.611, phase_margin_code7_deg=78.761 and 16 more
 Not a sign-off. Schematic of okefa_bias, okefa_regulator; runs in build/crossings/reg_alone/spec
 ```
 
 ## reg_bias
 
-Run: `signoff sim benches/crossings.toml reg_bias --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 4 --out build/crossings/reg_bias`
+Run: `signoff sim benches/crossings.toml reg_bias --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/reg_bias`
 
 ```
-reg_bias ss_cold_high: ib_tia_i_on_ua=10.054, ib_tia_q_on_ua=10.054, ib_reg_on_ua=10.121, ibias_pin_v=0.45616, ibias_headroom_v=0.86384, ib_tia_i_off_na=8.6757e-07, ib_tia_q_off_na=8.6757e-07, ib_reg_off_na=3.1975e-06, ibias_pin_off_v=0.0057338
-reg_bias ff_hot_low: ib_tia_i_on_ua=10.161, ib_tia_q_on_ua=10.161, ib_reg_on_ua=10.201, ibias_pin_v=0.34398, ibias_headroom_v=0.73601, ib_tia_i_off_na=0.011958, ib_tia_q_off_na=0.011958, ib_reg_off_na=0.014272, ibias_pin_off_v=0.0087725
-reg_bias ff_cold: ib_tia_i_on_ua=10.188, ib_tia_q_on_ua=10.188, ib_reg_on_ua=10.246, ibias_pin_v=0.37003, ibias_headroom_v=0.82997, ib_tia_i_off_na=1.0876e-06, ib_tia_q_off_na=1.0876e-06, ib_reg_off_na=3.1388e-06, ibias_pin_off_v=0.0062105
-reg_bias ss_hot: ib_tia_i_on_ua=10.055, ib_tia_q_on_ua=10.055, ib_reg_on_ua=10.101, ibias_pin_v=0.4315, ibias_headroom_v=0.7685, ib_tia_i_off_na=0.0017627, ib_tia_q_off_na=0.0017627, ib_reg_off_na=0.002185, ibias_pin_off_v=0.0083062
-reg_bias ss_bcs: ib_tia_i_on_ua=10.01, ib_tia_q_on_ua=10.01, ib_reg_on_ua=10.065, ibias_pin_v=0.46224, ibias_headroom_v=0.61776, ib_tia_i_off_na=8.6757e-07, ib_tia_q_off_na=8.6757e-07, ib_reg_off_na=2.4885e-06, ibias_pin_off_v=0.0086117
-reg_bias ff_wcs: ib_tia_i_on_ua=10.526, ib_tia_q_on_ua=10.526, ib_reg_on_ua=10.618, ibias_pin_v=0.34248, ibias_headroom_v=0.97752, ib_tia_i_off_na=0.011957, ib_tia_q_off_na=0.011957, ib_reg_off_na=0.015423, ibias_pin_off_v=0.0069585
+reg_bias ss_cold_high: ib_tia_i_on_ua=10.054, ib_tia_q_on_ua=10.054, ib_reg_on_ua=10.121, ib_tune_on_ua=0.80565, ibias_pin_v=0.45616, ibias_headroom_v=0.86384, ib_tia_i_off_na=8.6757e-07, ib_tia_q_off_na=8.6757e-07, ib_reg_off_na=3.1975e-06, ib_tune_off_na=2.7851e-06, ibias_pin_off_v=0.0057338
+reg_bias ff_hot_low: ib_tia_i_on_ua=10.161, ib_tia_q_on_ua=10.161, ib_reg_on_ua=10.201, ib_tune_on_ua=1.1618, ibias_pin_v=0.34398, ibias_headroom_v=0.73601, ib_tia_i_off_na=0.011958, ib_tia_q_off_na=0.011958, ib_reg_off_na=0.014272, ib_tune_off_na=0.0019262, ibias_pin_off_v=0.0087725
+reg_bias ff_cold: ib_tia_i_on_ua=10.188, ib_tia_q_on_ua=10.188, ib_reg_on_ua=10.246, ib_tune_on_ua=1.1403, ibias_pin_v=0.37003, ibias_headroom_v=0.82997, ib_tia_i_off_na=1.0876e-06, ib_tia_q_off_na=1.0876e-06, ib_reg_off_na=3.1388e-06, ib_tune_off_na=2.4148e-06, ibias_pin_off_v=0.0062105
+reg_bias ss_hot: ib_tia_i_on_ua=10.055, ib_tia_q_on_ua=10.055, ib_reg_on_ua=10.101, ib_tune_on_ua=0.91462, ibias_pin_v=0.4315, ibias_headroom_v=0.7685, ib_tia_i_off_na=0.0017627, ib_tia_q_off_na=0.0017627, ib_reg_off_na=0.002185, ib_tune_off_na=0.00029323, ibias_pin_off_v=0.0083062
+reg_bias ss_bcs: ib_tia_i_on_ua=10.01, ib_tia_q_on_ua=10.01, ib_reg_on_ua=10.065, ib_tune_on_ua=0.81424, ibias_pin_v=0.46224, ibias_headroom_v=0.61776, ib_tia_i_off_na=8.6757e-07, ib_tia_q_off_na=8.6757e-07, ib_reg_off_na=2.4885e-06, ib_tune_off_na=2.0739e-06, ibias_pin_off_v=0.0086117
+reg_bias ff_wcs: ib_tia_i_on_ua=10.526, ib_tia_q_on_ua=10.526, ib_reg_on_ua=10.618, ib_tune_on_ua=1.2002, ibias_pin_v=0.34248, ibias_headroom_v=0.97752, ib_tia_i_off_na=0.011957, ib_tia_q_off_na=0.011957, ib_reg_off_na=0.015423, ib_tune_off_na=0.0020911, ibias_pin_off_v=0.0069585
 row ibias_headroom, met on the schematic: 0.617758 V (at least 0.3) at ss_bcs; 6 values from 0.61776 to 0.97752
 Not a sign-off. Schematic of okefa_bias; runs in build/crossings/reg_bias/spec
 ```
 
 ## ac
 
-Run: `signoff sim benches/crossings.toml ac --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 4 --out build/crossings/ac`
+Run: `signoff sim benches/crossings.toml ac --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/ac`
 
 ```
 ac ss_cold_high: trim_low=4.5496e+05..1.5318e+06, trim_high=1.3142e+06..4.4136e+06, code=4, centre_mhz=2.0811, transimpedance_high_dbohm=80.977, transimpedance_low_dbohm=60.87, range_step_db=20.106, ac_rejection_db=35.558
-ac ff_hot_low: trim_low=8.0363e+05..1.5159e+06, trim_high=2.2834e+06..4.2968e+06, code=2, centre_mhz=1.949, transimpedance_high_dbohm=78.693, transimpedance_low_dbohm=58.169, range_step_db=20.524, ac_rejection_db=36.118
+ac ff_hot_low: trim_low=8.0363e+05..1.5159e+06, trim_high=2.2834e+06..4.2967e+06, code=2, centre_mhz=1.949, transimpedance_high_dbohm=78.693, transimpedance_low_dbohm=58.169, range_step_db=20.524, ac_rejection_db=36.118
 ac ff_cold: trim_low=1.0488e+06..2.3405e+06, trim_high=2.983e+06..6.6288e+06, code=0, centre_mhz=2.0159, transimpedance_high_dbohm=79.064, transimpedance_low_dbohm=58.935, range_step_db=20.129, ac_rejection_db=35.845
 ac ss_hot: trim_low=4.2365e+05..1.0038e+06, trim_high=1.2195e+06..2.8897e+06, code=7, centre_mhz=1.9468, transimpedance_high_dbohm=80.702, transimpedance_low_dbohm=60.243, range_step_db=20.458, ac_rejection_db=36.323
 ac ss_bcs: trim_low=5.4732e+05..1.8437e+06, trim_high=1.5706e+06..5.2542e+06, code=3, centre_mhz=2.1199, transimpedance_high_dbohm=79.18, transimpedance_low_dbohm=58.844, range_step_db=20.337, ac_rejection_db=35.402
-ac ff_wcs: trim_low=6.6933e+05..1.2619e+06, trim_high=1.913e+06..3.6069e+06, code=4, centre_mhz=1.9636, transimpedance_high_dbohm=80.519, transimpedance_low_dbohm=60.262, range_step_db=20.257, ac_rejection_db=35.922
+ac ff_wcs: trim_low=6.6933e+05..1.2619e+06, trim_high=1.913e+06..3.6069e+06, code=4, centre_mhz=1.9636, transimpedance_high_dbohm=80.519, transimpedance_low_dbohm=60.262, range_step_db=20.257, ac_rejection_db=35.923
 ac ss_cold_high temp=-40: trim_low=4.5496e+05..1.5318e+06, trim_high=1.3142e+06..4.4136e+06, code=4, centre_mhz=2.0811, transimpedance_high_dbohm=80.977, transimpedance_low_dbohm=60.87, range_step_db=20.106, ac_rejection_db=35.558
 ac ss_cold_high temp=85: trim_low=4.2309e+05..1.0037e+06, trim_high=1.2179e+06..2.8892e+06, code=7, centre_mhz=1.9465, transimpedance_high_dbohm=80.798, transimpedance_low_dbohm=60.468, range_step_db=20.33, ac_rejection_db=36.326
 ac ff_hot_low temp=-40: trim_low=1.0503e+06..2.341e+06, trim_high=2.9871e+06..6.6293e+06, code=0, centre_mhz=2.0187, transimpedance_high_dbohm=79.025, transimpedance_low_dbohm=58.827, range_step_db=20.198, ac_rejection_db=35.826
-ac ff_hot_low temp=85: trim_low=8.0363e+05..1.5159e+06, trim_high=2.2834e+06..4.2968e+06, code=2, centre_mhz=1.949, transimpedance_high_dbohm=78.693, transimpedance_low_dbohm=58.169, range_step_db=20.524, ac_rejection_db=36.118
+ac ff_hot_low temp=85: trim_low=8.0363e+05..1.5159e+06, trim_high=2.2834e+06..4.2967e+06, code=2, centre_mhz=1.949, transimpedance_high_dbohm=78.693, transimpedance_low_dbohm=58.169, range_step_db=20.524, ac_rejection_db=36.118
 ac ff_cold temp=-40: trim_low=1.0488e+06..2.3405e+06, trim_high=2.983e+06..6.6288e+06, code=0, centre_mhz=2.0159, transimpedance_high_dbohm=79.064, transimpedance_low_dbohm=58.935, range_step_db=20.129, ac_rejection_db=35.845
 ac ff_cold temp=85: trim_low=8.029e+05..1.5159e+06, trim_high=2.2815e+06..4.2968e+06, code=2, centre_mhz=1.9481, transimpedance_high_dbohm=78.775, transimpedance_low_dbohm=58.38, range_step_db=20.395, ac_rejection_db=36.125
 ac ss_hot temp=-40: trim_low=4.5621e+05..1.5324e+06, trim_high=1.3176e+06..4.4153e+06, code=4, centre_mhz=2.0829, transimpedance_high_dbohm=80.931, transimpedance_low_dbohm=60.756, range_step_db=20.175, ac_rejection_db=35.546
@@ -181,40 +181,57 @@ ac ss_hot temp=85: trim_low=4.2365e+05..1.0038e+06, trim_high=1.2195e+06..2.8897
 ac ss_bcs temp=-40: trim_low=5.4732e+05..1.8437e+06, trim_high=1.5706e+06..5.2542e+06, code=3, centre_mhz=2.1199, transimpedance_high_dbohm=79.18, transimpedance_low_dbohm=58.844, range_step_db=20.337, ac_rejection_db=35.402
 ac ss_bcs temp=85: trim_low=5.0819e+05..1.2056e+06, trim_high=1.4552e+06..3.4407e+06, code=5, centre_mhz=1.9423, transimpedance_high_dbohm=78.915, transimpedance_low_dbohm=58.212, range_step_db=20.704, ac_rejection_db=36.442
 ac ff_wcs temp=-40: trim_low=8.7328e+05..1.9444e+06, trim_high=2.5034e+06..5.5668e+06, code=1, centre_mhz=2.0051, transimpedance_high_dbohm=80.764, transimpedance_low_dbohm=60.705, range_step_db=20.059, ac_rejection_db=35.824
-ac ff_wcs temp=85: trim_low=6.6933e+05..1.2619e+06, trim_high=1.913e+06..3.6069e+06, code=4, centre_mhz=1.9636, transimpedance_high_dbohm=80.519, transimpedance_low_dbohm=60.262, range_step_db=20.257, ac_rejection_db=35.922
+ac ff_wcs temp=85: trim_low=6.6933e+05..1.2619e+06, trim_high=1.913e+06..3.6069e+06, code=4, centre_mhz=1.9636, transimpedance_high_dbohm=80.519, transimpedance_low_dbohm=60.262, range_step_db=20.257, ac_rejection_db=35.923
 row centre_frequency, met on the schematic: 2.1199 MHz (at least 1.8, at most 2.2) at ss_bcs; 6 values from 1.9468 to 2.1199
 row transimpedance_high, met on the schematic: 78.6927 dBOhm (at least 78.5, at most 81.5) at ff_hot_low; 6 values from 78.693 to 80.977
 row range_step, met on the schematic: 20.524 dB (at least 19, at most 21) at ff_hot_low; 6 values from 20.106 to 20.524
 row transimpedance_high_corners, met on the schematic: 78.6927 dBOhm (at least 78, at most 82) at ff_hot_low; 6 values from 78.693 to 80.977
 row centre_frequency_temperature, met on the schematic: 2.1199 MHz (at least 1.8, at most 2.2) at ss_bcs temp=-40; 12 values from 1.9423 to 2.1199
 row ac_rejection_temperature, met on the schematic: 35.4019 dB (at least 30) at ss_bcs temp=-40; 12 values from 35.402 to 36.442
-Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_nauta; runs in build/crossings/ac/spec
+Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_replica, okefa_tune and 1 more; runs in build/crossings/ac/spec
 ```
 
 ## startup
 
-Run: `signoff sim benches/crossings.toml startup --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 4 --out build/crossings/startup`
+Run: `signoff sim benches/crossings.toml startup --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/startup`
 
 ```
-startup ss_cold_high: trim_low=4.5496e+05..1.5318e+06, trim_high=1.3142e+06..4.4136e+06, code=4, cm_i_final=0.55259..0.65338, cm_q_final=0.55259..0.65338, settle_i=2.2037e-06..2.3916e-06, settle_q=2.2038e-06..2.3917e-06, vcm_final=0.55021..0.65066, tia_cm_i_final=0.55354..0.64999, tia_cm_q_final=0.55354..0.64999, vreg_peak=1.2175..1.423, vreg_low=-0.011317..-0.011127, cm_i_low=-0.0033711..-0.0033143, cm_q_low=-0.003362..-0.0033053, output_cm_low_mv=-3.3711..-3.3053, cm_settle_us=1.2037..1.2038, vreg_peak_v=1.2175, vreg_low_mv=-11.317, cm_error_mv=2.3807, tia_cm_error_mv=0.6654..3.3318, vreg_peak_code7_v=1.423, vreg_low_code7_mv=-11.127
-startup ff_hot_low: trim_low=8.0363e+05..1.5159e+06, trim_high=2.2834e+06..4.2968e+06, code=2, cm_i_final=0.50265..0.67978, cm_q_final=0.50265..0.67978, settle_i=1.8649e-06..2.1092e-06, settle_q=1.8649e-06..2.1092e-06, vcm_final=0.50298..0.68, tia_cm_i_final=0.51283..0.69198, tia_cm_q_final=0.51283..0.69198, vreg_peak=1.0772..1.4181, vreg_low=-0.0058792..-0.0051525, cm_i_low=-0.0019868..-0.0019565, cm_q_low=-0.001981..-0.0019507, output_cm_low_mv=-1.9868..-1.9507, cm_settle_us=0.86491..0.86494, vreg_peak_v=1.0773, vreg_low_mv=-5.1525, cm_error_mv=0.3348, tia_cm_error_mv=9.8472..11.974, vreg_peak_code7_v=1.4181, vreg_low_code7_mv=-5.8792
-startup ff_cold: trim_low=1.0488e+06..2.3405e+06, trim_high=2.983e+06..6.6288e+06, code=0, cm_i_final=0.41964..0.64927, cm_q_final=0.41964..0.64927, settle_i=1.7607e-06..2.1142e-06, settle_q=1.7607e-06..2.1143e-06, vcm_final=0.41945..0.6484, tia_cm_i_final=0.43161..0.64858, tia_cm_q_final=0.43161..0.64858, vreg_peak=0.94103..1.4208, vreg_low=-0.00669..-0.0061428, cm_i_low=-0.0020276..-0.0019774, cm_q_low=-0.002022..-0.001972, output_cm_low_mv=-2.0276..-1.972, cm_settle_us=0.76066..0.76071, vreg_peak_v=0.94103, vreg_low_mv=-6.1428, cm_error_mv=0.1898, tia_cm_error_mv=0.1796..12.16, vreg_peak_code7_v=1.4208, vreg_low_code7_mv=-6.6901
-startup ss_hot: trim_low=4.2365e+05..1.0038e+06, trim_high=1.2195e+06..2.8897e+06, code=7, cm_i_final=0.6719, cm_q_final=0.6719, settle_i=2.3785e-06..2.3785e-06, settle_q=2.3785e-06..2.3785e-06, vcm_final=0.67022, tia_cm_i_final=0.6752, tia_cm_q_final=0.6752, vreg_peak=1.4207, vreg_low=-0.0085982..-0.0084247, cm_i_low=-0.0026714..-0.0026183, cm_q_low=-0.0026639..-0.002611, output_cm_low_mv=-2.6714..-2.611, cm_settle_us=1.3785..1.3785, vreg_peak_v=1.4207, vreg_low_mv=-8.4247, cm_error_mv=1.6769, tia_cm_error_mv=4.9818, vreg_peak_code7_v=1.4207, vreg_low_code7_mv=-8.5982
-startup ss_bcs: trim_low=5.4732e+05..1.8437e+06, trim_high=1.5706e+06..5.2542e+06, code=3, cm_i_final=0.51809..0.65223, cm_q_final=0.51809..0.65223, settle_i=1.9831e-06..2.1934e-06, settle_q=1.9831e-06..2.1935e-06, vcm_final=0.51586..0.64952, tia_cm_i_final=0.53127..0.65173, tia_cm_q_final=0.53127..0.65173, vreg_peak=1.1476..1.4206, vreg_low=-0.0095784..-0.0095391, cm_i_low=-0.0028629..-0.002851, cm_q_low=-0.0028551..-0.0028433, output_cm_low_mv=-2.8628..-2.8433, cm_settle_us=0.98306..0.98309, vreg_peak_v=1.1476, vreg_low_mv=-9.5784, cm_error_mv=2.2312, tia_cm_error_mv=2.2082..15.409, vreg_peak_code7_v=1.4206, vreg_low_code7_mv=-9.5391
-startup ff_wcs: trim_low=6.6933e+05..1.2619e+06, trim_high=1.913e+06..3.6069e+06, code=4, cm_i_final=0.57479..0.68126, cm_q_final=0.57479..0.68126, settle_i=2.0854e-06..2.2532e-06, settle_q=2.0854e-06..2.2532e-06, vcm_final=0.57506..0.68145, tia_cm_i_final=0.58005..0.68514, tia_cm_q_final=0.58005..0.68514, vreg_peak=1.2157..1.4209, vreg_low=-0.0045269..-0.0039157, cm_i_low=-0.0017685..-0.0017479, cm_q_low=-0.0017632..-0.0017424, output_cm_low_mv=-1.7685..-1.7425, cm_settle_us=1.0854..1.0854, vreg_peak_v=1.2157, vreg_low_mv=-3.9157, cm_error_mv=0.276, tia_cm_error_mv=3.6851..4.9862, vreg_peak_code7_v=1.4209, vreg_low_code7_mv=-4.5269
-row startup_cm_settle, met on the schematic: 1.37849 us (at most 5) at ss_hot; 12 values from 0.76066 to 1.3785
-row vreg_peak, met on the schematic: 1.42069 V (at most 1.5) at ss_hot; 6 values from 0.94103 to 1.4207
+startup ss_cold_high: trim_low=4.5496e+05..1.5318e+06, trim_high=1.3142e+06..4.4136e+06, code=4, cm_i_final=0.55259..0.65338, cm_q_final=0.55259..0.65338, settle_i=1.6462e-06..2.39e-06, settle_q=1.6463e-06..2.39e-06, vcm_final=0.55021..0.65066, tia_cm_i_final=0.55354..0.64999, tia_cm_q_final=0.55354..0.64999, vreg_peak=1.2175..1.423, vreg_low=-0.010472..0.41037, cm_i_low=-0.0031192..0.12666, cm_q_low=-0.0031107..0.12701, output_cm_low_mv=-3.1192..127.01, cm_settle_us=0.64625..0.64627, vreg_peak_v=1.2175, vreg_low_mv=410.37, cm_error_mv=2.3808, tia_cm_error_mv=0.6654..3.3319, vreg_peak_code7_v=1.423, vreg_low_code7_mv=-10.472
+startup ff_hot_low: trim_low=8.0363e+05..1.5159e+06, trim_high=2.2834e+06..4.2967e+06, code=2, cm_i_final=0.50264..0.67978, cm_q_final=0.50264..0.67978, settle_i=1.8628e-06..2.108e-06, settle_q=1.8628e-06..2.108e-06, vcm_final=0.50298..0.68, tia_cm_i_final=0.51283..0.69197, tia_cm_q_final=0.51283..0.69197, vreg_peak=1.0772..1.4181, vreg_low=-0.0054893..-0.0047988, cm_i_low=-0.0018674..-0.0018397, cm_q_low=-0.001862..-0.0018342, output_cm_low_mv=-1.8674..-1.8342, cm_settle_us=0.86281..0.86284, vreg_peak_v=1.0772, vreg_low_mv=-4.7988, cm_error_mv=0.3348, tia_cm_error_mv=9.8472..11.974, vreg_peak_code7_v=1.4181, vreg_low_code7_mv=-5.4893
+startup ff_cold: trim_low=1.0488e+06..2.3405e+06, trim_high=2.983e+06..6.6288e+06, code=0, cm_i_final=0.41964..0.64927, cm_q_final=0.41964..0.64927, settle_i=1.7587e-06..2.1131e-06, settle_q=1.7587e-06..2.1132e-06, vcm_final=0.41945..0.6484, tia_cm_i_final=0.43161..0.64858, tia_cm_q_final=0.43161..0.64858, vreg_peak=0.94104..1.4208, vreg_low=-0.0063058..-0.005769, cm_i_low=-0.0019127..-0.0018686, cm_q_low=-0.0019075..-0.0018634, output_cm_low_mv=-1.9127..-1.8635, cm_settle_us=0.75865..0.75871, vreg_peak_v=0.94104, vreg_low_mv=-5.769, cm_error_mv=0.1898, tia_cm_error_mv=0.1796..12.16, vreg_peak_code7_v=1.4208, vreg_low_code7_mv=-6.3058
+startup ss_hot: trim_low=4.2365e+05..1.0038e+06, trim_high=1.2195e+06..2.8897e+06, code=7, cm_i_final=0.6719, cm_q_final=0.6719, settle_i=2.3764e-06..2.3765e-06, settle_q=2.3764e-06..2.3765e-06, vcm_final=0.67022, tia_cm_i_final=0.6752, tia_cm_q_final=0.6752, vreg_peak=1.4207..1.4207, vreg_low=-0.008146..-0.0081304, cm_i_low=-0.0025348..-0.0025294, cm_q_low=-0.0025277..-0.0025223, output_cm_low_mv=-2.5348..-2.5223, cm_settle_us=1.3765..1.3765, vreg_peak_v=1.4207, vreg_low_mv=-8.146, cm_error_mv=1.6768, tia_cm_error_mv=4.9817, vreg_peak_code7_v=1.4207, vreg_low_code7_mv=-8.1304
+startup ss_bcs: trim_low=5.4732e+05..1.8437e+06, trim_high=1.5706e+06..5.2542e+06, code=3, cm_i_final=0.51809..0.65223, cm_q_final=0.51809..0.65223, settle_i=1.9812e-06..2.1925e-06, settle_q=1.9812e-06..2.1925e-06, vcm_final=0.51586..0.64952, tia_cm_i_final=0.53127..0.65173, tia_cm_q_final=0.53127..0.65173, vreg_peak=1.1476..1.4206, vreg_low=-0.0090381..-0.0090051, cm_i_low=-0.0027013..-0.0026914, cm_q_low=-0.0026939..-0.0026841, output_cm_low_mv=-2.7013..-2.6841, cm_settle_us=0.98118..0.9812, vreg_peak_v=1.1476, vreg_low_mv=-9.0381, cm_error_mv=2.2312, tia_cm_error_mv=2.2082..15.409, vreg_peak_code7_v=1.4206, vreg_low_code7_mv=-9.0051
+startup ff_wcs: trim_low=6.6933e+05..1.2619e+06, trim_high=1.913e+06..3.6069e+06, code=4, cm_i_final=0.57479..0.68126, cm_q_final=0.57479..0.68126, settle_i=2.0831e-06..2.2514e-06, settle_q=2.0831e-06..2.2514e-06, vcm_final=0.57506..0.68145, tia_cm_i_final=0.58005..0.68514, tia_cm_q_final=0.58005..0.68514, vreg_peak=1.2157..1.4209, vreg_low=-0.0041467..-0.0035657, cm_i_low=-0.0016484..-0.001631, cm_q_low=-0.0016434..-0.001626, output_cm_low_mv=-1.6484..-1.626, cm_settle_us=1.0831..1.0831, vreg_peak_v=1.2157, vreg_low_mv=-3.5657, cm_error_mv=0.276, tia_cm_error_mv=3.685..4.9863, vreg_peak_code7_v=1.4209, vreg_low_code7_mv=-4.1467
+row startup_cm_settle, met on the schematic: 1.37649 us (at most 5) at ss_hot; 12 values from 0.64625 to 1.3765
+row vreg_peak, met on the schematic: 1.42069 V (at most 1.5) at ss_hot; 6 values from 0.94104 to 1.4207
 row vreg_peak_code7, met on the schematic: 1.42297 V (at most 1.5) at ss_cold_high; 6 values from 1.4181 to 1.423
-row vreg_low, met on the schematic: -11.3173 mV (at least -50) at ss_cold_high; 6 values from -11.317 to -3.9157
-row vreg_low_code7, met on the schematic: -11.127 mV (at least -50) at ss_cold_high; 6 values from -11.127 to -4.5269
-row filter_cm_error, met on the schematic: 2.3807 mV (at most 50) at ss_cold_high; 6 values from 0.1898 to 2.3807
+row vreg_low, met on the schematic: -9.03806 mV (at least -50) at ss_bcs; 6 values from -9.0381 to 410.37
+row vreg_low_code7, met on the schematic: -10.4722 mV (at least -50) at ss_cold_high; 6 values from -10.472 to -4.1467
+row filter_cm_error, met on the schematic: 2.3808 mV (at most 50) at ss_cold_high; 6 values from 0.1898 to 2.3808
 row tia_cm_error, met on the schematic: 15.4093 mV (at most 50) at ss_bcs; 11 values from 0.1796 to 15.409
-Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_nauta; runs in build/crossings/startup/spec
+Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_replica, okefa_tune and 1 more; runs in build/crossings/startup/spec
+```
+
+## servo_loop
+
+Run: `signoff sim benches/crossings.toml servo_loop --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/servo_loop`
+
+```
+servo_loop ss_cold_high: servo_loop_attempt=1, servo_loop_time_reversals=249, search_time_us=23.281, vreg_peak_v=1.3191, vreg_held_v=1.2007, phase_skew_ns=-3.5527e-13, code=274, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9944
+servo_loop ff_hot_low: servo_loop_attempt=1, servo_loop_time_reversals=252, search_time_us=23.281, vreg_peak_v=1.2152, vreg_held_v=1.1016, phase_skew_ns=-3.5527e-13, code=180, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0175
+servo_loop ff_cold: servo_loop_attempt=1, servo_loop_time_reversals=222, search_time_us=23.281, vreg_peak_v=1.2167, vreg_held_v=0.94066, phase_skew_ns=-3.5527e-13, code=32, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9981
+servo_loop ss_hot: servo_loop_attempt=1, servo_loop_time_reversals=228, search_time_us=23.281, vreg_peak_v=1.4838, vreg_held_v=1.4481, phase_skew_ns=-3.5527e-13, code=502, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9981
+servo_loop ss_bcs: servo_loop_attempt=1, servo_loop_time_reversals=225, search_time_us=23.281, vreg_peak_v=1.2154, vreg_held_v=1.1279, phase_skew_ns=-3.5527e-13, code=208, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0067
+servo_loop ff_wcs: servo_loop_attempt=1, servo_loop_time_reversals=241, search_time_us=23.281, vreg_peak_v=1.3169, vreg_held_v=1.234, phase_skew_ns=-3.5527e-13, code=302, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0011
+row servo_replica_f0, met on the schematic: 2.01752 MHz (at least 1.98, at most 2.02) at ff_hot_low; 6 values from 1.9944 to 2.0175
+row servo_search_time, met on the schematic: 23.2807 us (at most 100) at ss_cold_high; 6 values from 23.281 to 23.281
+row servo_vreg_peak, met on the schematic: 1.48383 V (at most 1.5) at ss_hot; 6 values from 1.2152 to 1.4838
+Not a sign-off. Schematic of okefa_bias, okefa_regulator, okefa_nauta, okefa_nauta_half, okefa_replica and 1 more; runs in build/crossings/servo_loop/spec
 ```
 
 ## section
 
-Run: `signoff sim benches/section_crossings.toml section --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 4 --out build/crossings/section`
+Run: `signoff sim benches/section_crossings.toml section --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/section`
 
 ```
 section ss_cold_high: trim_low=4.1173e+05..1.3927e+06, trim_high=1.2824e+06..4.2997e+06, code=4, vreg_v=1.2203, section_low=9.7335e+05, section_high=3.0107e+06, centre_mhz=1.992, peak_db=-0.23348

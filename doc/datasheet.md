@@ -223,7 +223,8 @@ the 9-bit code in nine windows of two reference periods with 1 us blanks between
 from tune rising) and holds the code when tune falls. The code's upper three bits select the trim
 legs and its lower six a fine current DAC at the regulator's tap, so vreg runs from 0.90 to 1.46 V in steps of about 1.18 mV, and
 neighbouring coarse codes overlap by at least 4.9 mV at every corner. A held code does not follow
-temperature: at a held code the centre falls by 0.25 to 0.28% per kelvin as the die warms (run V).
+temperature: at a held code the centre falls by 0.25 to 0.28% per kelvin as the die warms (run V; servo_tracking is
+unchanged since).
 The SoC therefore raises tune again between packets whenever the die may have warmed by more than
 1 K since the last search or tracking step, which keeps that drift within 0.25% of f0. Each later
 tune-high tracks the code by one step a window. In hold the logic is static with clk running, the
@@ -231,19 +232,19 @@ replica and detector are off, and the tune block draws 21 to 29 uW with its DAC 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| centre frequency at the code found | servo search, then hold | 1.986 | 2.010 | 2.017 | MHz | extracted, run U |
-| centre frequency at -40 C and 85 C | each corner | 1.981 | | 1.999 | MHz | extracted, run U, tt only (ss_cold and ff_hot not finished) |
-| image rejection at 2 MHz in hold | equal tones at +2 and -2 MHz after the search | 35.68 | 35.90 | 36.23 | dB | extracted, run U |
-| replica f0 at the code found | replica, tune block, regulator and logic | 1.990 | 2.006 | 2.011 | MHz | schematic, run U |
-| search time | from tune rising to the ninth decision | 40.28 | 40.28 | 40.28 | us | schematic, run U |
-| vreg peak during the search | | 1.215 | 1.216 | 1.319 | V | schematic, run U |
-| total power in servo mode | replica, detector and DAC on, worst of 16 samples at tt | | 5.56 | | mW | extracted, run U, worst of the 7 samples that finished |
-| channel centre over replica f0 | eight coarse codes, corners and 16 samples | -0.46 | | 0.42 | % | extracted, run V |
+| centre frequency at the code found | servo search, then hold | 1.997 | 2.010 | 2.017 | MHz | extracted, run X |
+| centre frequency at -40 C and 85 C | each corner | 1.997 | | 2.017 | MHz | extracted, run X |
+| image rejection at 2 MHz in hold | equal tones at +2 and -2 MHz after the search | 35.70 | 35.92 | 36.20 | dB | extracted, run X |
+| replica f0 at the code found | replica, tune block, regulator and logic, corners and 16 samples | 1.990 | 1.998 | 2.011 | MHz | schematic, run X |
+| search time | from tune rising to the ninth decision | 23.28 | 23.28 | 23.28 | us | schematic, run X |
+| vreg peak during the search | | 1.215 | 1.216 | 1.319 | V | schematic, run X |
+| total power in servo mode | replica, detector and DAC on, 16 samples at tt | 5.48 | | 5.56 | mW | extracted, run X |
+| channel centre over replica f0 | eight coarse codes, corners and 16 samples | -0.46 | | 0.42 | % | extracted, run X |
 
 | Run | Command | Commit |
 |---|---|---|
-| U | `signoff sim signoff/okefa.toml servo_loop` and `servo_power` with `--samples 16`, `servo_channel` with `--samples 0`, in a fresh clone | 1b48cb4 (servo_power on a9eb0a8) |
-| V | `.ci/run` in a fresh clone, stopped in its last benches after its servo transients failed on the clone's path (servo_tracking, tune_alone, tune_logic and every trim-mode bench had finished) | 2fc83ab |
+| X | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS | 0441904 |
+| V | `.ci/run` in a fresh clone, stopped in its last benches (trim-mode benches read) | 2fc83ab |
 
 The trim-mode benches of run V printed the same figures as run S (image rejection 36.25 dB and
 power 4.55 mW at tt, noise 6.05, 4.59 and 7.61 pA/rtHz at the three corners, among those read),

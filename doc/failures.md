@@ -417,6 +417,11 @@ replica through the shared vreg at the detector's own frequency. Fix: the bench 
 as tune falls, as in use, where the SoC searches while the radio is idle; all nine runs then lay
 from 1.997 to 2.017 MHz. The datasheet states the condition.
 
+**CI far over its 30 minutes.** After the shorter search, the quiet-channel tones and clk stopped in
+hold, run X (`.ci/run` of 0441904) took 77.5 minutes on 8 cores: about 9.5 minutes a run of the
+whole-channel servo transient at nine conditions, 3 minutes a power sample, 2 minutes a loop run,
+19 minutes a corner of the model's linearity bench, and 15.5 minutes of planted faults. Not fixed.
+
 **XSPICE forces trtol to 1.** A deck with A devices runs with trtol 1 unless the control variable
 xtrtol is set, which made the loop bench about 1.8 times slower. Fix: xtrtol 7, the default of the
 other benches.
