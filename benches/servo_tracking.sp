@@ -12,11 +12,19 @@ okefa channel centre against the replica's f0 at every coarse code
 * at tt moved by up to 20 percent.
 alterparam ac_i = 1e-6
 alterparam ac_q = 1e-6
+reset
 
-* channel and replica from one sweep at each code
+* channel and replica from one sweep at each code, the code set on the trim sources with alter,
+* which needs no reset; the operating points go straight to gmin stepping, as in the trim search
+option noopiter
+let pin_high = @vsupply[dc]
 foreach code 0 1 2 3 4 5 6 7
-  alterparam trim_code = $code
-  reset
+  let pin = pin_high*floor($code/4)
+  alter vtrim2 dc = $&pin
+  let pin = pin_high*(floor($code/2) - 2*floor($code/4))
+  alter vtrim1 dc = $&pin
+  let pin = pin_high*($code - 2*floor($code/2))
+  alter vtrim0 dc = $&pin
   ac lin 801 10k 8meg
 
   let channel_low = -1

@@ -21,14 +21,14 @@ def show(name, value):
 
 def irr(folder):
     time, both = spectrum.complex_output(rawfile.read(os.path.join(folder, "irr.raw")))
-    wanted, image = spectrum.tone_bins(time, both, IF, 20)
+    wanted, image = spectrum.tone_bins(time, both, IF, spectrum.ACCEPTANCE_CYCLES)
     show("rejection_db", spectrum.ratio_db(wanted, image))
     show("wanted_uv", abs(wanted) * 1e6)
     show("image_uv", abs(image) * 1e6)
 
     # the image tone alone shows what reaches the wanted bin, which the two-tone run cannot
     time, image_only = spectrum.complex_output(rawfile.read(os.path.join(folder, "irr_image.raw")))
-    leak, _ = spectrum.tone_bins(time, image_only, IF, 20)
+    leak, _ = spectrum.tone_bins(time, image_only, IF, spectrum.ACCEPTANCE_CYCLES)
     show("image_conversion_db", spectrum.ratio_db(wanted - leak, leak))
 
 

@@ -125,7 +125,7 @@ def loop(folder):
 def whole_channel(folder):
     code = search(folder, "servo_channel", "servo_channel.sp", ("search_time_us", "vreg_peak_v"))
     time, both = spectrum.complex_output(rawfile.read(os.path.join(folder, "servo.raw")))
-    wanted, image = spectrum.tone_bins(time, both, IF, 20)
+    wanted, image = spectrum.tone_bins(time, both, IF, spectrum.ACCEPTANCE_CYCLES)
     show("rejection_db", spectrum.ratio_db(wanted, image))
 
     run(folder, "servo_channel_ac", "servo_channel_ac.sp", code)

@@ -6,6 +6,9 @@ from okefa import rawfile
 
 OUTPUTS = ("v(ioutp)", "v(ioutn)", "v(qoutp)", "v(qoutn)")
 
+# cycles of the 2 MHz IF that the acceptance benches take, at the end of their records
+ACCEPTANCE_CYCLES = 10
+
 
 class MeasureError(ValueError):
     pass
@@ -46,7 +49,7 @@ def ratio_db(wanted, image):
     return 20 * np.log10(abs(wanted) / abs(image))
 
 
-def rejection(path, frequency=2e6, cycles=20):
+def rejection(path, frequency=2e6, cycles=ACCEPTANCE_CYCLES):
     """Rejection in dB (wanted bin over image bin) and both amplitudes, from an irr raw file."""
     time, output = complex_output(rawfile.read(path))
     wanted, image = tone_bins(time, output, frequency, cycles)

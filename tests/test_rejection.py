@@ -99,7 +99,8 @@ def test_missing_output_vector_fails():
 
 
 def test_short_record_fails():
-    path = tone_record(os.path.join(CASES, "irr_short.raw"), 2e-3, 2e-5, span=8e-6)
+    # 4 us, shorter than the acceptance benches' 10 cycles of 2 MHz
+    path = tone_record(os.path.join(CASES, "irr_short.raw"), 2e-3, 2e-5, span=4e-6)
     with pytest.raises(spectrum.MeasureError):
         spectrum.rejection(path)
 

@@ -1,10 +1,22 @@
 .control
 set trim_code_best = -1
 set trim_error_best = 1e30
+alterparam q_phase = -90
+reset
+* Every operating point of the channel has needed gmin stepping after its direct Newton iterations
+* failed (the channel benches' logs), so the search goes straight to gmin stepping, which saves about
+* 0.9 s an operating point. The option ends at the reset after the search.
+option noopiter
+* each code is set on the trim pins' sources with alter, which needs no reset, so that a code costs
+* an operating point and a sweep; the chosen code is then set as the parameter, for later resets
+let trim_pin_high = @vsupply[dc]
 foreach trim_index 0 1 2 3 4 5 6 7
-  alterparam trim_code = $trim_index
-  alterparam q_phase = -90
-  reset
+  let trim_pin = trim_pin_high*floor($trim_index/4)
+  alter vtrim2 dc = $&trim_pin
+  let trim_pin = trim_pin_high*(floor($trim_index/2) - 2*floor($trim_index/4))
+  alter vtrim1 dc = $&trim_pin
+  let trim_pin = trim_pin_high*($trim_index - 2*floor($trim_index/2))
+  alter vtrim0 dc = $&trim_pin
   ac dec 100 1k 8meg
 
   * clear both crossings first, because a failed meas keeps its last value

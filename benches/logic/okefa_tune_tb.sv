@@ -6,7 +6,7 @@ module okefa_tune_tb;
     localparam realtime CLK_PERIOD = 31.25;
     localparam realtime REF_PERIOD = 500.0;
     localparam int FIRST_BLANK = 4;
-    localparam int SETTLE = 2;
+    localparam int SETTLE = 1;
     localparam int WINDOW = 2;
     localparam int STEP_CLOCKS = 16 * (SETTLE + 1 + WINDOW);
     localparam int FIRST_STEP_CLOCKS = 3 + 16 * FIRST_BLANK + 1 + 16 * WINDOW + 4;

@@ -1,7 +1,6 @@
 trim search stand-in where code 6 has no upper -3 dB point (best valid code 5)
-.param trim_code=0
-.param centre={1.3e6*(1+0.1*trim_code)}
-.param highpass={trim_code == 6}
-.param corner=1.845e6
-.param lowpass=0
+.func centre(code) {1.3e6*(1+0.1*code)}
+.func highpass(code) {code == 6}
+.func corner(code) {1.845e6}
+.func lowpass(code) {0}
 .include trim_rlc.inc

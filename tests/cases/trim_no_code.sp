@@ -1,6 +1,6 @@
 trim search stand-in where no code has a band-pass response
-.param trim_code=0
-.param centre=2e6
-.param highpass=1 corner=1e6
-.param lowpass=0
+.func centre(code) {2e6}
+.func highpass(code) {1}
+.func corner(code) {1e6}
+.func lowpass(code) {0}
 .include trim_rlc.inc

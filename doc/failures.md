@@ -422,6 +422,51 @@ hold, run X (`.ci/run` of 0441904) took 77.5 minutes on 8 cores: about 9.5 minut
 whole-channel servo transient at nine conditions, 3 minutes a power sample, 2 minutes a loop run,
 19 minutes a corner of the model's linearity bench, and 15.5 minutes of planted faults. Not fixed.
 
+**CI far over its 30 minutes, second pass.** Each bench of run X was timed from its run folder:
+474 CPU-minutes of spec rows on 8 cores, of which the acceptance transient over its 19 runs took
+103, the whole-channel servo transient 87, the model's linearity bench 55, the loop bench 52, the
+servo power bench 50 and the trim search about 56 s of every channel run. Changes, each checked by
+one run at one corner against run X or the commit before:
+- irr: 3 us to settle and the last 10 cycles, steps of at most 8 ns, the stop at 8.05 us. At tt
+  the rejection moved by 0.007 dB and the wanted tone by 0.06%, at ss_cold by 0.008 dB.
+- trim search: the code is set on the trim pins' sources with alter instead of alterparam and a
+  reset, and the operating points go straight to gmin stepping, which every channel operating
+  point had needed; the search took 36 s at tt instead of about 56. The same code and figures at
+  tt. The search's stand-in decks now read the trim pins (tests/cases/trim_rlc.inc), with the same
+  cases and expected codes.
+- model linearity: 5 us to settle, steps of at most 8 ns, and the levels cut from 32 to 23, dense
+  about the 1 dB points. ff_hot: 500.1 mVpp against 500.4, 6.6 minutes against 19.3.
+- compression: steps of at most 8 ns; tt the same to 0.0001 dB.
+- servo power and tracking: the codes set with alter as in the trim search; tt the same to six
+  digits. A largest step of 8 ns in the power transient stopped at 1.62 us with a timestep too
+  small, so it stays at 4 ns.
+- servo benches: the logic's blank after a decision is one reference period (below), and the
+  whole-channel bench takes the last 10 cycles of its tones, which at four conditions of run X gave
+  the rejection of the last 20 to 0.001 dB.
+Not reached: by these single runs the spec rows still need about 270 CPU-minutes, near 34 minutes
+on 8 cores before the planted faults. The servo transients are most of it: every edge of the
+replica's phases, 32 a microsecond while the search runs, costs ngspice about 15 steps, each a
+full solution of the whole channel, and a trtol of 20 in place of 7 moved the loop's code at tt
+from 238 to 266, so the steps are not loosened. Windows of one period would halve the search
+again, but the detector's offset at tt went from -0.082% to -0.136% of f0 in tune_alone with such
+a window (limit 0.25%), so the windows stay at two periods.
+
+**Blank after a decision longer than it needed.** The blank counts SETTLE period starts from the
+strobe's end, four clk cycles into a period, so with SETTLE 2 it lasted 1.375 us, where the
+replica's pole settles in about 0.15 us and vreg, in the loop bench at tt, settled from a step of
+137 mV to 0.16 mV in 0.2 us and 0.04 mV in 0.3 us. Fix: SETTLE 1, a blank of 0.875 us; the search
+takes 19.24 us instead of 23.28. The logic's testbench passes and both logic faults are still
+caught (2996 and 3015 failures). At tt the loop found code 240 and 2.0057 MHz (code 238 and
+1.9975 MHz before), and the whole channel code 240 and 2.0103 MHz with 35.92 dB.
+
+**The comparator's set-reset latch sat at its balance point in the power bench.** In servo_power at
+tt, with strobe held low for 4 us, held and held_b went from 0 V and 1.2 V to 0.567 V and 0.566 V
+at 2.73 us and stayed there, drawing 51 uA more from vdd. Nothing in the bench drives the latch
+then. The cause is not found; a numerical one is possible, since a gear step of 4 ns across nodes
+of a few femtofarads can let Newton settle on a latch's unstable point, but it was not checked. The
+power figure holds that current for part of its window, so it reads about 0.04 mW high at tt. Not
+mended; in use the comparator is strobed every window.
+
 **XSPICE forces trtol to 1.** A deck with A devices runs with trtol 1 unless the control variable
 xtrtol is set, which made the loop bench about 1.8 times slower. Fix: xtrtol 7, the default of the
 other benches.
