@@ -5,7 +5,9 @@ okefa compression of the wanted tone on the transistor channel, both ranges
 
 .control
 * in each range a tone for 400 mVpp at the output in the small-signal gain, and one a tenth of it
-* 5 us to settle and the last 6 cycles taken, steps of at most 8 ns as in the acceptance bench
+* 5 us to settle and the last 6 cycles taken
+* Steps of at most 4 ns: with 8 ns the planted fault sink_on_bias stopped at tt with a timestep too
+* small, where 4 ns gives its figures.
 foreach range_level 1 0
   alterparam range_high = $range_level
   alterparam tone_pos = 0
@@ -22,7 +24,7 @@ foreach range_level 1 0
   foreach tone $level_large $level_small
     alterparam tone_pos = $tone
     reset
-    tran 2n 8.05u 5u 8n
+    tran 2n 8.05u 5u 4n
     write compression_{$range_level}_{$level}.raw v(ioutp) v(ioutn) v(qoutp) v(qoutn)
     set level = small
   end

@@ -27,29 +27,34 @@ TIME_REVERSAL = r"Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$"
 
 # Some mismatch samples stop with a timestep too small, at times that move with the step history,
 # most often where the detector's steering pairs hand over at a phase edge. Such a transient is run
-# again with smaller steps, the design unchanged, and the attempt that finished is printed. Gear
-# throughout: a trapezoidal retry of a loop sample rang on the steering nodes and ended 6 codes
-# from the gear runs.
+# again with smaller steps, the design unchanged, and the attempt that finished is printed. The
+# first retry takes 0.7 of the largest step, not half: the loop bench with the planted fault
+# detector_phases_swapped stopped at ss_cold with 10, 5, 2.5 and 1.25 ns, and finished with 9 and
+# 7 ns. Gear throughout: a trapezoidal retry of a loop sample rang on the steering nodes and ended
+# 6 codes from the gear runs.
 SI = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
 TRAN = re.compile(r"(?m)^(tran \S+ \S+ 0) (\d+(?:\.\d+)?)([unp]|e-\d+)$")
 
 
-def halved_tmax(text):
-    def half(match):
-        unit = match.group(3)
-        value = float(match.group(2)) * (SI[unit] if unit in SI else float("1" + unit))
-        return f"{match.group(1)} {value / 2:.4g}"
-    return TRAN.sub(half, text)
+def scaled_tmax(factor):
+    def change(text):
+        def scale(match):
+            unit = match.group(3)
+            value = float(match.group(2)) * (SI[unit] if unit in SI else float("1" + unit))
+            return f"{match.group(1)} {value * factor:.4g}"
+        return TRAN.sub(scale, text)
+    return change
 
 
 RETRIES = (
     ("as written", lambda text: text),
-    ("half the largest step", halved_tmax),
-    ("a quarter of the largest step", lambda text: halved_tmax(halved_tmax(text))),
+    ("0.7 of the largest step", scaled_tmax(0.7)),
+    ("half the largest step", scaled_tmax(0.5)),
+    ("a quarter of the largest step", scaled_tmax(0.25)),
 )
 
 
-def run(folder, name, deck, code=None):
+def run(folder, name, deck, code=None, retried=True):
     # ngspice lower-cases the netlist, the path in sim_args too, so the compiled logic is linked
     # into the run folder under a lower-case name
     logic = os.path.join(ROOT, "build", "logic", LOGIC)
@@ -65,7 +70,8 @@ def run(folder, name, deck, code=None):
     if code is not None:
         text += f".param servo_code={code}\n"
     text += model.body(os.path.join(BENCHES, deck)).replace(f"$ROOT/build/logic/{LOGIC}", LOGIC)
-    output = transient(folder, name, text)
+    # an ac deck has no time steps to shorten, so it runs once
+    output = transient(folder, name, text) if retried else model.ngspice(folder, name, text, TIME_REVERSAL)
     if "mismatched XSPICE/co-simulator" in output:
         raise BenchError(f"{name}: d_cosim found no ports in {LOGIC}")
     show(f"{name}_time_reversals", len(re.findall(TIME_REVERSAL, output, re.MULTILINE)))
@@ -91,7 +97,7 @@ def transient(folder, name, text):
             continue
         show(f"{name}_attempt", attempt)
         return output
-    raise BenchError(f"{name}: no attempt ran")
+    raise BenchError(f"{name}: RETRIES is empty")
 
 
 def figure(output, name):
@@ -118,7 +124,7 @@ def search(folder, name, deck, names):
 
 def loop(folder):
     code = search(folder, "servo_loop", "servo_loop.sp", ("search_time_us", "vreg_peak_v", "vreg_held_v", "phase_skew_ns"))
-    output = run(folder, "servo_loop_ac", "servo_loop_ac.sp", code)
+    output = run(folder, "servo_loop_ac", "servo_loop_ac.sp", code, retried=False)
     show("replica_f0_mhz", figure(output, "replica_f0_mhz"))
 
 
@@ -128,7 +134,7 @@ def whole_channel(folder):
     wanted, image = spectrum.tone_bins(time, both, IF, spectrum.ACCEPTANCE_CYCLES)
     show("rejection_db", spectrum.ratio_db(wanted, image))
 
-    run(folder, "servo_channel_ac", "servo_channel_ac.sp", code)
+    run(folder, "servo_channel_ac", "servo_channel_ac.sp", code, retried=False)
     frequency, gain = channel.read_gain(os.path.join(folder, "servo_ac.raw"))
     show("centre_mhz", channel.centre(frequency, gain) / 1e6)
 

@@ -51,11 +51,11 @@ low after enable the channel is exactly the trimmed channel, with the servo bloc
 The product's datasheet is [doc/datasheet.md](doc/datasheet.md), and the long records on the
 model are in [doc/records.md](doc/records.md).
 
-Every figure in the tables below was made by `signoff run signoff/okefa.toml` on commit 7f72871
-(report in build/signoff/okefa/spec/table.md), which ended SIGNOFF PASS. `.ci/run` on a fresh
-clone of 70dc09e (whose commit after 7f72871 changes only documents) with an empty HOME gave every
-figure the same and ended SIGNOFF PASS on both configurations, in 16.5 minutes on 8 cores while
-`make records` ran beside it. The mismatch figures
+Every figure in the tables below was made by run Y, the `.ci/run` of commit dd73d4a in a fresh
+clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 57 rows of the
+specification and the project passed there, but two planted faults gave a run with no value and
+were not counted as caught, so run Y ended SIGNOFF FAIL; the commit after it mends both benches
+(doc/failures.md) and changes no circuit. The mismatch figures
 come from its 16 fixed-seed samples at tt. Each channel figure is from transistors, with the
 extracted section and the other blocks as schematics, and each model figure from the Verilog-A
 channel fitted at the corner by the cell and TIA benches. The report's netlist column reads
@@ -65,8 +65,8 @@ as missed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection at 2 MHz | at least 30 dB | 36.25 dB | 35.72 dB | 36.04 dB | irr |
-| image rejection, worst of 16 mismatch samples | at least 26 dB | 34.86 dB (sample 2) | | | irr |
+| image rejection at 2 MHz | at least 30 dB | 36.26 dB | 35.72 dB | 36.05 dB | irr |
+| image rejection, worst of 16 mismatch samples | at least 26 dB | 35.51 dB (sample 15) | | | irr |
 | centre frequency after trim | 1.8 to 2.2 MHz | 1.949 MHz | 2.085 MHz | 1.947 MHz | ac |
 | trim code chosen | | 3 | 4 | 2 | ac |
 | transimpedance, high range | 78.5 to 81.5 dBOhm at tt | 79.93 dBOhm | 80.86 dBOhm | 78.84 dBOhm | ac |
@@ -76,12 +76,12 @@ as missed.
 | TIA phase margin, high range | at least 50 deg | 78.3 deg | 80.0 deg | 74.9 deg | tia_loop |
 | TIA phase margin, low range | at least 50 deg | 68.3 deg | 68.9 deg | 64.8 deg | tia_loop |
 | TIA common-mode phase margin, both ranges | at least 50 deg | 71.9 deg | 70.6 deg | 70.8 deg | tia_loop |
-| regulator phase margin, worst code | at least 50 deg | 79.1 deg | 77.4 deg | 79.6 deg | regulator_loop |
+| regulator phase margin, worst code | at least 50 deg | 78.2 deg | 76.4 deg | 78.9 deg | regulator_loop |
 | output common mode settled after enable | at most 5 us | 1.03 us | 1.22 us | 0.82 us | startup |
 | total power | at most 6 mW at tt | 4.55 mW | | | power |
-| model less transistors, image rejection | at most 2 dB | 0.033 dB | 0.037 dB | 0.055 dB | model |
-| output 1 dB compression, high range (stretch) | at least 400 mVpp | 632 mVpp | 815 mVpp | 500 mVpp | model_linearity |
-| output 1 dB compression, low range (stretch) | at least 400 mVpp | 730 mVpp | 884 mVpp | 597 mVpp | model_linearity |
+| model less transistors, image rejection | at most 2 dB | 0.033 dB | 0.036 dB | 0.056 dB | model |
+| output 1 dB compression, high range (stretch) | at least 400 mVpp | 631 mVpp | 814 mVpp | 500 mVpp | model_linearity |
+| output 1 dB compression, low range (stretch) | at least 400 mVpp | 729 mVpp | 884 mVpp | 597 mVpp | model_linearity |
 
 The low-range noise is a stretch row that gates nothing. The filter's noise referred to a tenth of
 the transimpedance keeps it above 40 pA/rtHz at every corner (40.5 pA/rtHz at ss_cold). The
@@ -97,14 +97,14 @@ The project holds figures of its own, so that the faults found in the design rev
 | centre frequency after trim at 85 C | 1.8 to 2.2 MHz | 2.038 MHz | 1.947 MHz | 1.947 MHz | ac |
 | AC image rejection at -40 C and 85 C, worst | at least 30 dB | 35.61 dB | 35.53 dB | 35.86 dB | ac |
 | wanted over converted image | at least 30 dB | 58.1 dB | 59.4 dB | 57.3 dB | irr |
-| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 47.3 dB (sample 16) | | | irr |
-| total power, worst of 16 mismatch samples | at most 5.7 mW | 4.68 mW (sample 14) | | | power |
+| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 46.6 dB (sample 9) | | | irr |
+| total power, worst of 16 mismatch samples | at most 5.7 mW | 4.63 mW (sample 16) | | | power |
 | gain loss at 400 mVpp out against a tenth of it, high range | -1 to 1 dB | 0.13 dB | 0.09 dB | 0.36 dB | compression |
 | gain loss at 400 mVpp out against a tenth of it, low range | -1 to 1 dB | -0.12 dB | -0.19 dB | 0.09 dB | compression |
 | vreg peak at enable, trimmed code | at most 1.5 V | 1.147 V | 1.218 V | 1.077 V | startup |
 | vreg peak at enable, code 7 | at most 1.5 V | 1.421 V | 1.423 V | 1.418 V | startup |
-| lowest vreg after enable, trimmed code | at least -50 mV | -6.7 mV | -9.4 mV | -3.4 mV | startup |
-| lowest vreg after enable, code 7 | at least -50 mV | -6.8 mV | -9.4 mV | -4.9 mV | startup |
+| lowest vreg after enable, trimmed code | at least -50 mV | -6.3 mV | -8.9 mV | -3.1 mV | startup |
+| lowest vreg after enable, code 7 | at least -50 mV | -6.4 mV | -8.9 mV | -4.5 mV | startup |
 | filter output common mode against vcm | at most 50 mV | 1.0 mV | 2.4 mV | 0.3 mV | startup |
 | TIA output common mode against vcm, both ranges | at most 50 mV | 5.3 mV | 6.6 mV | 6.6 mV | startup |
 | Nauta cell DC gain at the unit-G supply | at least 34 dB | 37.1 dB | 39.5 dB | 35.0 dB | nauta_cell |
@@ -114,49 +114,50 @@ The project holds figures of its own, so that the faults found in the design rev
 | offset loop phase margin | at least 50 deg | 84.6 deg | 85.0 deg | 84.1 deg | regulator_loop |
 | vdd less the ibias pin voltage | at least 0.3 V | 0.80 V | 0.62 V | 0.98 V | reg_bias |
 | TIA input pair Vds above saturation | above 0 | 376 mV | 294 mV | 493 mV | tia_alone |
-| image rejection of the model alone | at least 30 dB | 36.12 dB | 35.42 dB | 35.94 dB | model_alone |
+| image rejection of the model alone | at least 30 dB | 36.12 dB | 35.43 dB | 35.94 dB | model_alone |
 
-A gain that rises with level counts as a negative loss in the compression rows. The trim-mode
-figures above are those of run S; the trim-mode benches of run V below, on the channel with the
-servo blocks present and off, printed the same figures where they were read (irr, power and
-noise at every corner).
+A gain that rises with level counts as a negative loss in the compression rows. Against run X
+(the `.ci/run` of 0441904, SIGNOFF PASS) every figure of run Y above is the same within 0.1%
+except the model's agreement at ss_cold and ff_hot (0.036 and 0.056 dB against 0.036 and 0.054),
+from the acceptance transient's shorter record and largest step of 8 ns.
 
-The servo mode's rows are the project's own. Their figures come from run X, the `.ci/run` of
-0441904 in a fresh clone with an empty HOME, which ended SIGNOFF PASS for both configurations.
+The servo mode's rows are the project's own. Their figures also come from run Y, in which the
+search takes 19.28 us against 23.28 us in run X, after the shorter blank between decisions.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.14 to 0.02% | -0.09 to 0.09% | -0.45 to -0.05% | X, servo_tracking |
-| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.46% (sample 2), 0.42% | | | X, servo_tracking |
-| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 1.9975 MHz (code 238) | 1.9897 MHz (code 272) | 2.0112 MHz (code 178) | X, servo_loop |
-| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9943 to 2.0085 MHz | | | X, servo_loop |
-| search time from tune rising | at most 100 us | 23.28 us | 23.28 us | 23.28 us | X, servo_loop |
-| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | X, servo_loop |
-| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0103 MHz (code 240) | 1.9968 MHz (code 272) | 2.0169 MHz (code 180) | X, servo_channel |
-| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 1.9993, 2.0111 MHz | 1.9968, 2.0041 MHz | 2.0078, 2.0169 MHz | X, servo_channel |
-| image rejection in hold after the search | at least 30 dB | 35.92 dB | 36.20 dB | 35.70 dB | X, servo_channel |
-| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.84 dB | 36.20, 35.98 dB | 35.95, 35.70 dB | X, servo_channel |
-| power in servo mode, 16 mismatch samples | at most 6 mW | 5.480 to 5.561 mW | | | X, servo_power |
-| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | X, tune_alone |
-| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | X, tune_alone |
-| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | X, tune_alone |
-| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | X, tune_alone |
-| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | X, tune_alone |
-| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | X, tune_alone |
-| failures found by the tune logic's testbench | 0 | 0 | | | X, tune_logic |
-| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | X, tune_logic |
+| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.14 to 0.02% | -0.09 to 0.09% | -0.45 to -0.05% | Y, servo_tracking |
+| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.46% (sample 2), 0.42% | | | Y, servo_tracking |
+| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 2.0057 MHz (code 240) | 1.9897 MHz (code 272) | 2.0112 MHz (code 178) | Y, servo_loop |
+| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9935 to 2.0085 MHz | | | Y, servo_loop |
+| search time from tune rising | at most 100 us | 19.28 us | 19.28 us | 19.28 us | Y, servo_loop |
+| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | Y, servo_loop |
+| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0103 MHz (code 240) | 1.9968 MHz (code 272) | 2.0101 MHz (code 178) | Y, servo_channel |
+| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 1.9993, 2.0111 MHz | 1.9968, 2.0041 MHz | 2.0078, 2.0101 MHz | Y, servo_channel |
+| image rejection in hold after the search | at least 30 dB | 35.92 dB | 36.20 dB | 35.74 dB | Y, servo_channel |
+| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.84 dB | 36.20, 35.98 dB | 35.95, 35.74 dB | Y, servo_channel |
+| power in servo mode, 16 mismatch samples | at most 6 mW | 5.480 to 5.561 mW | | | Y, servo_power |
+| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | Y, tune_alone |
+| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | Y, tune_alone |
+| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | Y, tune_alone |
+| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | Y, tune_alone |
+| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | Y, tune_alone |
+| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | Y, tune_alone |
+| failures found by the tune logic's testbench | 0 | 0 | | | Y, tune_logic |
+| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | Y, tune_logic |
 
-In run X, ngspice stopped four loop runs and two power samples with a timestep too small; each
-finished on a retry with smaller steps (okefa/servo.py, doc/failures.md), three loop runs on the
-second attempt and one on the third. The loop, replica and tune-block figures are on schematics;
+In run Y, ngspice stopped one loop run (sample 9) and two power samples (8 and 9) with a timestep
+too small; each finished on its second attempt, with half the largest step (okefa/servo.py,
+doc/failures.md). The loop, replica and tune-block figures are on schematics;
 the channel figures (servo_channel, servo_tracking, servo_power) are on the transistor channel with
 the extracted section. The detector offset and the coarse-code overlap were also run once over 16
 mismatch samples at tt on commit 5d3813f, with the windows of four periods that the logic then
 used (offset -0.19 to +0.08%, overlap at least 3.43 mV); that run has not been repeated with the
 present two-period windows, and tune_alone is not sampled in CI.
 
-The drawn section is signed off on its own in signoff/okefa_section.toml by the same run, which
-ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
+The drawn section is signed off on its own in signoff/okefa_section.toml. Run Y stopped at
+okefa's verdict and did not reach it; in run X it ended SIGNOFF PASS, and the figures below are
+run X's: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
 extraction for the section and the Nauta cell it places, and the planted layout fault caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -204,14 +205,14 @@ positive frequency has I leading Q by 90 degrees.
 | Phase | tune | What the logic does |
 |---|---|---|
 | trim mode | low since en rose | coarse legs from trim2..0, fine DAC, replica and detector off |
-| search | first high after en | blanks 2 us with the replica on, then 9 decisions from code 256, steps 128 down to 1 and a last 1, each a window of two reference periods and the next after a 1 us blank; 23.3 us |
-| tracking | later highs, after a search completed | blanks 2 us, then one decision a window with 1 us blanks between, the code up or down by one |
+| search | first high after en | blanks 2 us with the replica on, then 9 decisions from code 256, steps 128 down to 1 and a last 1, each a window of two reference periods and the next after a blank of 0.875 us; 19.2 us |
+| tracking | later highs, after a search completed | blanks 2 us, then one decision a window with blanks of 0.875 us between, the code up or down by one |
 | hold | low | the code is frozen and the logic is static even with clk running, replica and detector off, fine DAC on |
 
 en low clears the code to 256 and the mode to trim asynchronously. The regulator and the DAC read
 only the register of decided codes, so a search that tune cuts short holds the last decided code
 and starts again from 256 at the next tune-high. The SoC raises tune once after enable, while the
-radio is idle, for at least 25 us, and again between packets to follow the die's temperature (see
+radio is idle, for at least 20 us, and again between packets to follow the die's temperature (see
 the datasheet for the drift at a held code). In hold no 2 MHz edge of the loop reaches the channel.
 
 
@@ -223,12 +224,12 @@ imports (numpy, pytest and matplotlib) first.
 | `make irr` | trim search and the acceptance transient at typical, printing the trim code and the rejection |
 | `make check` | the tests of the measurement code, the drawn section's Magic views from its script, the Verilog-A model compiled from model/ by OpenVAF, the tune logic compiled by Icarus for d_cosim, then `signoff run` on every configuration in signoff/ |
 
-`make check` is the test command that CI runs (`.ci/run`). It takes far longer than the 30
-minutes on 8 cores that CI aims at: run X took 77.5 minutes on 8 cores (spec rows 61 minutes,
-planted faults 15.5). The largest shares are the whole-channel servo transient (about 9.5
-minutes a run at nine conditions), the power bench's 16 samples (about 3 minutes each), the loop
-bench's 19 runs (about 2 minutes each), the acceptance transient over its samples and the model's
-linearity bench (about 19 minutes a corner). It prints signoff/pending, the list of
+`make check` is the test command that CI runs (`.ci/run`). It takes longer than the 30 minutes
+on 8 cores that CI aims at: run Y took 51.1 minutes on 8 cores (spec rows 41.5 minutes, planted
+faults 9.5), against 77.5 minutes for run X. Of its 309 CPU-minutes of spec rows, the
+whole-channel servo transient took 70 (about 8 minutes a run at nine conditions), the loop bench
+45 over its 19 runs, the servo power bench 42 over its 16 samples and the acceptance transient 34
+over its 19 runs (doc/failures.md has the rest and what was tried). It prints signoff/pending, the list of
 what is not met or not built yet, before the sign-off. The list holds the drawn TIA's own
 configuration, whose locked limits are in signoff/okefa_tia.limits.toml and which is not built
 yet. `signoff run` ends with SIGNOFF OPEN while a failing row stands on the list, and only SIGNOFF

@@ -436,7 +436,10 @@ one run at one corner against run X or the commit before:
   cases and expected codes.
 - model linearity: 5 us to settle, steps of at most 8 ns, and the levels cut from 32 to 23, dense
   about the 1 dB points. ff_hot: 500.1 mVpp against 500.4, 6.6 minutes against 19.3.
-- compression: steps of at most 8 ns; tt the same to 0.0001 dB.
+- compression: steps of at most 8 ns gave tt the same to 0.0001 dB, but the planted fault
+  sink_on_bias then stopped at tt with a timestep too small (3.01 us, node vref) in run Y, so the
+  fault gave no value and was not counted as caught. Back to 4 ns, where it reads -14.6 dB of low-
+  range loss at tt.
 - servo power and tracking: the codes set with alter as in the trim search; tt the same to six
   digits. A largest step of 8 ns in the power transient stopped at 1.62 us with a timestep too
   small, so it stays at 4 ns.
@@ -458,6 +461,12 @@ replica's pole settles in about 0.15 us and vreg, in the loop bench at tt, settl
 takes 19.24 us instead of 23.28. The logic's testbench passes and both logic faults are still
 caught (2996 and 3015 failures). At tt the loop found code 240 and 2.0057 MHz (code 238 and
 1.9975 MHz before), and the whole channel code 240 and 2.0103 MHz with 35.92 dB.
+
+**Planted fault detector_phases_swapped not counted in run Y.** With the blank of one period, the
+loop bench with the fault stopped at ss_cold with a timestep too small at every rung of the
+retries (10, 5 and 2.5 ns, and 1.25 ns when tried), so the row gave no value there, though tt and
+ff_hot failed it (2.038 and 2.056 MHz). Run by hand, the same deck finished with largest steps of
+9 and 7 ns. Fix: the runner's first retry takes 0.7 of the largest step, then half and a quarter.
 
 **The comparator's set-reset latch sat at its balance point in the power bench.** In servo_power at
 tt, with strobe held low for 4 us, held and held_b went from 0 V and 1.2 V to 0.567 V and 0.566 V
