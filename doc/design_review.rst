@@ -250,7 +250,8 @@ that review's numbers. Each row names the figure that covers it; the figures are
      - Tracking in AC over the samples, the loop on a small bench of its own, one whole-channel
        servo transient at each corner and temperature, no drift transient because the hold is
        digital; a search of 19.3 us, clk stopped in hold in the channel bench, ten cycles of
-       tones. Not met: CI took 51.1 minutes on 8 cores in run Y (77.5 in run X; README).
+       tones. Not met: CI took 51.1 and 57.2 minutes on 8 cores in runs Y and Z (77.5 in run X;
+       README).
      - CI time (README)
    * - 26
      - A search that tune cuts after its first trial at ff_hot leaves a trial code, vreg near

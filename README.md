@@ -55,7 +55,9 @@ Every figure in the tables below was made by run Y, the `.ci/run` of commit dd73
 clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 57 rows of the
 specification and the project passed there, but two planted faults gave a run with no value and
 were not counted as caught, so run Y ended SIGNOFF FAIL; the commit after it mends both benches
-(doc/failures.md) and changes no circuit. The mismatch figures
+(doc/failures.md) and changes no circuit. Run Z, the `.ci/run` of that commit, df219d4, in a fresh
+clone with an empty HOME, ended SIGNOFF PASS on both configurations with every fault caught, and
+printed the same figures (the compression rows within 0.0001 dB). The mismatch figures
 come from its 16 fixed-seed samples at tt. Each channel figure is from transistors, with the
 extracted section and the other blocks as schematics, and each model figure from the Verilog-A
 channel fitted at the corner by the cell and TIA benches. The report's netlist column reads
@@ -156,8 +158,8 @@ used (offset -0.19 to +0.08%, overlap at least 3.43 mV); that run has not been r
 present two-period windows, and tune_alone is not sampled in CI.
 
 The drawn section is signed off on its own in signoff/okefa_section.toml. Run Y stopped at
-okefa's verdict and did not reach it; in run X it ended SIGNOFF PASS, and the figures below are
-run X's: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
+okefa's verdict and did not reach it; run Z ended SIGNOFF PASS there, and the figures below are
+run Z's: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
 extraction for the section and the Nauta cell it places, and the planted layout fault caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -168,14 +170,13 @@ extraction for the section and the Nauta cell it places, and the planted layout 
 
 Six crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low
 supplies, fast and cold, slow and hot, and each process corner with the other corner's passives)
-were run outside CI by `make crossings` on 33f015c, and every row there is met. doc/crossings.md
-holds every figure and the command that made it. The centre after trim lies from 1.94 to 2.12 MHz
-over those crossings at -40 C and 85 C, and the section alone from 1.87 to 2.04 MHz. The lowest
-vreg after enable there is -10.5 mV, at ss_cold_high. The servo loop bench found a replica f0 from
-1.994 MHz (ss_cold_high, code 274) to 2.018 MHz (ff_hot_low, code 180), and its highest vreg peak
-was 1.484 V, at ss_hot (code 502). Later commits changed the loop bench's numerics (steps of at
-most 10 ns, no trapezoidal retry) and not its circuits; its runs at the crossings all finished on
-their first attempt.
+were run outside CI by `make crossings` (JOBS=8) on df219d4, and every row there is met (28 of
+28). doc/crossings.md holds every figure and the command that made it. The centre after trim lies
+from 1.94 to 2.12 MHz over those crossings at -40 C and 85 C, and the section alone from 1.87 to
+2.04 MHz. The lowest vreg after enable there is -10.5 mV, at ss_cold_high. The servo loop bench,
+with the blank of one period, found a replica f0 from 1.993 MHz (ss_hot, code 500) to 2.007 MHz
+(ss_bcs and ff_wcs), and its highest vreg peak was 1.482 V, at ss_hot; all six loop runs finished
+on their first attempt.
 
 ![Layout of okefa_section](doc/okefa_section.png)
 
@@ -226,7 +227,8 @@ imports (numpy, pytest and matplotlib) first.
 
 `make check` is the test command that CI runs (`.ci/run`). It takes longer than the 30 minutes
 on 8 cores that CI aims at: run Y took 51.1 minutes on 8 cores (spec rows 41.5 minutes, planted
-faults 9.5), against 77.5 minutes for run X. Of its 309 CPU-minutes of spec rows, the
+faults 9.5), and run Z 57.2 minutes (spec rows 43.0, planted faults 13.8, with the compression
+bench's steps back at 4 ns for the fault sink_on_bias), against 77.5 minutes for run X. Of its 309 CPU-minutes of spec rows, the
 whole-channel servo transient took 70 (about 8 minutes a run at nine conditions), the loop bench
 45 over its 19 runs, the servo power bench 42 over its 16 samples and the acceptance transient 34
 over its 19 runs (doc/failures.md has the rest and what was tried). It prints signoff/pending, the list of

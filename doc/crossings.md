@@ -26,7 +26,7 @@ the configuration, and "not measured" where the run gave no figure.
 
 ## tia_alone_ss_cold_high
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vcm_level=0.52 --samples 0 -j 3 --out build/crossings/tia_alone_ss_cold_high`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vcm_level=0.52 --samples 0 -j 8 --out build/crossings/tia_alone_ss_cold_high`
 
 ```
 tia_alone ss_cold_high vcm_level=0.52: pair_vds_margin_mv=549.58, tail_vds_margin_mv=57.757, cmfb_tail_vds_margin_mv=-30, cmfb_sense_vds_margin_mv=442.71, out_pmos_vds_margin_mv=582.07, out_nmos_vds_margin_mv=319.97, float_vds_margin_mv=288.53, stack_sink_vds_margin_mv=256.19, output_quiescent_ua=42.625, switch_gate_high_range_v=2.932e-12, switch_gate_low_range_drop_v=2.5717e-10, loop_unity_hz=2.9422e+07..1.0446e+08, loop_phase_deg=-113.32..-97.989, supply_a=-0.00022096, output_cm_v=0.52951, vcm_v=0.52, first_s=2.9517e-08..3.0077e-07, first_c=-9.5207e-09..-1.2335e-09, third_s=-8.4195e-10..-1.5138e-11, third_c=-1.1669e-09..-2.068e-11, source_p=2.5019e-05..0.00025139, sink_p=-0.00025123..-2.5006e-05, source_n=2.5019e-05..0.00025139, sink_n=-0.00025123..-2.5006e-05, transimpedance_high_dbohm=81.534, transimpedance_low_dbohm=61.438, range_step_db=20.097, noise_out_high_nv=28.994, noise_out_low_nv=9.4004, noise_in_high_pa=2.4299 and 22 more
@@ -36,7 +36,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_col
 
 ## tia_alone_ff_hot_low
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_level=0.54 --samples 0 -j 3 --out build/crossings/tia_alone_ff_hot_low`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_level=0.54 --samples 0 -j 8 --out build/crossings/tia_alone_ff_hot_low`
 
 ```
 tia_alone ff_hot_low vcm_level=0.54: pair_vds_margin_mv=230.26, tail_vds_margin_mv=181, cmfb_tail_vds_margin_mv=57.995, cmfb_sense_vds_margin_mv=79.923, out_pmos_vds_margin_mv=269.82, out_nmos_vds_margin_mv=284.35, float_vds_margin_mv=300.66, stack_sink_vds_margin_mv=298.96, output_quiescent_ua=55.48, switch_gate_high_range_v=4.0027e-09, switch_gate_low_range_drop_v=3.5301e-06, loop_unity_hz=2.1969e+07..6.7346e+07, loop_phase_deg=-114.54..-104.08, supply_a=-0.00026677..-0.00026677, output_cm_v=0.54888, vcm_v=0.54, first_s=2.2637e-08..2.4112e-07, first_c=-1.0175e-08..-1.373e-09, third_s=-2.2656e-09..-2.8028e-11, third_c=-1.6185e-09..-1.832e-11, source_p=2.4552e-05..0.00024892, sink_p=-0.00024869..-2.4542e-05, source_n=2.4552e-05..0.00024892, sink_n=-0.00024869..-2.4542e-05, transimpedance_high_dbohm=79.694, transimpedance_low_dbohm=59.123, range_step_db=20.571, noise_out_high_nv=36.012, noise_out_low_nv=12.75, noise_in_high_pa=3.7302 and 22 more
@@ -46,7 +46,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_hot
 
 ## tia_alone_ff_cold
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_level=0.43 --samples 0 -j 3 --out build/crossings/tia_alone_ff_cold`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_level=0.43 --samples 0 -j 8 --out build/crossings/tia_alone_ff_cold`
 
 ```
 tia_alone ff_cold vcm_level=0.43: pair_vds_margin_mv=510.49, tail_vds_margin_mv=59.665, cmfb_tail_vds_margin_mv=-24.511, cmfb_sense_vds_margin_mv=405.55, out_pmos_vds_margin_mv=546.91, out_nmos_vds_margin_mv=223.2, float_vds_margin_mv=341.23, stack_sink_vds_margin_mv=316.05, output_quiescent_ua=50.179, switch_gate_high_range_v=3.3631e-10, switch_gate_low_range_drop_v=5.3775e-10, loop_unity_hz=3.5077e+07..1.1112e+08, loop_phase_deg=-122.39..-106.34, supply_a=-0.00024234, output_cm_v=0.43882, vcm_v=0.43, first_s=2.417e-08..2.4654e-07, first_c=-6.5767e-09..-8.5183e-10, third_s=-7.3476e-10..-1.0519e-11, third_c=-8.5826e-10..-1.2073e-11, source_p=2.5029e-05..0.0002514, sink_p=-0.00025127..-2.502e-05, source_n=2.5029e-05..0.0002514, sink_n=-0.00025127..-2.502e-05, transimpedance_high_dbohm=79.837, transimpedance_low_dbohm=59.701, range_step_db=20.136, noise_out_high_nv=25.003, noise_out_low_nv=8.7959, noise_in_high_pa=2.5477 and 22 more
@@ -56,7 +56,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_col
 
 ## tia_alone_ss_hot
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_level=0.64 --samples 0 -j 3 --out build/crossings/tia_alone_ss_hot`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_level=0.64 --samples 0 -j 8 --out build/crossings/tia_alone_ss_hot`
 
 ```
 tia_alone ss_hot vcm_level=0.64: pair_vds_margin_mv=261.16, tail_vds_margin_mv=183.16, cmfb_tail_vds_margin_mv=55.687, cmfb_sense_vds_margin_mv=105.69, out_pmos_vds_margin_mv=298.41, out_nmos_vds_margin_mv=387.47, float_vds_margin_mv=245.53, stack_sink_vds_margin_mv=231.17, output_quiescent_ua=47.949, switch_gate_high_range_v=4.3194e-10, switch_gate_low_range_drop_v=1.9042e-07, loop_unity_hz=1.8274e+07..5.744e+07, loop_phase_deg=-104.28..-96.606, supply_a=-0.00024654..-0.00024654, output_cm_v=0.64538, vcm_v=0.64, first_s=2.7991e-08..2.959e-07, first_c=-1.4569e-08..-1.9705e-09, third_s=-2.3976e-09..-3.8048e-11, third_c=-2.1717e-09..-3.1241e-11, source_p=2.4543e-05..0.00024888, sink_p=-0.00024859..-2.4527e-05, source_n=2.4543e-05..0.00024888, sink_n=-0.00024859..-2.4527e-05, transimpedance_high_dbohm=81.4, transimpedance_low_dbohm=60.971, range_step_db=20.429, noise_out_high_nv=41.882, noise_out_low_nv=13.608, noise_in_high_pa=3.5648 and 22 more
@@ -66,7 +66,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_hot
 
 ## tia_alone_ss_bcs
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ss_bcs --at vcm_level=0.52 --samples 0 -j 3 --out build/crossings/tia_alone_ss_bcs`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ss_bcs --at vcm_level=0.52 --samples 0 -j 8 --out build/crossings/tia_alone_ss_bcs`
 
 ```
 tia_alone ss_bcs vcm_level=0.52: pair_vds_margin_mv=321.63, tail_vds_margin_mv=55.812, cmfb_tail_vds_margin_mv=-33.489, cmfb_sense_vds_margin_mv=205.32, out_pmos_vds_margin_mv=341.97, out_nmos_vds_margin_mv=330.08, float_vds_margin_mv=71.379, stack_sink_vds_margin_mv=28.19, output_quiescent_ua=31.857, switch_gate_high_range_v=4.0112e-12, switch_gate_low_range_drop_v=1.6765e-10, loop_unity_hz=3.198e+07..8.4389e+07, loop_phase_deg=-122.2..-110.73, supply_a=-0.00019641, output_cm_v=0.53399, vcm_v=0.52, first_s=2.3361e-08..2.4351e-07, first_c=-7.6472e-09..-1.1001e-09, third_s=-1.1602e-09..-3.5013e-11, third_c=-1.14e-09..-3.3259e-11, source_p=2.4842e-05..0.00025055, sink_p=-0.00025045..-2.4828e-05, source_n=2.4842e-05..0.00025055, sink_n=-0.00025045..-2.4828e-05, transimpedance_high_dbohm=79.721, transimpedance_low_dbohm=59.381, range_step_db=20.34, noise_out_high_nv=25.752, noise_out_low_nv=9.0957, noise_in_high_pa=2.6593 and 22 more
@@ -76,7 +76,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_bcs
 
 ## tia_alone_ff_wcs
 
-Run: `signoff sim benches/crossings.toml tia_alone --corner ff_wcs --at vcm_level=0.54 --samples 0 -j 3 --out build/crossings/tia_alone_ff_wcs`
+Run: `signoff sim benches/crossings.toml tia_alone --corner ff_wcs --at vcm_level=0.54 --samples 0 -j 8 --out build/crossings/tia_alone_ff_wcs`
 
 ```
 tia_alone ff_wcs vcm_level=0.54: pair_vds_margin_mv=458.48, tail_vds_margin_mv=186.67, cmfb_tail_vds_margin_mv=65.089, cmfb_sense_vds_margin_mv=315.43, out_pmos_vds_margin_mv=510.92, out_nmos_vds_margin_mv=275.95, float_vds_margin_mv=523.92, stack_sink_vds_margin_mv=529.68, output_quiescent_ua=63.645, switch_gate_high_range_v=6.1141e-09, switch_gate_low_range_drop_v=4.0119e-06, loop_unity_hz=1.9544e+07..7.1076e+07, loop_phase_deg=-103.62..-95.746, supply_a=-0.00028514..-0.00028514, output_cm_v=0.54498, vcm_v=0.54, first_s=2.9014e-08..3.0034e-07, first_c=-1.3106e-08..-1.6639e-09, third_s=-1.7336e-09..-1.8286e-11, third_c=-1.6834e-09..-1.6785e-11, source_p=2.4777e-05..0.00025004, sink_p=-0.00024978..-2.4765e-05, source_n=2.4777e-05..0.00025004, sink_n=-0.00024978..-2.4765e-05, transimpedance_high_dbohm=81.539, transimpedance_low_dbohm=61.293, range_step_db=20.246, noise_out_high_nv=40.765, noise_out_low_nv=13.192, noise_in_high_pa=3.4147 and 22 more
@@ -86,7 +86,7 @@ Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_wcs
 
 ## nauta_cell
 
-Run: `signoff sim benches/crossings.toml nauta_cell --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/nauta_cell`
+Run: `signoff sim benches/crossings.toml nauta_cell --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/nauta_cell`
 
 ```
 nauta_cell ss_cold_high: vreg_unit_g_v=1.1591, gain_db=39.523, g_us=60, gout_us=0.63385, vcm_v=0.52383, idd_ua=26.649, gm_over_id=18.012, g_phase_2mhz_deg=-0.52339
@@ -101,7 +101,7 @@ Not a sign-off. Schematic of okefa_nauta; runs in build/crossings/nauta_cell/spe
 
 ## filter_cm
 
-Run: `signoff sim benches/crossings.toml filter_cm --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/filter_cm`
+Run: `signoff sim benches/crossings.toml filter_cm --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/filter_cm`
 
 ```
 filter_cm ss_cold_high: peak_1=0.034936, peak_l=0.071138, peak_3=0.052954, fall_1=5.3471e-07, fall_l=1.5718e-06, fall_3=2.5532e-06, end_1=1.3824e-10, end_l=7.6214e-11, end_3=-1.2254e-10, cm_kick_mv=34.936..71.138, cm_decay_us=0.034711..0.071831, cm_residual_mv=7.6214e-08..1.3824e-07
@@ -116,7 +116,7 @@ Not a sign-off. Schematic of okefa_nauta; runs in build/crossings/filter_cm/spec
 
 ## regulator_codes
 
-Run: `signoff sim benches/crossings.toml regulator_codes --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/regulator_codes`
+Run: `signoff sim benches/crossings.toml regulator_codes --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/regulator_codes`
 
 ```
 regulator_codes ss_cold_high: vreg_code0_v=0.94028, quiescent_code0_ua=39.288, vreg_code1_v=1.0095, quiescent_code1_ua=41.559, vreg_code2_v=1.0787, quiescent_code2_ua=43.831, vreg_code3_v=1.1479, quiescent_code3_ua=46.102, vreg_code4_v=1.2172, quiescent_code4_ua=48.373, vreg_code5_v=1.2864, quiescent_code5_ua=50.643, vreg_code6_v=1.3555, quiescent_code6_ua=52.912, vreg_code7_v=1.4247, quiescent_code7_ua=55.181, step_largest_mv=69.248, step_smallest_mv=69.154
@@ -132,7 +132,7 @@ Not a sign-off. Schematic of okefa_bias, okefa_regulator; runs in build/crossing
 
 ## reg_alone
 
-Run: `signoff sim benches/crossings.toml reg_alone --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/reg_alone`
+Run: `signoff sim benches/crossings.toml reg_alone --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/reg_alone`
 
 ```
 reg_alone ss_cold_high: phase_margin_code0_load1857_deg=60.65, phase_margin_code1_load1857_deg=64.032, phase_margin_code2_load1857_deg=65.698, phase_margin_code3_load1857_deg=68.51, phase_margin_code4_load1857_deg=68.721, phase_margin_code5_load1857_deg=71.095, phase_margin_code6_load1857_deg=71.981, phase_margin_code7_load1857_deg=73.978, phase_margin_code0_deg=65.889, crossover_code0_mhz=3.6394, loop_gain_code0_db=52.765, phase_margin_code1_deg=68.947, crossover_code1_mhz=3.5329, loop_gain_code1_db=52.594, phase_margin_code2_deg=70.213, crossover_code2_mhz=3.3442, loop_gain_code2_db=52.425, phase_margin_code3_deg=72.733, crossover_code3_mhz=3.241, loop_gain_code3_db=52.258, phase_margin_code4_deg=72.626, crossover_code4_mhz=3.0698, loop_gain_code4_db=52.094, phase_margin_code5_deg=74.766, crossover_code5_mhz=2.9764, loop_gain_code5_db=51.934, phase_margin_code6_deg=75.395, crossover_code6_mhz=2.8437, loop_gain_code6_db=51.776, phase_margin_code7_deg=77.178 and 16 more
@@ -146,7 +146,7 @@ Not a sign-off. Schematic of okefa_bias, okefa_regulator; runs in build/crossing
 
 ## reg_bias
 
-Run: `signoff sim benches/crossings.toml reg_bias --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/reg_bias`
+Run: `signoff sim benches/crossings.toml reg_bias --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/reg_bias`
 
 ```
 reg_bias ss_cold_high: ib_tia_i_on_ua=10.054, ib_tia_q_on_ua=10.054, ib_reg_on_ua=10.121, ib_tune_on_ua=0.80565, ibias_pin_v=0.45616, ibias_headroom_v=0.86384, ib_tia_i_off_na=8.6757e-07, ib_tia_q_off_na=8.6757e-07, ib_reg_off_na=3.1975e-06, ib_tune_off_na=2.7851e-06, ibias_pin_off_v=0.0057338
@@ -161,7 +161,7 @@ Not a sign-off. Schematic of okefa_bias; runs in build/crossings/reg_bias/spec
 
 ## ac
 
-Run: `signoff sim benches/crossings.toml ac --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/ac`
+Run: `signoff sim benches/crossings.toml ac --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/ac`
 
 ```
 ac ss_cold_high: trim_low=4.5496e+05..1.5318e+06, trim_high=1.3142e+06..4.4136e+06, code=4, centre_mhz=2.0811, transimpedance_high_dbohm=80.977, transimpedance_low_dbohm=60.87, range_step_db=20.106, ac_rejection_db=35.558
@@ -193,7 +193,7 @@ Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_repli
 
 ## startup
 
-Run: `signoff sim benches/crossings.toml startup --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/startup`
+Run: `signoff sim benches/crossings.toml startup --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/startup`
 
 ```
 startup ss_cold_high: trim_low=4.5496e+05..1.5318e+06, trim_high=1.3142e+06..4.4136e+06, code=4, cm_i_final=0.55259..0.65338, cm_q_final=0.55259..0.65338, settle_i=1.6462e-06..2.39e-06, settle_q=1.6463e-06..2.39e-06, vcm_final=0.55021..0.65066, tia_cm_i_final=0.55354..0.64999, tia_cm_q_final=0.55354..0.64999, vreg_peak=1.2175..1.423, vreg_low=-0.010472..0.41037, cm_i_low=-0.0031192..0.12666, cm_q_low=-0.0031107..0.12701, output_cm_low_mv=-3.1192..127.01, cm_settle_us=0.64625..0.64627, vreg_peak_v=1.2175, vreg_low_mv=410.37, cm_error_mv=2.3808, tia_cm_error_mv=0.6654..3.3319, vreg_peak_code7_v=1.423, vreg_low_code7_mv=-10.472
@@ -214,24 +214,24 @@ Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_repli
 
 ## servo_loop
 
-Run: `signoff sim benches/crossings.toml servo_loop --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/servo_loop`
+Run: `signoff sim benches/crossings.toml servo_loop --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/servo_loop`
 
 ```
-servo_loop ss_cold_high: servo_loop_attempt=1, servo_loop_time_reversals=249, search_time_us=23.281, vreg_peak_v=1.3191, vreg_held_v=1.2007, phase_skew_ns=-3.5527e-13, code=274, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9944
-servo_loop ff_hot_low: servo_loop_attempt=1, servo_loop_time_reversals=252, search_time_us=23.281, vreg_peak_v=1.2152, vreg_held_v=1.1016, phase_skew_ns=-3.5527e-13, code=180, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0175
-servo_loop ff_cold: servo_loop_attempt=1, servo_loop_time_reversals=222, search_time_us=23.281, vreg_peak_v=1.2167, vreg_held_v=0.94066, phase_skew_ns=-3.5527e-13, code=32, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9981
-servo_loop ss_hot: servo_loop_attempt=1, servo_loop_time_reversals=228, search_time_us=23.281, vreg_peak_v=1.4838, vreg_held_v=1.4481, phase_skew_ns=-3.5527e-13, code=502, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9981
-servo_loop ss_bcs: servo_loop_attempt=1, servo_loop_time_reversals=225, search_time_us=23.281, vreg_peak_v=1.2154, vreg_held_v=1.1279, phase_skew_ns=-3.5527e-13, code=208, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0067
-servo_loop ff_wcs: servo_loop_attempt=1, servo_loop_time_reversals=241, search_time_us=23.281, vreg_peak_v=1.3169, vreg_held_v=1.234, phase_skew_ns=-3.5527e-13, code=302, servo_loop_ac_attempt=1, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0011
-row servo_replica_f0, met on the schematic: 2.01752 MHz (at least 1.98, at most 2.02) at ff_hot_low; 6 values from 1.9944 to 2.0175
-row servo_search_time, met on the schematic: 23.2807 us (at most 100) at ss_cold_high; 6 values from 23.281 to 23.281
-row servo_vreg_peak, met on the schematic: 1.48383 V (at most 1.5) at ss_hot; 6 values from 1.2152 to 1.4838
+servo_loop ss_cold_high: servo_loop_attempt=1, servo_loop_time_reversals=58, search_time_us=19.281, vreg_peak_v=1.3191, vreg_held_v=1.2007, phase_skew_ns=-3.5527e-13, code=274, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9944
+servo_loop ff_hot_low: servo_loop_attempt=1, servo_loop_time_reversals=72, search_time_us=19.281, vreg_peak_v=1.2152, vreg_held_v=1.0968, phase_skew_ns=-3.5527e-13, code=176, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0038
+servo_loop ff_cold: servo_loop_attempt=1, servo_loop_time_reversals=131, search_time_us=19.281, vreg_peak_v=1.2167, vreg_held_v=0.94066, phase_skew_ns=-3.5527e-13, code=32, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9981
+servo_loop ss_hot: servo_loop_attempt=1, servo_loop_time_reversals=101, search_time_us=19.281, vreg_peak_v=1.4816, vreg_held_v=1.4457, phase_skew_ns=-3.5527e-13, code=500, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9927
+servo_loop ss_bcs: servo_loop_attempt=1, servo_loop_time_reversals=49, search_time_us=19.281, vreg_peak_v=1.2154, vreg_held_v=1.1279, phase_skew_ns=-3.5527e-13, code=208, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0067
+servo_loop ff_wcs: servo_loop_attempt=1, servo_loop_time_reversals=44, search_time_us=19.281, vreg_peak_v=1.317, vreg_held_v=1.2364, phase_skew_ns=-3.5527e-13, code=304, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0067
+row servo_replica_f0, met on the schematic: 1.99268 MHz (at least 1.98, at most 2.02) at ss_hot; 6 values from 1.9927 to 2.0067
+row servo_search_time, met on the schematic: 19.2808 us (at most 100) at ss_cold_high; 6 values from 19.281 to 19.281
+row servo_vreg_peak, met on the schematic: 1.48158 V (at most 1.5) at ss_hot; 6 values from 1.2152 to 1.4816
 Not a sign-off. Schematic of okefa_bias, okefa_regulator, okefa_nauta, okefa_nauta_half, okefa_replica and 1 more; runs in build/crossings/servo_loop/spec
 ```
 
 ## section
 
-Run: `signoff sim benches/section_crossings.toml section --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/section`
+Run: `signoff sim benches/section_crossings.toml section --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/section`
 
 ```
 section ss_cold_high: trim_low=4.1173e+05..1.3927e+06, trim_high=1.2824e+06..4.2997e+06, code=4, vreg_v=1.2203, section_low=9.7335e+05, section_high=3.0107e+06, centre_mhz=1.992, peak_db=-0.23348

@@ -243,6 +243,7 @@ replica and detector are off, and the tune block draws 21 to 29 uW with its DAC 
 
 | Run | Command | Commit |
 |---|---|---|
+| Z | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS, the same figures as run Y | df219d4 |
 | Y | `.ci/run` in a fresh clone with an empty HOME; every row met, two planted faults' runs gave no value (SIGNOFF FAIL), mended in the next commit | dd73d4a |
 | X | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS | 0441904 |
 | V | `.ci/run` in a fresh clone, stopped in its last benches (trim-mode benches read) | 2fc83ab |

@@ -431,7 +431,7 @@ one run at one corner against run X or the commit before:
   the rejection moved by 0.007 dB and the wanted tone by 0.06%, at ss_cold by 0.008 dB.
 - trim search: the code is set on the trim pins' sources with alter instead of alterparam and a
   reset, and the operating points go straight to gmin stepping, which every channel operating
-  point had needed; the search took 36 s at tt instead of about 56. The same code and figures at
+  point had needed; the search took 36 s at tt against about 55 s. The same code and figures at
   tt. The search's stand-in decks now read the trim pins (tests/cases/trim_rlc.inc), with the same
   cases and expected codes.
 - model linearity: 5 us to settle, steps of at most 8 ns, and the levels cut from 32 to 23, dense
@@ -446,13 +446,15 @@ one run at one corner against run X or the commit before:
 - servo benches: the logic's blank after a decision is one reference period (below), and the
   whole-channel bench takes the last 10 cycles of its tones, which at four conditions of run X gave
   the rejection of the last 20 to 0.001 dB.
-Not reached: by these single runs the spec rows still need about 270 CPU-minutes, near 34 minutes
-on 8 cores before the planted faults. The servo transients are most of it: every edge of the
-replica's phases, 32 a microsecond while the search runs, costs ngspice about 15 steps, each a
+Not reached: run Y (`.ci/run` of dd73d4a) took 51.1 minutes on 8 cores, 41.5 of them for 309
+CPU-minutes of spec rows and 9.5 for the planted faults; the machine ran slower that day, since
+tune_alone, a bench left unchanged, took 13.2 CPU-minutes against 10.4 in run X. The servo
+transients are half of it (whole channel 70, loop 45, servo power 42 CPU-minutes): every edge of
+the replica's phases, 32 a microsecond while the search runs, costs ngspice about 15 steps, each a
 full solution of the whole channel, and a trtol of 20 in place of 7 moved the loop's code at tt
-from 238 to 266, so the steps are not loosened. Windows of one period would halve the search
-again, but the detector's offset at tt went from -0.082% to -0.136% of f0 in tune_alone with such
-a window (limit 0.25%), so the windows stay at two periods.
+from 238 to 266, so the steps are not loosened. Windows of one period would shorten the search
+to about 15 us, but the detector's offset at tt went from -0.082% to -0.136% of f0 in tune_alone
+with such a window (limit 0.25%), so the windows stay at two periods.
 
 **Blank after a decision longer than it needed.** The blank counts SETTLE period starts from the
 strobe's end, four clk cycles into a period, so with SETTLE 2 it lasted 1.375 us, where the
@@ -467,6 +469,7 @@ loop bench with the fault stopped at ss_cold with a timestep too small at every 
 retries (10, 5 and 2.5 ns, and 1.25 ns when tried), so the row gave no value there, though tt and
 ff_hot failed it (2.038 and 2.056 MHz). Run by hand, the same deck finished with largest steps of
 9 and 7 ns. Fix: the runner's first retry takes 0.7 of the largest step, then half and a quarter.
+Run Z (`.ci/run` of df219d4) caught all ten faults and ended SIGNOFF PASS, in 57.2 minutes.
 
 **The comparator's set-reset latch sat at its balance point in the power bench.** In servo_power at
 tt, with strobe held low for 4 us, held and held_b went from 0 V and 1.2 V to 0.567 V and 0.566 V
