@@ -1,6 +1,6 @@
 okefa servo loop: search, tracking and hold of the replica, detector, fine DAC and regulator
 .include lib/servo_loop.inc
-.param static_on=0 static_code=0 static_replica=0 drive_ac=0 drive_mean=0 en_low=0 tune_rise=2.5u tune_fall=22.5u
+.param static_on=0 static_code=0 static_replica=0 drive_ac=0 drive_mean=0 en_low=0 tune_rise=2.5u tune_fall=17.9u
 .save v(vdd) v(vreg) v(tune) v(strobe) v(p0) v(p2)
 .save v(logic_coarse2) v(logic_coarse1) v(logic_coarse0)
 .save v(logic_fine5) v(logic_fine4) v(logic_fine3) v(logic_fine2) v(logic_fine1) v(logic_fine0)
@@ -12,16 +12,16 @@ okefa servo loop: search, tracking and hold of the replica, detector, fine DAC a
 set xtrtol=7
 option method=gear
 
-* enable at 1 us, search from 2.5 us for 19.3 us, hold from 22.5 us
-tran 10n 23.5u 0 10n
+* enable at 1 us, search from 2.5 us for 15.25 us, hold from 17.9 us, before a tenth window starts
+tran 10n 18.9u 0 10n
 let half = v(vdd)[0]/2
 meas tran tune_up when v(tune)=$&half rise=1
 meas tran search_done when v(strobe)=$&half fall=9
 let search_time_us = (search_done - tune_up)*1e6
 echo "search_time_us = $&search_time_us"
-meas tran vreg_peak max v(vreg) from=$&tune_up to=23.5u
+meas tran vreg_peak max v(vreg) from=$&tune_up to=18.9u
 echo "vreg_peak_v = $&vreg_peak"
-meas tran vreg_held avg v(vreg) from=23u to=23.5u
+meas tran vreg_held avg v(vreg) from=18.4u to=18.9u
 meas tran p0_edge when v(p0)=$&half rise=30
 meas tran p2_edge when v(p2)=$&half rise=30
 let phase_skew_ns = (p2_edge - p0_edge)*1e9 - 125

@@ -2,9 +2,10 @@ module okefa_tune_logic #(
     // reference periods of blank before the first window after a tune-high, 2 us at 2 MHz
     parameter logic [3:0] FIRST_BLANK = 4'd4,
     // reference periods of blank after a decision, counted from the first period start after the
-    // strobe, so that the blank lasts SETTLE and three quarters periods, 0.875 us; the replica's
-    // pole settles in about 0.15 us, and vreg settled to 0.04 mV 0.3 us after a step of 137 mV
-    parameter logic [3:0] SETTLE = 4'd1,
+    // strobe, so that the blank lasts SETTLE and three quarters periods, 0.375 us, and a search
+    // 15.25 us; the replica's pole settles in about 0.15 us, and vreg settled to 0.04 mV 0.3 us
+    // after a step of 137 mV
+    parameter logic [3:0] SETTLE = 4'd0,
     // reference periods integrated for a decision; the comparator's offset of a few mV stands
     // against about 145 mV a degree of replica phase after two periods
     parameter logic [3:0] WINDOW = 4'd2

@@ -4,7 +4,7 @@
 .include environment.inc
 .include trim_pins.inc
 
-.param fine_code=32 fine_on=0 replica_on=0 drive_on=0 drive_ac=0 drive_mean=0
+.param fine_code=32 fine_on=0 replica_on=0 drive_on=0 drive_ac=0 drive_mean=0 detector_clear=0
 
 xchan iinp iinn qinp qinn ioutp ioutn qoutp qoutn vdd vdd33 0 vref ibias en range trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 fine_en replica_en detector_en
@@ -19,7 +19,9 @@ vfine1 fine1 0 {vdd*(floor(fine_code/2)-2*floor(fine_code/4))}
 vfine0 fine0 0 {vdd*(fine_code-2*floor(fine_code/2))}
 vfine_en fine_en 0 {vdd*fine_on}
 vreplica_en replica_en 0 {vdd*replica_on}
-vdetector_en detector_en 0 {vdd*replica_on}
+* detector_clear holds the detector's enable low for the first 20 ns of a transient, as the logic
+* does before a search, so that the comparator's set-reset stage starts from its cleared state
+vdetector_en detector_en 0 pwl(0 {vdd*replica_on*(1-detector_clear)} 20n {vdd*replica_on})
 vdump dump 0 {vdd}
 vstrobe strobe 0 0
 

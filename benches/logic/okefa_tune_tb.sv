@@ -6,7 +6,7 @@ module okefa_tune_tb;
     localparam realtime CLK_PERIOD = 31.25;
     localparam realtime REF_PERIOD = 500.0;
     localparam int FIRST_BLANK = 4;
-    localparam int SETTLE = 1;
+    localparam int SETTLE = 0;
     localparam int WINDOW = 2;
     localparam int STEP_CLOCKS = 16 * (SETTLE + 1 + WINDOW);
     localparam int FIRST_STEP_CLOCKS = 3 + 16 * FIRST_BLANK + 1 + 16 * WINDOW + 4;
@@ -208,7 +208,9 @@ module okefa_tune_tb;
         window_at = now;
         window_code = applied;
         if (!close(phase_rise_at, now)) fail("window did not start on a rising edge of phase[0]");
-        if (now - code_moved_at < SETTLE * REF_PERIOD) fail("window started before the code had settled");
+        // the blank runs from the strobe's end, four clk cycles into a period, to a period start
+        if (now - code_moved_at < SETTLE * REF_PERIOD + 12 * CLK_PERIOD - 1.0)
+            fail("window started before the code had settled");
         if (replica_en !== 1'b1 || now - drive_on_at < FIRST_BLANK * REF_PERIOD)
             fail("window started before the replica had settled");
         if (fine_en !== 1'b1) fail("window in trim mode");
