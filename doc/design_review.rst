@@ -179,7 +179,8 @@ a six-node model of the ladder with ideal transconductors.
        quiescent current (49 uA idle at tt, 250 uA peak each way in tia_alone), and a compression
        bench on the transistor channel.
      - compression_high and compression_low (gain loss within 1 dB at 400 mVpp out, every corner),
-       output_compression on the model, planted fault sink_on_bias
+       output_compression on the model, tia_low_range_loss (the TIA alone, 250 uA peak against 25
+       uA in the low range, within 1 dB at every corner), which the planted fault sink_on_bias fails
    * - 26
      - The model's third-order product at 16 uA per tone is 4.6 dB below the transistors' at tt,
        so the datasheet's intercept is about 2.3 dB optimistic. The cell's shape came from one

@@ -51,14 +51,11 @@ low after enable the channel is exactly the trimmed channel, with the servo bloc
 The product's datasheet is [doc/datasheet.md](doc/datasheet.md), and the long records on the
 model are in [doc/records.md](doc/records.md).
 
-Every figure in the tables below was made by run Y, the `.ci/run` of commit dd73d4a in a fresh
-clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 57 rows of the
-specification and the project passed there, but two planted faults gave a run with no value and
-were not counted as caught, so run Y ended SIGNOFF FAIL; the commit after it mends both benches
-(doc/failures.md) and changes no circuit. Run Z, the `.ci/run` of that commit, df219d4, in a fresh
-clone with an empty HOME, ended SIGNOFF PASS on both configurations with every fault caught, and
-printed the same figures (the compression rows within 0.0001 dB). The mismatch figures
-come from its 16 fixed-seed samples at tt. Each channel figure is from transistors, with the
+Every figure in the tables below was made by run P, the `.ci/run` of commit 9d20b3c in a fresh
+clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 58 rows of the
+specification and the project passed there, all ten planted faults were caught, and both
+configurations ended SIGNOFF PASS. The mismatch figures come from its 16 fixed-seed samples at
+tt. Each channel figure is from transistors, with the
 extracted section and the other blocks as schematics, and each model figure from the Verilog-A
 channel fitted at the corner by the cell and TIA benches. The report's netlist column reads
 "schematic" for all of them, because the blocks other than the section are schematics. The two
@@ -81,7 +78,7 @@ as missed.
 | regulator phase margin, worst code | at least 50 deg | 78.2 deg | 76.4 deg | 78.9 deg | regulator_loop |
 | output common mode settled after enable | at most 5 us | 1.03 us | 1.22 us | 0.82 us | startup |
 | total power | at most 6 mW at tt | 4.55 mW | | | power |
-| model less transistors, image rejection | at most 2 dB | 0.033 dB | 0.036 dB | 0.056 dB | model |
+| model less transistors, image rejection | at most 2 dB | 0.031 dB | 0.038 dB | 0.052 dB | model |
 | output 1 dB compression, high range (stretch) | at least 400 mVpp | 631 mVpp | 814 mVpp | 500 mVpp | model_linearity |
 | output 1 dB compression, low range (stretch) | at least 400 mVpp | 729 mVpp | 884 mVpp | 597 mVpp | model_linearity |
 
@@ -105,8 +102,8 @@ The project holds figures of its own, so that the faults found in the design rev
 | gain loss at 400 mVpp out against a tenth of it, low range | -1 to 1 dB | -0.12 dB | -0.19 dB | 0.09 dB | compression |
 | vreg peak at enable, trimmed code | at most 1.5 V | 1.147 V | 1.218 V | 1.077 V | startup |
 | vreg peak at enable, code 7 | at most 1.5 V | 1.421 V | 1.423 V | 1.418 V | startup |
-| lowest vreg after enable, trimmed code | at least -50 mV | -6.3 mV | -8.9 mV | -3.1 mV | startup |
-| lowest vreg after enable, code 7 | at least -50 mV | -6.4 mV | -8.9 mV | -4.5 mV | startup |
+| lowest vreg after enable, trimmed code | at least -50 mV | -6.3 mV | -8.9 mV | -2.9 mV | startup |
+| lowest vreg after enable, code 7 | at least -50 mV | -6.4 mV | -8.8 mV | -4.5 mV | startup |
 | filter output common mode against vcm | at most 50 mV | 1.0 mV | 2.4 mV | 0.3 mV | startup |
 | TIA output common mode against vcm, both ranges | at most 50 mV | 5.3 mV | 6.6 mV | 6.6 mV | startup |
 | Nauta cell DC gain at the unit-G supply | at least 34 dB | 37.1 dB | 39.5 dB | 35.0 dB | nauta_cell |
@@ -116,51 +113,55 @@ The project holds figures of its own, so that the faults found in the design rev
 | offset loop phase margin | at least 50 deg | 84.6 deg | 85.0 deg | 84.1 deg | regulator_loop |
 | vdd less the ibias pin voltage | at least 0.3 V | 0.80 V | 0.62 V | 0.98 V | reg_bias |
 | TIA input pair Vds above saturation | above 0 | 376 mV | 294 mV | 493 mV | tia_alone |
+| TIA alone, gain loss of 250 uA peak against 25 uA, low range | -1 to 1 dB | -0.30 dB | -0.32 dB | -0.33 dB | tia_alone |
 | image rejection of the model alone | at least 30 dB | 36.12 dB | 35.43 dB | 35.94 dB | model_alone |
 
-A gain that rises with level counts as a negative loss in the compression rows. Against run X
-(the `.ci/run` of 0441904, SIGNOFF PASS) every figure of run Y above is the same within 0.1%
-except the model's agreement at ss_cold and ff_hot (0.036 and 0.056 dB against 0.036 and 0.054),
-from the acceptance transient's shorter record and largest step of 8 ns.
+A gain that rises with level counts as a negative loss in the compression rows. Against run Z
+(the `.ci/run` of df219d4, SIGNOFF PASS) every figure of run P above is the same within 0.2%
+except the model's agreement (0.031, 0.038 and 0.052 dB against 0.033, 0.036 and 0.056) and the
+lowest vreg after enable, which moved by at most 0.2 mV (-2.9 mV against -3.1 at ff_hot): every
+channel transient now has one more breakpoint, at 20 ns, where the detector's enable source may
+rise (benches/lib/channel.inc).
+The row on the TIA alone's low-range loss is new in run P.
 
-The servo mode's rows are the project's own. Their figures also come from run Y, in which the
-search takes 19.28 us against 23.28 us in run X, after the shorter blank between decisions.
+The servo mode's rows are the project's own. Their figures also come from run P, in which the
+search takes 15.28 us against 19.28 us in run Z, after the blank between decisions was cut from
+0.875 to 0.375 us.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.14 to 0.02% | -0.09 to 0.09% | -0.45 to -0.05% | Y, servo_tracking |
-| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.46% (sample 2), 0.42% | | | Y, servo_tracking |
-| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 2.0057 MHz (code 240) | 1.9897 MHz (code 272) | 2.0112 MHz (code 178) | Y, servo_loop |
-| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9935 to 2.0085 MHz | | | Y, servo_loop |
-| search time from tune rising | at most 100 us | 19.28 us | 19.28 us | 19.28 us | Y, servo_loop |
-| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | Y, servo_loop |
-| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0103 MHz (code 240) | 1.9968 MHz (code 272) | 2.0101 MHz (code 178) | Y, servo_channel |
-| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 1.9993, 2.0111 MHz | 1.9968, 2.0041 MHz | 2.0078, 2.0101 MHz | Y, servo_channel |
-| image rejection in hold after the search | at least 30 dB | 35.92 dB | 36.20 dB | 35.74 dB | Y, servo_channel |
-| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.84 dB | 36.20, 35.98 dB | 35.95, 35.74 dB | Y, servo_channel |
-| power in servo mode, 16 mismatch samples | at most 6 mW | 5.480 to 5.561 mW | | | Y, servo_power |
-| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | Y, tune_alone |
-| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | Y, tune_alone |
-| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | Y, tune_alone |
-| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | Y, tune_alone |
-| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | Y, tune_alone |
-| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | Y, tune_alone |
-| failures found by the tune logic's testbench | 0 | 0 | | | Y, tune_logic |
-| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | Y, tune_logic |
+| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.14 to 0.02% | -0.09 to 0.09% | -0.45 to -0.05% | P, servo_tracking |
+| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.46% (sample 2), 0.42% | | | P, servo_tracking |
+| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 1.9975 MHz (code 238) | 1.9897 MHz (code 272) | 2.0181 MHz (code 180) | P, servo_loop |
+| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9919 (sample 11) to 2.0098 MHz (sample 5) | | | P, servo_loop |
+| search time from tune rising | at most 100 us | 15.28 us | 15.28 us | 15.28 us | P, servo_loop |
+| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | P, servo_loop |
+| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0021 MHz (code 238) | 1.9968 MHz (code 272) | 2.0169 MHz (code 180) | P, servo_channel |
+| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 1.9993, 2.0050 MHz | 1.9968, 2.0041 MHz | 2.0078, 2.0169 MHz | P, servo_channel |
+| image rejection in hold after the search | at least 30 dB | 35.97 dB | 36.20 dB | 35.70 dB | P, servo_channel |
+| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.87 dB | 36.20, 35.97 dB | 35.94, 35.70 dB | P, servo_channel |
+| power in servo mode, 16 mismatch samples | at most 6 mW | 5.480 to 5.561 mW | | | P, servo_power |
+| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | P, tune_alone |
+| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | P, tune_alone |
+| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | P, tune_alone |
+| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | P, tune_alone |
+| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | P, tune_alone |
+| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | P, tune_alone |
+| failures found by the tune logic's testbench | 0 | 0 | | | P, tune_logic |
+| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | P, tune_logic |
 
-In run Y, ngspice stopped one loop run (sample 9) and two power samples (8 and 9) with a timestep
-too small; each finished on its second attempt, with half the largest step (okefa/servo.py,
-doc/failures.md). The loop, replica and tune-block figures are on schematics;
+In run P, ngspice stopped one whole-channel run (ff_hot at -40 C) with a timestep too small; it
+finished on its second attempt, with 0.7 of the largest step (okefa/servo.py, doc/failures.md). The loop, replica and tune-block figures are on schematics;
 the channel figures (servo_channel, servo_tracking, servo_power) are on the transistor channel with
 the extracted section. The detector offset and the coarse-code overlap were also run once over 16
 mismatch samples at tt on commit 5d3813f, with the windows of four periods that the logic then
 used (offset -0.19 to +0.08%, overlap at least 3.43 mV); that run has not been repeated with the
 present two-period windows, and tune_alone is not sampled in CI.
 
-The drawn section is signed off on its own in signoff/okefa_section.toml. Run Y stopped at
-okefa's verdict and did not reach it; run Z ended SIGNOFF PASS there, and the figures below are
-run Z's: zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only
-extraction for the section and the Nauta cell it places, and the planted layout fault caught.
+The drawn section is signed off on its own in signoff/okefa_section.toml. Run P ended SIGNOFF
+PASS there, and the figures below are run P's: zero DRC errors in the kit's KLayout deck, an LVS
+match and a capacitance-only extraction for the section and the Nauta cell it places, and the
+planted layout fault caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -170,13 +171,14 @@ extraction for the section and the Nauta cell it places, and the planted layout 
 
 Six crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low
 supplies, fast and cold, slow and hot, and each process corner with the other corner's passives)
-were run outside CI by `make crossings` (JOBS=8) on df219d4, and every row there is met (28 of
-28). doc/crossings.md holds every figure and the command that made it. The centre after trim lies
-from 1.94 to 2.12 MHz over those crossings at -40 C and 85 C, and the section alone from 1.87 to
-2.04 MHz. The lowest vreg after enable there is -10.5 mV, at ss_cold_high. The servo loop bench,
-with the blank of one period, found a replica f0 from 1.993 MHz (ss_hot, code 500) to 2.007 MHz
-(ss_bcs and ff_wcs), and its highest vreg peak was 1.482 V, at ss_hot; all six loop runs finished
-on their first attempt.
+were run outside CI by `make crossings` (JOBS=8) on 9d20b3c, and every row there is met (34 of
+34, the TIA alone's low-range loss among them, from -0.16 to -0.54 dB). doc/crossings.md holds
+every figure and the command that made it. The centre after trim lies from 1.94 to 2.12 MHz over
+those crossings at -40 C and 85 C, and the section alone from 1.87 to 2.04 MHz. The lowest vreg
+after enable there is -10.5 mV, at ss_cold_high. The servo loop bench, with the blank of three
+quarters of a period, found a replica f0 from 1.993 MHz (ss_hot, code 500) to 2.018 MHz
+(ff_hot_low, code 180), and its highest vreg peak was 1.481 V, at ss_hot; all six loop runs
+finished on their first attempt.
 
 ![Layout of okefa_section](doc/okefa_section.png)
 
@@ -206,8 +208,8 @@ positive frequency has I leading Q by 90 degrees.
 | Phase | tune | What the logic does |
 |---|---|---|
 | trim mode | low since en rose | coarse legs from trim2..0, fine DAC, replica and detector off |
-| search | first high after en | blanks 2 us with the replica on, then 9 decisions from code 256, steps 128 down to 1 and a last 1, each a window of two reference periods and the next after a blank of 0.875 us; 19.2 us |
-| tracking | later highs, after a search completed | blanks 2 us, then one decision a window with blanks of 0.875 us between, the code up or down by one |
+| search | first high after en | blanks 2 us with the replica on, then 9 decisions from code 256, steps 128 down to 1 and a last 1, each a window of two reference periods and the next after a blank of 0.375 us; 15.25 us |
+| tracking | later highs, after a search completed | blanks 2 us, then one decision a window with blanks of 0.375 us between, the code up or down by one |
 | hold | low | the code is frozen and the logic is static even with clk running, replica and detector off, fine DAC on |
 
 en low clears the code to 256 and the mode to trim asynchronously. The regulator and the DAC read
@@ -226,13 +228,15 @@ imports (numpy, pytest and matplotlib) first.
 | `make check` | the tests of the measurement code, the drawn section's Magic views from its script, the Verilog-A model compiled from model/ by OpenVAF, the tune logic compiled by Icarus for d_cosim, then `signoff run` on every configuration in signoff/ |
 
 `make check` is the test command that CI runs (`.ci/run`). It takes longer than the 30 minutes
-on 8 cores that CI aims at: run Y took 51.1 minutes on 8 cores (spec rows 41.5 minutes, planted
-faults 9.5), and run Z 57.2 minutes (spec rows 43.0, planted faults 13.8, with the compression
-bench's steps back at 4 ns for the fault sink_on_bias), against 77.5 minutes for run X. Of its 309 CPU-minutes of spec rows, the
-whole-channel servo transient took 70 (about 8 minutes a run at nine conditions), the loop bench
-45 over its 19 runs, the servo power bench 42 over its 16 samples and the acceptance transient 34
-over its 19 runs (doc/failures.md has the rest and what was tried). It prints signoff/pending, the list of
-what is not met or not built yet, before the sign-off. The list holds the drawn TIA's own
+on 8 cores that CI aims at: run P took 50.2 minutes on 8 cores (spec rows 43.7 minutes, planted
+faults 6.0), against 56.5 for the `.ci/run` of ec10609, 57.2 for run Z and 77.5 for run X. Of its
+319 CPU-minutes of spec rows (each run timed from its folder), the whole-channel servo transient
+took 74 (about 8 minutes a run at nine conditions), the loop bench 44 over its 19 runs, the
+acceptance transient 39 over its 19 runs, the servo power bench 26 over its 16 samples and the
+tracking bench 22; the benches started in the order of the first rows that use them, and the
+last six minutes ran only the three tune_alone corners. doc/failures.md has what was tried in three passes,
+and the time stands in signoff/pending as not met. `make check` prints signoff/pending, the list
+of what is not met or not built yet, before the sign-off. The list holds the drawn TIA's own
 configuration, whose locked limits are in signoff/okefa_tia.limits.toml and which is not built
 yet. `signoff run` ends with SIGNOFF OPEN while a failing row stands on the list, and only SIGNOFF
 PASS is signed off.

@@ -30,6 +30,7 @@ Run: `signoff sim benches/crossings.toml tia_alone --corner ss_cold_high --at vc
 
 ```
 tia_alone ss_cold_high vcm_level=0.52: pair_vds_margin_mv=549.58, tail_vds_margin_mv=57.757, cmfb_tail_vds_margin_mv=-30, cmfb_sense_vds_margin_mv=442.71, out_pmos_vds_margin_mv=582.07, out_nmos_vds_margin_mv=319.97, float_vds_margin_mv=288.53, stack_sink_vds_margin_mv=256.19, output_quiescent_ua=42.625, switch_gate_high_range_v=2.932e-12, switch_gate_low_range_drop_v=2.5717e-10, loop_unity_hz=2.9422e+07..1.0446e+08, loop_phase_deg=-113.32..-97.989, supply_a=-0.00022096, output_cm_v=0.52951, vcm_v=0.52, first_s=2.9517e-08..3.0077e-07, first_c=-9.5207e-09..-1.2335e-09, third_s=-8.4195e-10..-1.5138e-11, third_c=-1.1669e-09..-2.068e-11, source_p=2.5019e-05..0.00025139, sink_p=-0.00025123..-2.5006e-05, source_n=2.5019e-05..0.00025139, sink_n=-0.00025123..-2.5006e-05, transimpedance_high_dbohm=81.534, transimpedance_low_dbohm=61.438, range_step_db=20.097, noise_out_high_nv=28.994, noise_out_low_nv=9.4004, noise_in_high_pa=2.4299 and 22 more
+row tia_low_range_loss, met on the schematic: -0.160148 dB (at least -1, at most 1) at ss_cold_high vcm_level=0.52
 row tia_pair_headroom, met on the schematic: 549.575 mV (at least 0) at ss_cold_high vcm_level=0.52
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_cold_high/spec
 ```
@@ -40,6 +41,7 @@ Run: `signoff sim benches/crossings.toml tia_alone --corner ff_hot_low --at vcm_
 
 ```
 tia_alone ff_hot_low vcm_level=0.54: pair_vds_margin_mv=230.26, tail_vds_margin_mv=181, cmfb_tail_vds_margin_mv=57.995, cmfb_sense_vds_margin_mv=79.923, out_pmos_vds_margin_mv=269.82, out_nmos_vds_margin_mv=284.35, float_vds_margin_mv=300.66, stack_sink_vds_margin_mv=298.96, output_quiescent_ua=55.48, switch_gate_high_range_v=4.0027e-09, switch_gate_low_range_drop_v=3.5301e-06, loop_unity_hz=2.1969e+07..6.7346e+07, loop_phase_deg=-114.54..-104.08, supply_a=-0.00026677..-0.00026677, output_cm_v=0.54888, vcm_v=0.54, first_s=2.2637e-08..2.4112e-07, first_c=-1.0175e-08..-1.373e-09, third_s=-2.2656e-09..-2.8028e-11, third_c=-1.6185e-09..-1.832e-11, source_p=2.4552e-05..0.00024892, sink_p=-0.00024869..-2.4542e-05, source_n=2.4552e-05..0.00024892, sink_n=-0.00024869..-2.4542e-05, transimpedance_high_dbohm=79.694, transimpedance_low_dbohm=59.123, range_step_db=20.571, noise_out_high_nv=36.012, noise_out_low_nv=12.75, noise_in_high_pa=3.7302 and 22 more
+row tia_low_range_loss, met on the schematic: -0.540211 dB (at least -1, at most 1) at ff_hot_low vcm_level=0.54
 row tia_pair_headroom, met on the schematic: 230.261 mV (at least 0) at ff_hot_low vcm_level=0.54
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_hot_low/spec
 ```
@@ -50,6 +52,7 @@ Run: `signoff sim benches/crossings.toml tia_alone --corner ff_cold --at vcm_lev
 
 ```
 tia_alone ff_cold vcm_level=0.43: pair_vds_margin_mv=510.49, tail_vds_margin_mv=59.665, cmfb_tail_vds_margin_mv=-24.511, cmfb_sense_vds_margin_mv=405.55, out_pmos_vds_margin_mv=546.91, out_nmos_vds_margin_mv=223.2, float_vds_margin_mv=341.23, stack_sink_vds_margin_mv=316.05, output_quiescent_ua=50.179, switch_gate_high_range_v=3.3631e-10, switch_gate_low_range_drop_v=5.3775e-10, loop_unity_hz=3.5077e+07..1.1112e+08, loop_phase_deg=-122.39..-106.34, supply_a=-0.00024234, output_cm_v=0.43882, vcm_v=0.43, first_s=2.417e-08..2.4654e-07, first_c=-6.5767e-09..-8.5183e-10, third_s=-7.3476e-10..-1.0519e-11, third_c=-8.5826e-10..-1.2073e-11, source_p=2.5029e-05..0.0002514, sink_p=-0.00025127..-2.502e-05, source_n=2.5029e-05..0.0002514, sink_n=-0.00025127..-2.502e-05, transimpedance_high_dbohm=79.837, transimpedance_low_dbohm=59.701, range_step_db=20.136, noise_out_high_nv=25.003, noise_out_low_nv=8.7959, noise_in_high_pa=2.5477 and 22 more
+row tia_low_range_loss, met on the schematic: -0.169633 dB (at least -1, at most 1) at ff_cold vcm_level=0.43
 row tia_pair_headroom, met on the schematic: 510.491 mV (at least 0) at ff_cold vcm_level=0.43
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_cold/spec
 ```
@@ -60,6 +63,7 @@ Run: `signoff sim benches/crossings.toml tia_alone --corner ss_hot --at vcm_leve
 
 ```
 tia_alone ss_hot vcm_level=0.64: pair_vds_margin_mv=261.16, tail_vds_margin_mv=183.16, cmfb_tail_vds_margin_mv=55.687, cmfb_sense_vds_margin_mv=105.69, out_pmos_vds_margin_mv=298.41, out_nmos_vds_margin_mv=387.47, float_vds_margin_mv=245.53, stack_sink_vds_margin_mv=231.17, output_quiescent_ua=47.949, switch_gate_high_range_v=4.3194e-10, switch_gate_low_range_drop_v=1.9042e-07, loop_unity_hz=1.8274e+07..5.744e+07, loop_phase_deg=-104.28..-96.606, supply_a=-0.00024654..-0.00024654, output_cm_v=0.64538, vcm_v=0.64, first_s=2.7991e-08..2.959e-07, first_c=-1.4569e-08..-1.9705e-09, third_s=-2.3976e-09..-3.8048e-11, third_c=-2.1717e-09..-3.1241e-11, source_p=2.4543e-05..0.00024888, sink_p=-0.00024859..-2.4527e-05, source_n=2.4543e-05..0.00024888, sink_n=-0.00024859..-2.4527e-05, transimpedance_high_dbohm=81.4, transimpedance_low_dbohm=60.971, range_step_db=20.429, noise_out_high_nv=41.882, noise_out_low_nv=13.608, noise_in_high_pa=3.5648 and 22 more
+row tia_low_range_loss, met on the schematic: -0.471483 dB (at least -1, at most 1) at ss_hot vcm_level=0.64
 row tia_pair_headroom, met on the schematic: 261.162 mV (at least 0) at ss_hot vcm_level=0.64
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_hot/spec
 ```
@@ -70,6 +74,7 @@ Run: `signoff sim benches/crossings.toml tia_alone --corner ss_bcs --at vcm_leve
 
 ```
 tia_alone ss_bcs vcm_level=0.52: pair_vds_margin_mv=321.63, tail_vds_margin_mv=55.812, cmfb_tail_vds_margin_mv=-33.489, cmfb_sense_vds_margin_mv=205.32, out_pmos_vds_margin_mv=341.97, out_nmos_vds_margin_mv=330.08, float_vds_margin_mv=71.379, stack_sink_vds_margin_mv=28.19, output_quiescent_ua=31.857, switch_gate_high_range_v=4.0112e-12, switch_gate_low_range_drop_v=1.6765e-10, loop_unity_hz=3.198e+07..8.4389e+07, loop_phase_deg=-122.2..-110.73, supply_a=-0.00019641, output_cm_v=0.53399, vcm_v=0.52, first_s=2.3361e-08..2.4351e-07, first_c=-7.6472e-09..-1.1001e-09, third_s=-1.1602e-09..-3.5013e-11, third_c=-1.14e-09..-3.3259e-11, source_p=2.4842e-05..0.00025055, sink_p=-0.00025045..-2.4828e-05, source_n=2.4842e-05..0.00025055, sink_n=-0.00025045..-2.4828e-05, transimpedance_high_dbohm=79.721, transimpedance_low_dbohm=59.381, range_step_db=20.34, noise_out_high_nv=25.752, noise_out_low_nv=9.0957, noise_in_high_pa=2.6593 and 22 more
+row tia_low_range_loss, met on the schematic: -0.355129 dB (at least -1, at most 1) at ss_bcs vcm_level=0.52
 row tia_pair_headroom, met on the schematic: 321.632 mV (at least 0) at ss_bcs vcm_level=0.52
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ss_bcs/spec
 ```
@@ -80,6 +85,7 @@ Run: `signoff sim benches/crossings.toml tia_alone --corner ff_wcs --at vcm_leve
 
 ```
 tia_alone ff_wcs vcm_level=0.54: pair_vds_margin_mv=458.48, tail_vds_margin_mv=186.67, cmfb_tail_vds_margin_mv=65.089, cmfb_sense_vds_margin_mv=315.43, out_pmos_vds_margin_mv=510.92, out_nmos_vds_margin_mv=275.95, float_vds_margin_mv=523.92, stack_sink_vds_margin_mv=529.68, output_quiescent_ua=63.645, switch_gate_high_range_v=6.1141e-09, switch_gate_low_range_drop_v=4.0119e-06, loop_unity_hz=1.9544e+07..7.1076e+07, loop_phase_deg=-103.62..-95.746, supply_a=-0.00028514..-0.00028514, output_cm_v=0.54498, vcm_v=0.54, first_s=2.9014e-08..3.0034e-07, first_c=-1.3106e-08..-1.6639e-09, third_s=-1.7336e-09..-1.8286e-11, third_c=-1.6834e-09..-1.6785e-11, source_p=2.4777e-05..0.00025004, sink_p=-0.00024978..-2.4765e-05, source_n=2.4777e-05..0.00025004, sink_n=-0.00024978..-2.4765e-05, transimpedance_high_dbohm=81.539, transimpedance_low_dbohm=61.293, range_step_db=20.246, noise_out_high_nv=40.765, noise_out_low_nv=13.192, noise_in_high_pa=3.4147 and 22 more
+row tia_low_range_loss, met on the schematic: -0.293847 dB (at least -1, at most 1) at ff_wcs vcm_level=0.54
 row tia_pair_headroom, met on the schematic: 458.483 mV (at least 0) at ff_wcs vcm_level=0.54
 Not a sign-off. Schematic of okefa_tia; runs in build/crossings/tia_alone_ff_wcs/spec
 ```
@@ -196,17 +202,17 @@ Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_repli
 Run: `signoff sim benches/crossings.toml startup --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/startup`
 
 ```
-startup ss_cold_high: trim_low=4.5496e+05..1.5318e+06, trim_high=1.3142e+06..4.4136e+06, code=4, cm_i_final=0.55259..0.65338, cm_q_final=0.55259..0.65338, settle_i=1.6462e-06..2.39e-06, settle_q=1.6463e-06..2.39e-06, vcm_final=0.55021..0.65066, tia_cm_i_final=0.55354..0.64999, tia_cm_q_final=0.55354..0.64999, vreg_peak=1.2175..1.423, vreg_low=-0.010472..0.41037, cm_i_low=-0.0031192..0.12666, cm_q_low=-0.0031107..0.12701, output_cm_low_mv=-3.1192..127.01, cm_settle_us=0.64625..0.64627, vreg_peak_v=1.2175, vreg_low_mv=410.37, cm_error_mv=2.3808, tia_cm_error_mv=0.6654..3.3319, vreg_peak_code7_v=1.423, vreg_low_code7_mv=-10.472
-startup ff_hot_low: trim_low=8.0363e+05..1.5159e+06, trim_high=2.2834e+06..4.2967e+06, code=2, cm_i_final=0.50264..0.67978, cm_q_final=0.50264..0.67978, settle_i=1.8628e-06..2.108e-06, settle_q=1.8628e-06..2.108e-06, vcm_final=0.50298..0.68, tia_cm_i_final=0.51283..0.69197, tia_cm_q_final=0.51283..0.69197, vreg_peak=1.0772..1.4181, vreg_low=-0.0054893..-0.0047988, cm_i_low=-0.0018674..-0.0018397, cm_q_low=-0.001862..-0.0018342, output_cm_low_mv=-1.8674..-1.8342, cm_settle_us=0.86281..0.86284, vreg_peak_v=1.0772, vreg_low_mv=-4.7988, cm_error_mv=0.3348, tia_cm_error_mv=9.8472..11.974, vreg_peak_code7_v=1.4181, vreg_low_code7_mv=-5.4893
-startup ff_cold: trim_low=1.0488e+06..2.3405e+06, trim_high=2.983e+06..6.6288e+06, code=0, cm_i_final=0.41964..0.64927, cm_q_final=0.41964..0.64927, settle_i=1.7587e-06..2.1131e-06, settle_q=1.7587e-06..2.1132e-06, vcm_final=0.41945..0.6484, tia_cm_i_final=0.43161..0.64858, tia_cm_q_final=0.43161..0.64858, vreg_peak=0.94104..1.4208, vreg_low=-0.0063058..-0.005769, cm_i_low=-0.0019127..-0.0018686, cm_q_low=-0.0019075..-0.0018634, output_cm_low_mv=-1.9127..-1.8635, cm_settle_us=0.75865..0.75871, vreg_peak_v=0.94104, vreg_low_mv=-5.769, cm_error_mv=0.1898, tia_cm_error_mv=0.1796..12.16, vreg_peak_code7_v=1.4208, vreg_low_code7_mv=-6.3058
-startup ss_hot: trim_low=4.2365e+05..1.0038e+06, trim_high=1.2195e+06..2.8897e+06, code=7, cm_i_final=0.6719, cm_q_final=0.6719, settle_i=2.3764e-06..2.3765e-06, settle_q=2.3764e-06..2.3765e-06, vcm_final=0.67022, tia_cm_i_final=0.6752, tia_cm_q_final=0.6752, vreg_peak=1.4207..1.4207, vreg_low=-0.008146..-0.0081304, cm_i_low=-0.0025348..-0.0025294, cm_q_low=-0.0025277..-0.0025223, output_cm_low_mv=-2.5348..-2.5223, cm_settle_us=1.3765..1.3765, vreg_peak_v=1.4207, vreg_low_mv=-8.146, cm_error_mv=1.6768, tia_cm_error_mv=4.9817, vreg_peak_code7_v=1.4207, vreg_low_code7_mv=-8.1304
-startup ss_bcs: trim_low=5.4732e+05..1.8437e+06, trim_high=1.5706e+06..5.2542e+06, code=3, cm_i_final=0.51809..0.65223, cm_q_final=0.51809..0.65223, settle_i=1.9812e-06..2.1925e-06, settle_q=1.9812e-06..2.1925e-06, vcm_final=0.51586..0.64952, tia_cm_i_final=0.53127..0.65173, tia_cm_q_final=0.53127..0.65173, vreg_peak=1.1476..1.4206, vreg_low=-0.0090381..-0.0090051, cm_i_low=-0.0027013..-0.0026914, cm_q_low=-0.0026939..-0.0026841, output_cm_low_mv=-2.7013..-2.6841, cm_settle_us=0.98118..0.9812, vreg_peak_v=1.1476, vreg_low_mv=-9.0381, cm_error_mv=2.2312, tia_cm_error_mv=2.2082..15.409, vreg_peak_code7_v=1.4206, vreg_low_code7_mv=-9.0051
-startup ff_wcs: trim_low=6.6933e+05..1.2619e+06, trim_high=1.913e+06..3.6069e+06, code=4, cm_i_final=0.57479..0.68126, cm_q_final=0.57479..0.68126, settle_i=2.0831e-06..2.2514e-06, settle_q=2.0831e-06..2.2514e-06, vcm_final=0.57506..0.68145, tia_cm_i_final=0.58005..0.68514, tia_cm_q_final=0.58005..0.68514, vreg_peak=1.2157..1.4209, vreg_low=-0.0041467..-0.0035657, cm_i_low=-0.0016484..-0.001631, cm_q_low=-0.0016434..-0.001626, output_cm_low_mv=-1.6484..-1.626, cm_settle_us=1.0831..1.0831, vreg_peak_v=1.2157, vreg_low_mv=-3.5657, cm_error_mv=0.276, tia_cm_error_mv=3.685..4.9863, vreg_peak_code7_v=1.4209, vreg_low_code7_mv=-4.1467
-row startup_cm_settle, met on the schematic: 1.37649 us (at most 5) at ss_hot; 12 values from 0.64625 to 1.3765
+startup ss_cold_high: trim_low=4.5496e+05..1.5318e+06, trim_high=1.3142e+06..4.4136e+06, code=4, cm_i_final=0.55259..0.65338, cm_q_final=0.55259..0.65338, settle_i=1.6447e-06..2.3888e-06, settle_q=1.6447e-06..2.3888e-06, vcm_final=0.55021..0.65066, tia_cm_i_final=0.55354..0.64999, tia_cm_q_final=0.55354..0.64999, vreg_peak=1.2175..1.423, vreg_low=-0.010513..0.4107, cm_i_low=-0.0031313..0.12677, cm_q_low=-0.0031228..0.12712, output_cm_low_mv=-3.1313..127.12, cm_settle_us=0.64467..0.64469, vreg_peak_v=1.2175, vreg_low_mv=410.7, cm_error_mv=2.3808, tia_cm_error_mv=0.6654..3.3319, vreg_peak_code7_v=1.423, vreg_low_code7_mv=-10.513
+startup ff_hot_low: trim_low=8.0363e+05..1.5159e+06, trim_high=2.2834e+06..4.2967e+06, code=2, cm_i_final=0.50264..0.67978, cm_q_final=0.50264..0.67978, settle_i=1.8612e-06..2.1062e-06, settle_q=1.8612e-06..2.1062e-06, vcm_final=0.50298..0.68, tia_cm_i_final=0.51283..0.69197, tia_cm_q_final=0.51283..0.69197, vreg_peak=1.0772..1.4181, vreg_low=-0.0055113..-0.0046538, cm_i_low=-0.0018728..-0.0017963, cm_q_low=-0.0018674..-0.0017909, output_cm_low_mv=-1.8728..-1.7909, cm_settle_us=0.86117..0.8612, vreg_peak_v=1.0772, vreg_low_mv=-4.6537, cm_error_mv=0.3348, tia_cm_error_mv=9.8472..11.974, vreg_peak_code7_v=1.4181, vreg_low_code7_mv=-5.5113
+startup ff_cold: trim_low=1.0488e+06..2.3405e+06, trim_high=2.983e+06..6.6288e+06, code=0, cm_i_final=0.41964..0.64927, cm_q_final=0.41964..0.64927, settle_i=1.7572e-06..2.1115e-06, settle_q=1.7572e-06..2.1115e-06, vcm_final=0.41945..0.6484, tia_cm_i_final=0.43161..0.64858, tia_cm_q_final=0.43161..0.64858, vreg_peak=0.94104..1.4208, vreg_low=-0.0063069..-0.005761, cm_i_low=-0.0019131..-0.0018662, cm_q_low=-0.0019078..-0.0018611, output_cm_low_mv=-1.9131..-1.8611, cm_settle_us=0.75719..0.75724, vreg_peak_v=0.94104, vreg_low_mv=-5.761, cm_error_mv=0.1898, tia_cm_error_mv=0.1796..12.16, vreg_peak_code7_v=1.4208, vreg_low_code7_mv=-6.3069
+startup ss_hot: trim_low=4.2365e+05..1.0038e+06, trim_high=1.2195e+06..2.8897e+06, code=7, cm_i_final=0.6719, cm_q_final=0.6719, settle_i=2.3751e-06..2.3753e-06, settle_q=2.3751e-06..2.3753e-06, vcm_final=0.67022, tia_cm_i_final=0.6752, tia_cm_q_final=0.6752, vreg_peak=1.4207, vreg_low=-0.0081134..-0.0079931, cm_i_low=-0.0025239..-0.0024873, cm_q_low=-0.0025168..-0.0024803, output_cm_low_mv=-2.5239..-2.4803, cm_settle_us=1.3751..1.3752, vreg_peak_v=1.4207, vreg_low_mv=-7.9931, cm_error_mv=1.6768, tia_cm_error_mv=4.9817, vreg_peak_code7_v=1.4207, vreg_low_code7_mv=-8.1134
+startup ss_bcs: trim_low=5.4732e+05..1.8437e+06, trim_high=1.5706e+06..5.2542e+06, code=3, cm_i_final=0.51809..0.65223, cm_q_final=0.51809..0.65223, settle_i=1.9796e-06..2.1907e-06, settle_q=1.9797e-06..2.1907e-06, vcm_final=0.51586..0.64952, tia_cm_i_final=0.53127..0.65173, tia_cm_q_final=0.53127..0.65173, vreg_peak=1.1476..1.4206, vreg_low=-0.0090631..-0.0090533, cm_i_low=-0.0027087..-0.0027059, cm_q_low=-0.0027014..-0.0026985, output_cm_low_mv=-2.7087..-2.6985, cm_settle_us=0.97963..0.97966, vreg_peak_v=1.1476, vreg_low_mv=-9.0533, cm_error_mv=2.2312, tia_cm_error_mv=2.2082..15.409, vreg_peak_code7_v=1.4206, vreg_low_code7_mv=-9.0631
+startup ff_wcs: trim_low=6.6933e+05..1.2619e+06, trim_high=1.913e+06..3.6069e+06, code=4, cm_i_final=0.57479..0.68126, cm_q_final=0.57479..0.68126, settle_i=2.0846e-06..2.2529e-06, settle_q=2.0846e-06..2.253e-06, vcm_final=0.57506..0.68145, tia_cm_i_final=0.58005..0.68514, tia_cm_q_final=0.58005..0.68514, vreg_peak=1.2157..1.4209, vreg_low=-0.0041514..-0.0034212, cm_i_low=-0.0016522..-0.0015874, cm_q_low=-0.0016472..-0.0015824, output_cm_low_mv=-1.6522..-1.5824, cm_settle_us=1.0846..1.0846, vreg_peak_v=1.2157, vreg_low_mv=-3.4212, cm_error_mv=0.276, tia_cm_error_mv=3.685..4.9863, vreg_peak_code7_v=1.4209, vreg_low_code7_mv=-4.1514
+row startup_cm_settle, met on the schematic: 1.37515 us (at most 5) at ss_hot; 12 values from 0.64467 to 1.3752
 row vreg_peak, met on the schematic: 1.42069 V (at most 1.5) at ss_hot; 6 values from 0.94104 to 1.4207
 row vreg_peak_code7, met on the schematic: 1.42297 V (at most 1.5) at ss_cold_high; 6 values from 1.4181 to 1.423
-row vreg_low, met on the schematic: -9.03806 mV (at least -50) at ss_bcs; 6 values from -9.0381 to 410.37
-row vreg_low_code7, met on the schematic: -10.4722 mV (at least -50) at ss_cold_high; 6 values from -10.472 to -4.1467
+row vreg_low, met on the schematic: -9.05332 mV (at least -50) at ss_bcs; 6 values from -9.0533 to 410.7
+row vreg_low_code7, met on the schematic: -10.5128 mV (at least -50) at ss_cold_high; 6 values from -10.513 to -4.1514
 row filter_cm_error, met on the schematic: 2.3808 mV (at most 50) at ss_cold_high; 6 values from 0.1898 to 2.3808
 row tia_cm_error, met on the schematic: 15.4093 mV (at most 50) at ss_bcs; 11 values from 0.1796 to 15.409
 Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_replica, okefa_tune and 1 more; runs in build/crossings/startup/spec
@@ -217,15 +223,15 @@ Not a sign-off. Schematic of okefa_bias, okefa_tia, okefa_regulator, okefa_repli
 Run: `signoff sim benches/crossings.toml servo_loop --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot,ss_bcs,ff_wcs --samples 0 -j 8 --out build/crossings/servo_loop`
 
 ```
-servo_loop ss_cold_high: servo_loop_attempt=1, servo_loop_time_reversals=58, search_time_us=19.281, vreg_peak_v=1.3191, vreg_held_v=1.2007, phase_skew_ns=-3.5527e-13, code=274, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9944
-servo_loop ff_hot_low: servo_loop_attempt=1, servo_loop_time_reversals=72, search_time_us=19.281, vreg_peak_v=1.2152, vreg_held_v=1.0968, phase_skew_ns=-3.5527e-13, code=176, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0038
-servo_loop ff_cold: servo_loop_attempt=1, servo_loop_time_reversals=131, search_time_us=19.281, vreg_peak_v=1.2167, vreg_held_v=0.94066, phase_skew_ns=-3.5527e-13, code=32, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9981
-servo_loop ss_hot: servo_loop_attempt=1, servo_loop_time_reversals=101, search_time_us=19.281, vreg_peak_v=1.4816, vreg_held_v=1.4457, phase_skew_ns=-3.5527e-13, code=500, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9927
-servo_loop ss_bcs: servo_loop_attempt=1, servo_loop_time_reversals=49, search_time_us=19.281, vreg_peak_v=1.2154, vreg_held_v=1.1279, phase_skew_ns=-3.5527e-13, code=208, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0067
-servo_loop ff_wcs: servo_loop_attempt=1, servo_loop_time_reversals=44, search_time_us=19.281, vreg_peak_v=1.317, vreg_held_v=1.2364, phase_skew_ns=-3.5527e-13, code=304, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0067
-row servo_replica_f0, met on the schematic: 1.99268 MHz (at least 1.98, at most 2.02) at ss_hot; 6 values from 1.9927 to 2.0067
-row servo_search_time, met on the schematic: 19.2808 us (at most 100) at ss_cold_high; 6 values from 19.281 to 19.281
-row servo_vreg_peak, met on the schematic: 1.48158 V (at most 1.5) at ss_hot; 6 values from 1.2152 to 1.4816
+servo_loop ss_cold_high: servo_loop_attempt=1, servo_loop_time_reversals=56, search_time_us=15.281, vreg_peak_v=1.3191, vreg_held_v=1.2007, phase_skew_ns=-3.5527e-13, code=274, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9944
+servo_loop ff_hot_low: servo_loop_attempt=1, servo_loop_time_reversals=71, search_time_us=15.281, vreg_peak_v=1.2152, vreg_held_v=1.1016, phase_skew_ns=-3.5527e-13, code=180, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0175
+servo_loop ff_cold: servo_loop_attempt=1, servo_loop_time_reversals=145, search_time_us=15.281, vreg_peak_v=1.2167, vreg_held_v=0.94066, phase_skew_ns=-3.5527e-13, code=32, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9981
+servo_loop ss_hot: servo_loop_attempt=1, servo_loop_time_reversals=105, search_time_us=15.281, vreg_peak_v=1.4811, vreg_held_v=1.4457, phase_skew_ns=-3.5527e-13, code=500, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9927
+servo_loop ss_bcs: servo_loop_attempt=1, servo_loop_time_reversals=56, search_time_us=15.281, vreg_peak_v=1.2154, vreg_held_v=1.1255, phase_skew_ns=-3.5527e-13, code=206, servo_loop_ac_time_reversals=0, replica_f0_mhz=1.9942
+servo_loop ff_wcs: servo_loop_attempt=1, servo_loop_time_reversals=54, search_time_us=15.281, vreg_peak_v=1.317, vreg_held_v=1.234, phase_skew_ns=-3.5527e-13, code=302, servo_loop_ac_time_reversals=0, replica_f0_mhz=2.0011
+row servo_replica_f0, met on the schematic: 2.01752 MHz (at least 1.98, at most 2.02) at ff_hot_low; 6 values from 1.9927 to 2.0175
+row servo_search_time, met on the schematic: 15.2808 us (at most 100) at ss_cold_high; 6 values from 15.281 to 15.281
+row servo_vreg_peak, met on the schematic: 1.48112 V (at most 1.5) at ss_hot; 6 values from 1.2152 to 1.4811
 Not a sign-off. Schematic of okefa_bias, okefa_regulator, okefa_nauta, okefa_nauta_half, okefa_replica and 1 more; runs in build/crossings/servo_loop/spec
 ```
 

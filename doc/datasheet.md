@@ -18,7 +18,7 @@ regulator on the 3.3 V rail sets from a 3-bit trim code.
   corner
 - Trim of the centre frequency at test by eight codes of vreg from 0.94 V to 1.42 V
 - Static pins (range, trim, enable) in trim mode; in servo mode a 9-bit code from a replica tuning
-  loop, searched in 19.2 us from the radio's 32 MHz clock and held while the radio receives
+  loop, searched in 15.25 us from the radio's 32 MHz clock and held while the radio receives
 
 ## Block diagram
 
@@ -219,8 +219,8 @@ In servo mode no trim is needed at test. After en rises the SoC starts clk and r
 least 20 us while the radio is idle: a 2 MHz signal at the input during the search reaches the
 replica through the shared vreg at the detector's own frequency (with 5 uA tones on, one search at
 tt and 85 C ended 6.5% high). The tune logic blanks 2 us with the replica on, then searches
-the 9-bit code in nine windows of two reference periods with blanks of 0.875 us between them
-(19.2 us from tune rising) and holds the code when tune falls. The code's upper three bits select the trim
+the 9-bit code in nine windows of two reference periods with blanks of 0.375 us between them
+(15.25 us from tune rising) and holds the code when tune falls. The code's upper three bits select the trim
 legs and its lower six a fine current DAC at the regulator's tap, so vreg runs from 0.90 to 1.46 V in steps of about 1.18 mV, and
 neighbouring coarse codes overlap by at least 4.9 mV at every corner. A held code does not follow
 temperature: at a held code the centre falls by 0.25 to 0.28% per kelvin as the die warms (run V; servo_tracking is
@@ -232,17 +232,18 @@ replica and detector are off, and the tune block draws 21 to 29 uW with its DAC 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| centre frequency at the code found | servo search, then hold | 1.997 | 2.010 | 2.010 | MHz | extracted, run Y |
-| centre frequency at -40 C and 85 C | each corner | 1.997 | | 2.011 | MHz | extracted, run Y |
-| image rejection at 2 MHz in hold | equal tones at +2 and -2 MHz after the search | 35.74 | 35.92 | 36.20 | dB | extracted, run Y |
-| replica f0 at the code found | replica, tune block, regulator and logic, corners and 16 samples | 1.990 | 2.006 | 2.011 | MHz | schematic, run Y |
-| search time | from tune rising to the ninth decision | 19.28 | 19.28 | 19.28 | us | schematic, run Y |
-| vreg peak during the search | | 1.215 | 1.216 | 1.319 | V | schematic, run Y |
-| total power in servo mode | replica, detector and DAC on, 16 samples at tt | 5.48 | | 5.56 | mW | extracted, run Y |
-| channel centre over replica f0 | eight coarse codes, corners and 16 samples | -0.46 | | 0.42 | % | extracted, run Y |
+| centre frequency at the code found | servo search, then hold | 1.997 | 2.002 | 2.017 | MHz | extracted, run P |
+| centre frequency at -40 C and 85 C | each corner | 1.997 | | 2.017 | MHz | extracted, run P |
+| image rejection at 2 MHz in hold | equal tones at +2 and -2 MHz after the search | 35.70 | 35.97 | 36.20 | dB | extracted, run P |
+| replica f0 at the code found | replica, tune block, regulator and logic, corners and 16 samples | 1.990 | 1.998 | 2.018 | MHz | schematic, run P |
+| search time | from tune rising to the ninth decision | 15.28 | 15.28 | 15.28 | us | schematic, run P |
+| vreg peak during the search | | 1.215 | 1.216 | 1.319 | V | schematic, run P |
+| total power in servo mode | replica, detector and DAC on, 16 samples at tt | 5.48 | | 5.56 | mW | extracted, run P |
+| channel centre over replica f0 | eight coarse codes, corners and 16 samples | -0.46 | | 0.42 | % | extracted, run P |
 
 | Run | Command | Commit |
 |---|---|---|
+| P | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS; the servo figures above | 9d20b3c |
 | Z | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS, the same figures as run Y | df219d4 |
 | Y | `.ci/run` in a fresh clone with an empty HOME; every row met, two planted faults' runs gave no value (SIGNOFF FAIL), mended in the next commit | dd73d4a |
 | X | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS | 0441904 |
@@ -253,8 +254,9 @@ power 4.55 mW at tt, noise 6.05, 4.59 and 7.61 pA/rtHz at the three corners, amo
 with the servo blocks present and off. Run Y, after the acceptance transient was shortened to
 8 us with steps of at most 8 ns, printed 36.26, 35.72 and 36.05 dB of image rejection at the three
 corners and 35.51 dB at its worst mismatch sample (sample 15), against 34.86 dB (sample 2) in run
-S, whose mismatch samples drew a channel without the servo blocks; the README lists run Y's
-trim-mode figures.
+S, whose mismatch samples drew a channel without the servo blocks. Run P printed the same
+trim-mode figures as run Y within 0.2%, but for the model's agreement and the lowest vreg after
+enable (within 0.005 dB and 0.2 mV), and the README lists run P's.
 
 ### Range
 

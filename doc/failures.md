@@ -476,12 +476,69 @@ tt, with strobe held low for 4 us, held and held_b went from 0 V and 1.2 V to 0.
 at 2.73 us and stayed there, drawing 51 uA more from vdd. Nothing in the bench drives the latch
 then. The cause is not found; a numerical one is possible, since a gear step of 4 ns across nodes
 of a few femtofarads can let Newton settle on a latch's unstable point, but it was not checked. The
-power figure holds that current for part of its window, so it reads about 0.04 mW high at tt. Not
-mended; in use the comparator is strobed every window.
+power figure held that current for part of its window, so it read about 0.04 mW high at tt. In use
+the logic holds detector_en low, which clears the stage, until a search starts. Mended in the
+bench: the detector's enable now rises at 20 ns from low (detector_clear in benches/lib/channel.inc),
+so the stage starts cleared, as in use. At tt the supply current averaged over 0.5-1.5, 1-2, 2-3
+and 3-4 us then agreed to 0.01% (one `signoff sim` run at tt of 4 us), and the power read 5.527 mW
+against 5.565. Why the stage left a valid state when it started from the operating point is still
+not known. The bench now averages two periods after 0.5 us, in a transient of 1.5 us: 71 s at tt
+against 148 s, with the same 5.527 mW.
 
 **XSPICE forces trtol to 1.** A deck with A devices runs with trtol 1 unless the control variable
 xtrtol is set, which made the loop bench about 1.8 times slower. Fix: xtrtol 7, the default of the
 other benches.
+
+**CI far over its 30 minutes, third pass.** Where a servo transient's time goes, from ngspice's
+rusage of the loop bench at tt (131 s): 115 s of it is loading the matrix, that is evaluating the
+289 PSP transistors, 35305 times over 10184 time points, 2137 of them rejected. About 25 time points
+go to each edge of the phases, 16 edge instants a microsecond, against 6 for 62.5 ns at the 10 ns
+largest step. Every node's second difference over 5.0-5.25 us of a run saved whole put the
+detector's switch drives (xtune.on0 to on6, edges of about 0.25 ns) first, 4.5 times the first
+node outside them and their gates, and 24 times the first node outside the tune block.
+Tried at tt on the loop bench, none kept:
+- bridge edges of 6 ns: 9666 time points, 137 s; of 1 ns: 107 s, but the strobe and phase measures
+  failed; RC-smoothed edges of 2 ns: 12388 time points, 141 s; 5 ns: the run ended early.
+- largest step of 20 ns: 9920 time points, 144 s.
+- trtol 14: 115 s, code 238 and 1.9975 MHz against 240 and 2.0057 (one fine step is 0.2% of f0);
+  trtol 20: the first attempt stopped, the second ended at code 256 and 2.071 MHz, out of the row.
+  The loop's decisions near balance move by a code or two with the steps, so no tolerance is
+  loosened.
+- a trim search that walks from the middle codes and stops when the error grows would take three
+  or four operating points instead of eight, but the stand-in case with a low-pass code (best code
+  2) would then end at code 5, so the search stays exhaustive.
+Kept, each checked by one run at one corner:
+- the blank after a decision is three quarters of a period (below), so the loop bench runs 18.9
+  us instead of 23.5 and the whole-channel bench 26.45 us instead of 31.05.
+- servo power: from a cleared detector, two periods after 0.5 us (above).
+- the planted fault sink_on_bias is aimed at a new row on the TIA alone, tia_low_range_loss (gain
+  loss of 250 uA peak against 25 uA in the low range, the figure tia_alone already printed: -0.30,
+  -0.32 and -0.33 dB at tt, ss_cold and ff_hot; with the fault -9.1, -10.2 and -8.0 dB). A planted
+  fault runs its row's bench at every corner one after another, and the compression bench, four
+  transients a corner, had made that fault 13.8 of run Z's minutes; tia_alone takes about 10 s.
+  compression_low still runs in the spec rows.
+Not reached: run P (`.ci/run` of 9d20b3c, SIGNOFF PASS on both configurations) took 50.2
+minutes on 8 cores, 43.7 of them for the spec rows and 6.0 for the planted faults, against 56.5
+minutes for the `.ci/run` of ec10609. The faults' share fell from 13.8 to 6.0 minutes; the spec
+rows took longer than in run Z, since their runs were slower throughout (the acceptance transient
+39 CPU-minutes against 34 in run Y, compression 17 against 10, on benches unchanged but for the
+detector enable's breakpoint at 20 ns), and the whole-channel servo transient took 74 CPU-minutes
+for its 26.45 us against 70 for 31.05 us in run Y. The benches started in the order of the first rows that use them, so the three tune_alone
+corners, whose rows come last, ran alone for the last six minutes. The servo transients, whose
+steps are set by the phases' edges and whose time by the number of transistors, stay near half of
+the spec rows' CPU time, and no change that keeps the rows' meaning was found to halve them; the
+time stands in signoff/pending.
+
+**Blank after a decision longer than the replica and vreg need.** With SETTLE 1 the blank lasted
+0.875 us, against about 0.15 us for the replica's pole and 0.3 us for vreg to settle to 0.04 mV
+after a coarse step of 137 mV (one fine step is 1.19 mV). Fix: SETTLE 0, a blank of 0.375 us from
+the strobe's end to the next period start; the search takes 15.25 us from tune rising. The logic's
+testbench now checks that a window starts at least SETTLE periods and 12 clk cycles after the code
+moved, and passes; both logic faults are still caught (2724 and 4398 failures). In one `signoff
+sim` run at tt the loop found code 238 and 1.9975 MHz, and the whole channel code 238, a centre of
+2.0021 MHz and 35.97 dB of rejection (at -40 C code 152, 1.9993 MHz; at 85 C code 342, 2.0050
+MHz). Tune now falls at 17.9 us in both servo benches, after the ninth decision and before a tenth
+window could start.
 
 ## Checks made on the way
 
