@@ -22,9 +22,9 @@ cmix_p inp 0 1p
 cmix_n inn 0 1p
 iin inn inp dc 0 ac 0 sin(0 0 2meg 3u)
 
-* filter input load, two input cells of 0.25 pF and the wire
-cload_p outp 0 0.54p
-cload_n outn 0 0.54p
+* filter input load, one input cell of 0.25 pF and the wire
+cload_p outp 0 0.29p
+cload_n outn 0 0.29p
 
 
 * the start-up transient begins latched: outputs and inputs low, first stage high

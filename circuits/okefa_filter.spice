@@ -1,10 +1,9 @@
 .subckt okefa_filter iinp iinn qinp qinn ioutp ioutn qoutp qoutn vcm vreg vss
 
-* input cells, 2 units per branch
+* input cells, 1 unit per branch: the tia's rf is twice the first, so one cell keeps the
+* transimpedance, and its noise, referred to the input, is half that of two
 xini1 iinp iinn i1p i1n vreg vss okefa_nauta
-xini2 iinp iinn i1p i1n vreg vss okefa_nauta
 xinq1 qinp qinn q1p q1n vreg vss okefa_nauta
-xinq2 qinp qinn q1p q1n vreg vss okefa_nauta
 
 * node 1: termination and gyrator from the inductor node
 xnode1 i1n i1p iln ilp q1n q1p qln qlp i1p i1n q1p q1n vreg vss okefa_section

@@ -1,6 +1,10 @@
-.subckt okefa_tia inp inn outp outn vcm range ib vdd vdd33 vss unit_length=14.16u
+.subckt okefa_tia inp inn outp outn vcm range ib vdd vdd33 vss unit_length=28.32u
 * unit_length trims rf in both ranges at once. It is centred for 80 dBOhm at the filter output at tt,
-* which is about 0.9 dB below the tia's own transimpedance.
+* which is about 0.9 dB below the tia's own transimpedance. Rf is twice its first 1.86 kohm units,
+* with one filter input cell a branch instead of two, which keeps the transimpedance and halves the
+* noise of rf and of the input cells referred to the input (noise_high 7.61 to 7.22 pA/rtHz at
+* ff_hot); the first stage at twice its current takes it to 6.9 for 0.02 mW more in all, the input
+* cell it saves included.
 
 * bias
 xbias_diode ib ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
@@ -8,22 +12,22 @@ xbias_mirror bias_n ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xbias_nmos bias_n bias_n vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 10 uA in 5u fingers like every copy, wide for a low vdsat at ff and -40 c
 
 * input stage
-xpair_p first_p inp tail vss sg13_lv_nmos w=80u l=0.5u ng=16 $ gm/id 26 at 30 uA, the largest share of the tia noise
-xpair_n first_n inn tail vss sg13_lv_nmos w=80u l=0.5u ng=16
-xtail tail bias_n vss vss sg13_lv_nmos w=60u l=2u ng=12 $ 60 uA
-xload_p first_p load_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 39 uA with the floating pair's 5 uA, gm/id 6.3, vsg low enough for the cmfb at ss, 85 c and vcm 0.67 v
-xload_n first_n load_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xpair_p first_p inp tail vss sg13_lv_nmos w=160u l=0.5u ng=32 $ gm/id 26 at 60 uA: with the mixer's 2 kohm a pin, the pair and loads set most of the tia noise
+xpair_n first_n inn tail vss sg13_lv_nmos w=160u l=0.5u ng=32
+xtail tail bias_n vss vss sg13_lv_nmos w=120u l=2u ng=24 $ 120 uA
+xload_p first_p load_gate vdd vdd sg13_lv_pmos w=20u l=1u ng=10 $ about 72 uA with the floating pair's 5 uA, gm/id 6.3, vsg low enough for the cmfb at ss, 85 c and vcm 0.67 v
+xload_n first_n load_gate vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 
 * common-mode sense and feedback
 * the sense device alone feeds the load diode, so with the outputs low the loads turn off
 * and the references pull both first-stage nodes down without help from the input pair
 xsense_p outp sense vss rppd w=0.5u l=96u b=0 $ 50 kohm, light against the feedback network
 xsense_n outn sense vss rppd w=0.5u l=96u b=0
-xcmfb_sense load_gate sense cmfb_tail vss sg13_lv_nmos w=14u l=0.5u ng=7 $ 5.4 times both references, for the 40 to 7 uA split at balance
-xcmfb_ref_p first_p vcm cmfb_tail vss sg13_lv_nmos w=1.3u l=0.5u ng=1 $ l 0.5u for a low vgs at vcm 0.42 v and a light sense node
-xcmfb_ref_n first_n vcm cmfb_tail vss sg13_lv_nmos w=1.3u l=0.5u ng=1
-xcmfb_tail cmfb_tail bias_n vss vss sg13_lv_nmos w=50u l=2u ng=10 $ 47 uA
-xcmfb_diode load_gate load_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ equal to a load, a fast pole for the cm loop
+xcmfb_sense load_gate sense cmfb_tail vss sg13_lv_nmos w=28u l=0.5u ng=14 $ 5.4 times both references, for the 80 to 14 uA split at balance
+xcmfb_ref_p first_p vcm cmfb_tail vss sg13_lv_nmos w=2.6u l=0.5u ng=2 $ l 0.5u for a low vgs at vcm 0.42 v and a light sense node
+xcmfb_ref_n first_n vcm cmfb_tail vss sg13_lv_nmos w=2.6u l=0.5u ng=2
+xcmfb_tail cmfb_tail bias_n vss vss sg13_lv_nmos w=100u l=2u ng=20 $ 94 uA
+xcmfb_diode load_gate load_gate vdd vdd sg13_lv_pmos w=20u l=1u ng=10 $ equal to a load, a fast pole for the cm loop
 
 * class-ab output stage
 * A floating pair between the two output gates holds their sum of gate voltages to that of the
@@ -54,8 +58,8 @@ xstack_nmos_float float_nbias float_nbias stack_n vss sg13_lv_nmos w=10u l=0.5u 
 xstack_nmos_out stack_n stack_n vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ one finger of the output nmos
 
 * miller compensation
-xmiller_p amp_p zero_p cap_cmim w=24u l=24u $ low-range loop unity near 100 mhz
-xmiller_n amp_n zero_n cap_cmim w=24u l=24u
+xmiller_p amp_p zero_p cap_cmim w=34u l=34u $ twice the area for twice the input gm, low-range loop unity near 100 mhz
+xmiller_n amp_n zero_n cap_cmim w=34u l=34u
 xzero_p zero_p first_p vss rppd w=1u l=9.5u b=0 $ 2.5 kohm, above 1/gm of the cm output stage so both zeros stay left
 xzero_n zero_n first_n vss rppd w=1u l=9.5u b=0
 
@@ -74,7 +78,7 @@ xshift_up_high range_high33 low_gate vdd33 vdd33 sg13_hv_pmos w=0.5u l=2u ng=1
 xshift_up_low low_gate range_high33 vdd33 vdd33 sg13_hv_pmos w=0.5u l=2u ng=1
 
 * high range, rf alone with no switch
-xrf_p1 inp rf_p1 vss rppd w=2u l={unit_length} b=0 $ 1.86 kohm unit, three in series
+xrf_p1 inp rf_p1 vss rppd w=2u l={unit_length} b=0 $ about 3.7 kohm unit, three in series
 xrf_p2 rf_p1 rf_p2 vss rppd w=2u l={unit_length} b=0
 xrf_p3 rf_p2 outn vss rppd w=2u l={unit_length} b=0
 xrf_n1 inn rf_n1 vss rppd w=2u l={unit_length} b=0

@@ -250,10 +250,10 @@ that review's numbers. Each row names the figure that covers it; the figures are
      - serious
      - Tracking in AC over the samples, the loop on a small bench of its own, one whole-channel
        servo transient at each corner and temperature, no drift transient because the hold is
-       digital; a search of 19.3 us, clk stopped in hold in the channel bench, ten cycles of
-       tones. Not met: CI took 51.1 and 57.2 minutes on 8 cores in runs Y and Z (77.5 in run X;
-       README).
-     - CI time (README)
+       digital; a search of 15.25 us, clk stopped in hold in the channel bench, ten cycles of
+       tones; planted faults aimed at short benches. Not met: CI took 50.2 minutes on 8 cores in
+       run P (51.1 and 57.2 in runs Y and Z, 77.5 in run X; README).
+     - CI time (README), ci:minutes in signoff/pending
    * - 26
      - A search that tune cuts after its first trial at ff_hot leaves a trial code, vreg near
        1.18 V against 1.09 V needed, and the centre 18% high for the whole hold.

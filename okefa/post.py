@@ -53,6 +53,11 @@ def noise(folder):
         show(f"noise_{name}_pa", channel.input_noise(density, abs(channel.at(frequency, gain, IF))) * 1e12)
         show(f"onoise_{name}_nv", density * 1e9)
 
+        # each block's share of the noise power at 2 MHz, from the devices' own output noise
+        shares = channel.noise_shares(os.path.join(folder, f"noise_{name}_parts.raw"))
+        for block in channel.NOISE_BLOCKS + tuple(sorted(set(shares) - set(channel.NOISE_BLOCKS))):
+            show(f"noise_{name}_share_{block}_pct", 100 * shares.get(block, 0.0))
+
 
 def wanted(path, cycles=6):
     time, output = spectrum.complex_output(rawfile.read(path))

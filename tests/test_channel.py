@@ -75,6 +75,36 @@ def ac_record(path, gain, frequency):
                          "v(qoutp)": -1j * gain / 2, "v(qoutn)": 1j * gain / 2}, complex_data=True, plotname="AC Analysis")
 
 
+# devices of a noise run written whole, as ngspice names them, with the share of the output noise
+# power that each is given; a source of a device extends its name by an underscore
+NOISE_PARTS = {"n.xchan.xtia_i.xpair_p.nsg13_lv_nmos": 0.3, "n.xchan.xbias.xtia_i.nsg13_lv_nmos": 0.1,
+               "n.xchan.xfilter.xnode3.x5.nsg13_lv_pmos": 0.4, "n.xchan.xfilter.xlqi1.xn.nsg13_lv_nmos": 0.15,
+               "n.xchan.xregulator.xpass.nsg13_hv_pmos": 0.05}
+
+
+def parts_record(path, density, parts=NOISE_PARTS):
+    vectors = {"frequency": np.array([2e6]), "onoise_spectrum": np.array([density])}
+    for device, share in parts.items():
+        vectors[f"onoise_{device}"] = np.array([density * np.sqrt(share)])
+        vectors[f"onoise_{device}_idid"] = np.array([density * np.sqrt(share / 2)])
+    rawfile.write(path, vectors, plotname="Noise Spectral Density Curves")
+
+
+def test_noise_shares_of_known_devices(tmp_path):
+    path = str(tmp_path / "parts.raw")
+    parts_record(path, 40e-9)
+    shares = channel.noise_shares(path)
+    assert shares == pytest.approx({"tia_i": 0.3, "bias": 0.1, "section_3": 0.4, "inductor_cells": 0.15,
+                                    "regulator": 0.05})
+
+
+def test_noise_shares_that_miss_the_total_fail(tmp_path):
+    path = str(tmp_path / "parts.raw")
+    parts_record(path, 40e-9, {"n.xchan.xtia_i.xpair_p.nsg13_lv_nmos": 0.5})
+    with pytest.raises(channel.MeasureError):
+        channel.noise_shares(path)
+
+
 def test_ac_and_noise_figures(monkeypatch, capsys):
     folder = os.path.join(CASES, "ac_post")
     os.makedirs(folder, exist_ok=True)
@@ -90,6 +120,7 @@ def test_ac_and_noise_figures(monkeypatch, capsys):
     for name, density in (("high", 30e-9), ("low", 20e-9)):
         rawfile.write(os.path.join(folder, f"noise_{name}.raw"),
                       {"frequency": frequency, "onoise_spectrum": np.full(frequency.shape, density)}, plotname="Noise Spectral Density Curves")
+        parts_record(os.path.join(folder, f"noise_{name}_parts.raw"), density)
     monkeypatch.setenv("SIGNOFF_DIR", folder)
     post.main(["post", "ac"])
     post.main(["post", "noise"])
@@ -100,3 +131,5 @@ def test_ac_and_noise_figures(monkeypatch, capsys):
     assert float(figures["ac_rejection_db"]) == pytest.approx(20 * np.log10(1 / 0.02), abs=0.01)
     assert float(figures["noise_high_pa"]) == pytest.approx(np.sqrt(2) * 30e-9 / 1e4 * 1e12, rel=1e-3)
     assert float(figures["noise_low_pa"]) == pytest.approx(np.sqrt(2) * 20e-9 / 1e3 * 1e12, rel=1e-3)
+    assert float(figures["noise_high_share_section_3_pct"]) == pytest.approx(40, rel=1e-6)
+    assert float(figures["noise_low_share_tia_q_pct"]) == 0

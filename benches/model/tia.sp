@@ -22,9 +22,9 @@ cmix_n inn 0 1p
 itone7 inn inp dc 0 sin(0 {tone} 7meg 0 0 90)
 itone12 inn inp dc 0 sin(0 {tone} 12meg 0 0 90)
 
-* filter input load, two input cells and the wire
-cload_p outp 0 0.54p
-cload_n outn 0 0.54p
+* filter input load, one input cell of 0.25 pF and the wire
+cload_p outp 0 0.29p
+cload_n outn 0 0.29p
 
 .control
 foreach level 1 0

@@ -100,6 +100,31 @@ stack copy on vdd, the body effect added about 80 mV to their gate drive at ss_c
 on its own source. The stack sink keeps 28 mV above its saturation voltage at ss_cold (tia_alone
 stack_sink_vds_margin_mv, same run).
 
+**High-range noise with 5% margin at ff_hot.** noise_high read 6.05, 4.59 and 7.61 pA/rtHz at tt,
+ss_cold and ff_hot. The noise bench now prints each block's share of the output noise power at 2
+MHz, from ngspice's own contribution of every device (benches/noise.sp, okefa/channel.py). At
+ff_hot the two TIAs gave 22.1% (input pairs 8.1, loads 8.0, Rf 3.5, floating-pair sinks 1.3, CMFB
+references 1.0), the filter's input cells 8.2%, its three sections 16.5, 20.0 and 23.2% and its
+inductor-node cells 10.0%; the regulator and the bias gave less than 1e-6 (one `signoff sim` run
+of the noise bench at ff_hot on eaa4ff0 with the breakdown added). The filter's current comes from
+vdd33 through the regulator, and servo_power stood at 5.56 mW of its 6, so a larger filter was
+out; the TIA, on vdd, was the lever. Each attempt below is one run at ff_hot unless it says more.
+- Rf twice as long (unit_length 28.32u) with one input cell a branch instead of two, which keeps
+  the transimpedance (79.88 dBOhm at tt against 79.93): 7.22 pA/rtHz, the TIAs 17.1%. The mixer's
+  2 kOhm a pin, not Rf, sets how the first stage's voltage noise reaches the input, so that part
+  fell by only about a quarter.
+- and the first stage at twice its width and current (pair, tail, loads, CMFB sense, references,
+  tail and diode): 6.88 pA/rtHz, the TIAs 10.5%; power 4.573 mW at tt against 4.555, since the
+  input cells saved pay for it. But the TIA's loop at ff_hot fell to 48.3 degrees in the low range
+  and 45.3 in common mode, with twice the gm against the same Miller capacitors.
+- Fix: the Miller capacitors at twice the area (34 um square): margins of 86.9, 72.7 and 74.4
+  degrees at ff_hot and 92.5, 71.3 and 73.1 at ss_cold (high, low, common mode); noise_high 6.90
+  pA/rtHz at ff_hot and 5.44 at tt, noise_low 65.9 and 51.2; compression loss 0.46 and 0.32 dB at
+  ff_hot and 0.10 and -0.05 dB at ss_cold (high, low). Run before the Miller change:
+  tia_pair_headroom 307 mV and tia_low_range_loss -0.19 dB at ss_cold, startup at ss_cold met with
+  the TIA's output common mode 13 mV from vcm, and irr at tt 36.27 dB. A project row,
+  noise_high_margin, holds noise_high at 7.2 pA/rtHz or less at every corner.
+
 ## Regulator and bias
 
 **31 nA per bias output with en low at ff_hot.** The lv mirror conducts below threshold at 85 C.
