@@ -191,6 +191,27 @@ a six-node model of the ladder with ideal transconductors.
        in the model cell, third-order terms in the model TIA fitted to a two-tone through the
        mixer's resistance.
      - records cross-check at 8 and 16 uA per tone at tt (make records, outside CI)
+   * - 27
+     - noise_high held its 8 pA/rtHz with 5% margin at ff_hot (7.61) and, in a review at the low
+       core supply with a fast, hot die, with less than 3%; the crossings did not run the noise
+       bench, and no figure said which block to spend power on. Failing case: the noise bench at
+       ff_hot, 7.61 pA/rtHz against the 7.2 of a designer's margin.
+     - serious
+     - The noise bench prints each block's share at 2 MHz; the filter gave 78% at ff_hot and the
+       servo power row left no room to enlarge it, so the TIA's Rf is twice as long with one filter
+       input cell a branch, and its first stage runs at twice its current with Miller capacitors of
+       twice the area (doc/failures.md).
+     - noise_high_margin (at most 7.2 pA/rtHz at every corner), noise_high at every crossing in
+       doc/crossings.md (make crossings, outside CI)
+   * - 28
+     - The low range's noise floor, 51.2 and 65.9 pA/rtHz at tt and ff_hot against the stretch
+       row's 40, is the filter's output noise over a tenth of the transimpedance: the filter gives
+       about 93% of it.
+     - minor (stretch row)
+     - Analysis in the datasheet's noise section: the filter would need 1.6 to 2.8 times its
+       current and capacitance, about 6 mW more at ff_hot against a power row of 6 mW. Not mended;
+       the three recorded attempts are not made yet.
+     - noise_low (stretch, printed as missed), the noise bench's shares
 
 Servo mode
 ----------

@@ -12,7 +12,7 @@ is what sets this design apart.
   iinp,iinn ──► okefa_tia (I) ──┐                          ┌──► ioutp,ioutn ──► ADC, 1 pF per side
                                 ├──► okefa_filter ─────────┤
   qinp,qinn ──► okefa_tia (Q) ──┘    3 complex sections    └──► qoutp,qoutn ──► ADC, 1 pF per side
-                  ▲      ▲            32 Nauta cells
+                  ▲      ▲            30 Nauta cells
         range ────┘      │ vcm ◄──── replica inverter
                          │                 ▲ vreg
   ibias, en ──► okefa_bias ──────► okefa_regulator ◄── vref, trim2..0, vdd33
@@ -49,10 +49,12 @@ low after enable the channel is exactly the trimmed channel, with the servo bloc
 ## Results
 
 The product's datasheet is [doc/datasheet.md](doc/datasheet.md), and the long records on the
-model are in [doc/records.md](doc/records.md).
+model are in [doc/records.md](doc/records.md). The records were made on 70dc09e and 7f72871,
+before the TIA's Rf and first stage were doubled and the filter's input cells halved (bf267d8),
+and have not been run again since.
 
-Every figure in the tables below was made by run P, the `.ci/run` of commit 9d20b3c in a fresh
-clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 58 rows of the
+Every figure in the tables below was made by run Q, the `.ci/run` of commit bf267d8 in a fresh
+clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 59 rows of the
 specification and the project passed there, all ten planted faults were caught, and both
 configurations ended SIGNOFF PASS. The mismatch figures come from its 16 fixed-seed samples at
 tt. Each channel figure is from transistors, with the
@@ -64,102 +66,125 @@ as missed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection at 2 MHz | at least 30 dB | 36.26 dB | 35.72 dB | 36.05 dB | irr |
-| image rejection, worst of 16 mismatch samples | at least 26 dB | 35.51 dB (sample 15) | | | irr |
-| centre frequency after trim | 1.8 to 2.2 MHz | 1.949 MHz | 2.085 MHz | 1.947 MHz | ac |
+| image rejection at 2 MHz | at least 30 dB | 36.27 dB | 35.73 dB | 36.08 dB | irr |
+| image rejection, worst of 16 mismatch samples | at least 26 dB | 34.90 dB (sample 6) | | | irr |
+| centre frequency after trim | 1.8 to 2.2 MHz | 1.950 MHz | 2.085 MHz | 1.950 MHz | ac |
 | trim code chosen | | 3 | 4 | 2 | ac |
-| transimpedance, high range | 78.5 to 81.5 dBOhm at tt | 79.93 dBOhm | 80.86 dBOhm | 78.84 dBOhm | ac |
-| range step | 19 to 21 dB | 20.26 dB | 20.28 dB | 20.30 dB | ac |
-| input noise, high range | at most 8 pA/rtHz | 6.05 | 4.59 | 7.61 | noise |
-| input noise, low range (stretch) | at most 40 pA/rtHz | 54.6 | 40.5 | 70.8 | noise |
-| TIA phase margin, high range | at least 50 deg | 78.3 deg | 80.0 deg | 74.9 deg | tia_loop |
-| TIA phase margin, low range | at least 50 deg | 68.3 deg | 68.9 deg | 64.8 deg | tia_loop |
-| TIA common-mode phase margin, both ranges | at least 50 deg | 71.9 deg | 70.6 deg | 70.8 deg | tia_loop |
+| transimpedance, high range | 78.5 to 81.5 dBOhm at tt | 79.89 dBOhm | 80.76 dBOhm | 78.86 dBOhm | ac |
+| range step | 19 to 21 dB | 20.01 dB | 20.02 dB | 20.04 dB | ac |
+| input noise, high range | at most 8 pA/rtHz | 5.44 | 4.10 | 6.90 | noise |
+| input noise, low range (stretch) | at most 40 pA/rtHz | 51.2 | 38.1 | 65.9 | noise |
+| TIA phase margin, high range | at least 50 deg | 90.3 deg | 92.5 deg | 86.9 deg | tia_loop |
+| TIA phase margin, low range | at least 50 deg | 73.7 deg | 71.3 deg | 72.7 deg | tia_loop |
+| TIA common-mode phase margin, both ranges | at least 50 deg | 75.9 deg | 73.1 deg | 74.4 deg | tia_loop |
 | regulator phase margin, worst code | at least 50 deg | 78.2 deg | 76.4 deg | 78.9 deg | regulator_loop |
-| output common mode settled after enable | at most 5 us | 1.03 us | 1.22 us | 0.82 us | startup |
-| total power | at most 6 mW at tt | 4.55 mW | | | power |
-| model less transistors, image rejection | at most 2 dB | 0.031 dB | 0.038 dB | 0.052 dB | model |
-| output 1 dB compression, high range (stretch) | at least 400 mVpp | 631 mVpp | 814 mVpp | 500 mVpp | model_linearity |
-| output 1 dB compression, low range (stretch) | at least 400 mVpp | 729 mVpp | 884 mVpp | 597 mVpp | model_linearity |
+| output common mode settled after enable | at most 5 us | 1.02 us | 1.21 us | 0.81 us | startup |
+| total power | at most 6 mW at tt | 4.57 mW | | | power |
+| model less transistors, image rejection | at most 2 dB | 0.026 dB | 0.035 dB | 0.050 dB | model |
+| output 1 dB compression, high range (stretch) | at least 400 mVpp | 543 mVpp | 613 mVpp | 463 mVpp | model_linearity |
+| output 1 dB compression, low range (stretch) | at least 400 mVpp | 550 mVpp | 617 mVpp | 482 mVpp | model_linearity |
 
 The low-range noise is a stretch row that gates nothing. The filter's noise referred to a tenth of
-the transimpedance keeps it above 40 pA/rtHz at every corner (40.5 pA/rtHz at ss_cold). The
+the transimpedance keeps it above 40 pA/rtHz at tt and ff_hot (it is met at ss_cold, 38.1). The
 output compression, the other stretch row, is met at every corner in both ranges, and the
 compression rows below hold the same on the transistors.
+
+Each block's share of the output noise power at 2 MHz, as the noise bench prints it (run Q). The
+bench runs a one-point noise analysis at 2 MHz in which ngspice keeps each device's own output
+noise density, and okefa/channel.py adds their powers over the devices of each block; the shares
+add up to the total within 1% or the bench fails. The regulator through vreg, the bias, the vcm
+replica and the servo blocks (off) each give less than 1e-6 %.
+
+| Block | high, tt | high, ss_cold | high, ff_hot | low, tt | low, ss_cold | low, ff_hot |
+|---|---|---|---|---|---|---|
+| TIA, I | 6.2% | 7.4% | 5.1% | 0.5% | 0.6% | 0.4% |
+| TIA, Q | 6.5% | 7.6% | 5.3% | 0.5% | 0.6% | 0.4% |
+| filter input cells | 5.1% | 5.0% | 5.1% | 5.8% | 5.9% | 5.7% |
+| section at node 1 | 20.3% | 20.0% | 20.3% | 23.0% | 23.2% | 22.4% |
+| section at the inductor node | 22.9% | 21.6% | 23.7% | 26.0% | 25.1% | 26.3% |
+| inductor-node cells | 11.4% | 10.8% | 11.8% | 13.0% | 12.5% | 13.1% |
+| section at node 3 | 27.5% | 27.7% | 28.6% | 31.2% | 32.2% | 31.7% |
+| total, input-referred | 5.44 pA/rtHz | 4.10 | 6.90 | 51.2 | 38.1 | 65.9 |
+
+The filter's sections and inductor-node cells give 82 to 85% in the high range and about 93% in
+the low range; they draw their current from vdd33 through the regulator, so a quieter filter costs
+about 2.75 times the power of the same current in the TIAs, which run from vdd.
 
 The project holds figures of its own, so that the faults found in the design review stay covered.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| transimpedance, high range, every corner | 78 to 82 dBOhm | 79.93 dBOhm | 80.86 dBOhm | 78.84 dBOhm | ac |
-| centre frequency after trim at -40 C | 1.8 to 2.2 MHz | 2.051 MHz | 2.085 MHz | 2.014 MHz | ac |
-| centre frequency after trim at 85 C | 1.8 to 2.2 MHz | 2.038 MHz | 1.947 MHz | 1.947 MHz | ac |
-| AC image rejection at -40 C and 85 C, worst | at least 30 dB | 35.61 dB | 35.53 dB | 35.86 dB | ac |
+| transimpedance, high range, every corner | 78 to 82 dBOhm | 79.89 dBOhm | 80.76 dBOhm | 78.86 dBOhm | ac |
+| centre frequency after trim at -40 C | 1.8 to 2.2 MHz | 2.053 MHz | 2.085 MHz | 2.017 MHz | ac |
+| centre frequency after trim at 85 C | 1.8 to 2.2 MHz | 2.038 MHz | 1.946 MHz | 1.950 MHz | ac |
+| AC image rejection at -40 C and 85 C, worst | at least 30 dB | 35.63 dB | 35.53 dB | 35.87 dB | ac |
 | wanted over converted image | at least 30 dB | 58.1 dB | 59.4 dB | 57.3 dB | irr |
-| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 46.6 dB (sample 9) | | | irr |
-| total power, worst of 16 mismatch samples | at most 5.7 mW | 4.63 mW (sample 16) | | | power |
-| gain loss at 400 mVpp out against a tenth of it, high range | -1 to 1 dB | 0.13 dB | 0.09 dB | 0.36 dB | compression |
-| gain loss at 400 mVpp out against a tenth of it, low range | -1 to 1 dB | -0.12 dB | -0.19 dB | 0.09 dB | compression |
+| wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 44.4 dB (sample 15) | | | irr |
+| total power, worst of 16 mismatch samples | at most 5.7 mW | 4.62 mW (sample 2) | | | power |
+| gain loss at 400 mVpp out against a tenth of it, high range | -1 to 1 dB | 0.18 dB | 0.10 dB | 0.46 dB | compression |
+| gain loss at 400 mVpp out against a tenth of it, low range | -1 to 1 dB | 0.04 dB | -0.05 dB | 0.32 dB | compression |
 | vreg peak at enable, trimmed code | at most 1.5 V | 1.147 V | 1.218 V | 1.077 V | startup |
 | vreg peak at enable, code 7 | at most 1.5 V | 1.421 V | 1.423 V | 1.418 V | startup |
-| lowest vreg after enable, trimmed code | at least -50 mV | -6.3 mV | -8.9 mV | -2.9 mV | startup |
-| lowest vreg after enable, code 7 | at least -50 mV | -6.4 mV | -8.8 mV | -4.5 mV | startup |
+| lowest vreg after enable, trimmed code | at least -50 mV | -2.9 mV | -4.1 mV | 0.2 mV | startup |
+| lowest vreg after enable, code 7 | at least -50 mV | -2.8 mV | -3.9 mV | -1.2 mV | startup |
 | filter output common mode against vcm | at most 50 mV | 1.0 mV | 2.4 mV | 0.3 mV | startup |
-| TIA output common mode against vcm, both ranges | at most 50 mV | 5.3 mV | 6.6 mV | 6.6 mV | startup |
+| TIA output common mode against vcm, both ranges | at most 50 mV | 14.7 mV | 13.0 mV | 15.6 mV | startup |
 | Nauta cell DC gain at the unit-G supply | at least 34 dB | 37.1 dB | 39.5 dB | 35.0 dB | nauta_cell |
 | Nauta cell output conductance, worst of 16 samples | above 0 | 0.52 uS (sample 2) | | | nauta_cell |
 | common mode left 1 us after an I and Q kick | at most 1 mV | below 1e-6 mV | below 1e-6 mV | below 1e-6 mV | filter_cm |
 | trim step, smallest and largest | 62 to 76 mV | 69.0, 69.1 mV | 69.0, 69.2 mV | 68.9, 69.0 mV | regulator_codes |
 | offset loop phase margin | at least 50 deg | 84.6 deg | 85.0 deg | 84.1 deg | regulator_loop |
 | vdd less the ibias pin voltage | at least 0.3 V | 0.80 V | 0.62 V | 0.98 V | reg_bias |
-| TIA input pair Vds above saturation | above 0 | 376 mV | 294 mV | 493 mV | tia_alone |
-| TIA alone, gain loss of 250 uA peak against 25 uA, low range | -1 to 1 dB | -0.30 dB | -0.32 dB | -0.33 dB | tia_alone |
-| image rejection of the model alone | at least 30 dB | 36.12 dB | 35.43 dB | 35.94 dB | model_alone |
+| TIA input pair Vds above saturation | above 0 | 391 mV | 307 mV | 511 mV | tia_alone |
+| TIA alone, gain loss of 250 uA peak against 25 uA, low range | -1 to 1 dB | -0.18 dB | -0.19 dB | -0.19 dB | tia_alone |
+| input noise, high range, with margin | at most 7.2 pA/rtHz | 5.44 | 4.10 | 6.90 | noise |
+| image rejection of the model alone | at least 30 dB | 36.12 dB | 35.42 dB | 35.95 dB | model_alone |
 
-A gain that rises with level counts as a negative loss in the compression rows. Against run Z
-(the `.ci/run` of df219d4, SIGNOFF PASS) every figure of run P above is the same within 0.2%
-except the model's agreement (0.031, 0.038 and 0.052 dB against 0.033, 0.036 and 0.056) and the
-lowest vreg after enable, which moved by at most 0.2 mV (-2.9 mV against -3.1 at ff_hot): every
-channel transient now has one more breakpoint, at 20 ns, where the detector's enable source may
-rise (benches/lib/channel.inc).
-The row on the TIA alone's low-range loss is new in run P.
+A gain that rises with level counts as a negative loss in the compression rows. Run Q follows
+the change of the TIA and the filter's input cells for the noise margin (doc/failures.md): Rf twice
+as long with one input cell a branch, and the TIA's first stage at twice its current with Miller
+capacitors of twice the area. Against run P (the `.ci/run` of 9d20b3c, before the change),
+noise_high fell from 6.05, 4.59 and 7.61 pA/rtHz to 5.44, 4.10 and 6.90, noise_low from 54.6,
+40.5 and 70.8 to 51.2, 38.1 and 65.9, the TIA's margins rose, and the power rose from 4.555 to
+4.573 mW at tt. The TIA's output common mode moved from within 6.6 mV of vcm to within 15.6 mV, and
+the model's output compression fell from 500 to 463 mVpp at ff_hot, still above its stretch row.
 
-The servo mode's rows are the project's own. Their figures also come from run P, in which the
-search takes 15.28 us against 19.28 us in run Z, after the blank between decisions was cut from
-0.875 to 0.375 us.
+The servo mode's rows are the project's own. Their figures also come from run Q. Since run P
+(9d20b3c) the search takes 15.28 us against 19.28 us in run Z, after the blank between decisions
+was cut from 0.875 to 0.375 us.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.14 to 0.02% | -0.09 to 0.09% | -0.45 to -0.05% | P, servo_tracking |
-| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.46% (sample 2), 0.42% | | | P, servo_tracking |
-| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 1.9975 MHz (code 238) | 1.9897 MHz (code 272) | 2.0181 MHz (code 180) | P, servo_loop |
-| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9919 (sample 11) to 2.0098 MHz (sample 5) | | | P, servo_loop |
-| search time from tune rising | at most 100 us | 15.28 us | 15.28 us | 15.28 us | P, servo_loop |
-| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | P, servo_loop |
-| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0021 MHz (code 238) | 1.9968 MHz (code 272) | 2.0169 MHz (code 180) | P, servo_channel |
-| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 1.9993, 2.0050 MHz | 1.9968, 2.0041 MHz | 2.0078, 2.0169 MHz | P, servo_channel |
-| image rejection in hold after the search | at least 30 dB | 35.97 dB | 36.20 dB | 35.70 dB | P, servo_channel |
-| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.87 dB | 36.20, 35.97 dB | 35.94, 35.70 dB | P, servo_channel |
-| power in servo mode, 16 mismatch samples | at most 6 mW | 5.480 to 5.561 mW | | | P, servo_power |
-| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | P, tune_alone |
-| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | P, tune_alone |
-| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | P, tune_alone |
-| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | P, tune_alone |
-| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | P, tune_alone |
-| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | P, tune_alone |
-| failures found by the tune logic's testbench | 0 | 0 | | | P, tune_logic |
-| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | P, tune_logic |
+| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.11 to 0.05% | -0.28 to 0.18% | -0.34 to -0.04% | Q, servo_tracking |
+| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.53% (sample 14), 0.37% | | | Q, servo_tracking |
+| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 1.9975 MHz (code 238) | 1.9897 MHz (code 272) | 2.0181 MHz (code 180) | Q, servo_loop |
+| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9919 (sample 11) to 2.0098 MHz (sample 5) | | | Q, servo_loop |
+| search time from tune rising | at most 100 us | 15.28 us | 15.28 us | 15.28 us | Q, servo_loop |
+| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | Q, servo_loop |
+| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0034 MHz (code 238) | 1.9975 MHz (code 272) | 2.0125 MHz (code 178) | Q, servo_channel |
+| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 2.0016, 2.0055 MHz | 1.9975, 2.0019 MHz | 2.0115, 2.0125 MHz | Q, servo_channel |
+| image rejection in hold after the search | at least 30 dB | 35.98 dB | 36.20 dB | 35.77 dB | Q, servo_channel |
+| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.89 dB | 36.20, 35.99 dB | 35.96, 35.77 dB | Q, servo_channel |
+| power in servo mode, 16 mismatch samples | at most 6 mW | 5.481 to 5.556 mW | | | Q, servo_power |
+| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | Q, tune_alone |
+| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | Q, tune_alone |
+| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | Q, tune_alone |
+| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | Q, tune_alone |
+| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | Q, tune_alone |
+| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | Q, tune_alone |
+| failures found by the tune logic's testbench | 0 | 0 | | | Q, tune_logic |
+| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | Q, tune_logic |
 
-In run P, ngspice stopped one whole-channel run (ff_hot at -40 C) with a timestep too small; it
-finished on its second attempt, with 0.7 of the largest step (okefa/servo.py, doc/failures.md). The loop, replica and tune-block figures are on schematics;
+In run Q, as in run P, ngspice stopped one whole-channel run (tt at -40 C in Q, ff_hot at -40 C in
+P) with a timestep too small; it finished on its second attempt, with 0.7 of the largest step (okefa/servo.py, doc/failures.md). The loop, replica and tune-block figures are on schematics;
 the channel figures (servo_channel, servo_tracking, servo_power) are on the transistor channel with
 the extracted section. The detector offset and the coarse-code overlap were also run once over 16
 mismatch samples at tt on commit 5d3813f, with the windows of four periods that the logic then
 used (offset -0.19 to +0.08%, overlap at least 3.43 mV); that run has not been repeated with the
 present two-period windows, and tune_alone is not sampled in CI.
 
-The drawn section is signed off on its own in signoff/okefa_section.toml. Run P ended SIGNOFF
-PASS there, and the figures below are run P's: zero DRC errors in the kit's KLayout deck, an LVS
+The drawn section is signed off on its own in signoff/okefa_section.toml. Run Q ended SIGNOFF
+PASS there, and the figures below are run Q's: zero DRC errors in the kit's KLayout deck, an LVS
 match and a capacitance-only extraction for the section and the Nauta cell it places, and the
 planted layout fault caught.
 
@@ -171,14 +196,16 @@ planted layout fault caught.
 
 Six crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low
 supplies, fast and cold, slow and hot, and each process corner with the other corner's passives)
-were run outside CI by `make crossings` (JOBS=8) on 9d20b3c, and every row there is met (34 of
-34, the TIA alone's low-range loss among them, from -0.16 to -0.54 dB). doc/crossings.md holds
-every figure and the command that made it. The centre after trim lies from 1.94 to 2.12 MHz over
-those crossings at -40 C and 85 C, and the section alone from 1.87 to 2.04 MHz. The lowest vreg
-after enable there is -10.5 mV, at ss_cold_high. The servo loop bench, with the blank of three
-quarters of a period, found a replica f0 from 1.993 MHz (ss_hot, code 500) to 2.018 MHz
-(ff_hot_low, code 180), and its highest vreg peak was 1.481 V, at ss_hot; all six loop runs
-finished on their first attempt.
+were run outside CI by `make crossings` (JOBS=8) on bf267d8. Every row there is met but the
+stretch row noise_low (36 of 37): doc/crossings.md holds every figure and the command that made
+it. noise_high runs from 4.04 to 7.03 pA/rtHz, the highest at the fast, hot, low-supply crossing,
+within noise_high_margin's 7.2, and noise_low from 37.3 to 67.6 pA/rtHz. The centre after trim
+lies from 1.94 to 2.12 MHz over those crossings at -40 C and 85 C, and the section alone from 1.87
+to 2.04 MHz. The lowest vreg after enable there is -4.1 mV, at ss_bcs. The TIA alone's low-range
+loss runs from -0.10 to -0.31 dB. The servo loop bench, with the blank of three quarters of a
+period, found a replica f0 from 1.993 MHz (ss_hot, code 500) to 2.018 MHz (ff_hot_low, code 180),
+and its highest vreg peak was 1.481 V, at ss_hot; all six loop runs finished on their first
+attempt.
 
 ![Layout of okefa_section](doc/okefa_section.png)
 
@@ -229,14 +256,16 @@ imports (numpy, pytest and matplotlib) first.
 
 `make check` is the test command that CI runs (`.ci/run`). It takes longer than the 30 minutes
 on 8 cores that CI aims at: run P took 50.2 minutes on 8 cores (spec rows 43.7 minutes, planted
-faults 6.0), against 56.5 for the `.ci/run` of ec10609, 57.2 for run Z and 77.5 for run X. Of its
-319 CPU-minutes of spec rows (each run timed from its folder), the whole-channel servo transient
-took 74 (about 8 minutes a run at nine conditions), the loop bench 44 over its 19 runs, the
-acceptance transient 39 over its 19 runs, the servo power bench 26 over its 16 samples and the
-tracking bench 22; the benches started in the order of the first rows that use them, and the
-last six minutes ran only the three tune_alone corners. doc/failures.md has what was tried in three passes,
-and the time stands in signoff/pending as not met. `make check` prints signoff/pending, the list
-of what is not met or not built yet, before the sign-off. The list holds the drawn TIA's own
+faults 6.0) and run Q 50.6 (43.6 and 6.4), against 56.5 for the `.ci/run` of ec10609, 57.2 for
+run Z and 77.5 for run X. Of run P's 319 CPU-minutes of spec rows (each run timed from its
+folder), the whole-channel servo transient took 74 (about 8 minutes a run at nine conditions), the
+loop bench 44 over its 19 runs, the acceptance transient 39 over its 19 runs, the servo power bench
+26 over its 16 samples and the tracking bench 22. In run P the benches started in the order of the
+first rows that use them, and the last six minutes ran only the three tune_alone corners; the
+project's rows of the longest benches now come first, and in run Q the spec rows took 43.5 minutes
+for 343 CPU-minutes, within a minute of an even spread over 8 cores. doc/failures.md has what was
+tried in three passes, and the time stands in signoff/pending as not met. `make check` prints
+signoff/pending, the list of what is not met or not built yet, before the sign-off. The list holds the drawn TIA's own
 configuration, whose locked limits are in signoff/okefa_tia.limits.toml and which is not built
 yet. `signoff run` ends with SIGNOFF OPEN while a failing row stands on the list, and only SIGNOFF
 PASS is signed off.

@@ -12,9 +12,9 @@ regulator on the 3.3 V rail sets from a 3-bit trim code.
 - Image rejection of 36.3 dB at 2 MHz at typical and at least 35.7 dB at every corner
 - Transimpedance of 80 dBOhm (high range) or 60 dBOhm (low range), selected by a static pin
 - Third-order complex Butterworth band-pass centred at +2 MHz, about 2 MHz wide
-- Input-referred noise of 6.0 pA/rtHz at 2 MHz in the high range at typical
-- 4.55 mW from 1.2 V and 3.3 V at typical
-- 400 mVpp differential at the output with at most 0.4 dB of gain loss in either range at every
+- Input-referred noise of 5.4 pA/rtHz at 2 MHz in the high range at typical (6.9 at ff_hot)
+- 4.57 mW from 1.2 V and 3.3 V at typical
+- 400 mVpp differential at the output with at most 0.5 dB of gain loss in either range at every
   corner
 - Trim of the centre frequency at test by eight codes of vreg from 0.94 V to 1.42 V
 - Static pins (range, trim, enable) in trim mode; in servo mode a 9-bit code from a replica tuning
@@ -34,8 +34,8 @@ regulator on the 3.3 V rail sets from a 3-bit trim code.
 
 | Block | Contents |
 |---|---|
-| okefa_tia | two-stage fully differential amplifier with class-AB outputs driven through a floating pair (49 uA idle, 250 uA peak each way), Rf of 5.58 kOhm per side, Rf/9 added in the low range through a thick-oxide switch |
-| okefa_filter | three complex sections (node 1, inductor node, node 3) and the input cells, 32 Nauta cells of G = 60 uS, and the common-mode replica that sets vcm |
+| okefa_tia | two-stage fully differential amplifier with class-AB outputs driven through a floating pair (49 uA idle, 250 uA peak each way), Rf of about 11.1 kOhm per side, Rf/9 added in the low range through a thick-oxide switch |
+| okefa_filter | three complex sections (node 1, inductor node, node 3) and one input cell a branch, 30 Nauta cells of G = 60 uS, and the common-mode replica that sets vcm |
 | okefa_section | four ladder cells, four cross-coupling cells and the node capacitors of one complex node, drawn |
 | okefa_regulator | error amplifier, pass device and divider with three trim legs, and an offset loop that lets the codes reach below vref |
 | okefa_bias | input diode for the 10 uA bias current and the mirrors to both TIAs and the regulator, switched by en |
@@ -108,12 +108,14 @@ corner. Mismatch rows give the worst of 16 fixed-seed samples at tt.
 
 | Run | Command | Commit |
 |---|---|---|
+| Q | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS, report in build/signoff/okefa/spec | bf267d8 |
 | S | `signoff run signoff/okefa.toml`, report in build/signoff/okefa/spec | 7f72871 |
 | R | `make records`, doc/records.md | 7f72871 at tt, 70dc09e at ss_cold and ff_hot, which changes only documents |
 
 Every extracted and schematic figure, the model's agreement with the transistors, the model alone
-and the output compression come from run S, and the other model figures from run R. Run S ended
-SIGNOFF PASS, with the low-range noise, a stretch row, printed as missed.
+and the output compression come from run Q, and the other model figures from run R, which was made
+before the TIA and the filter's input cells changed (bf267d8) and has not been run again. Run Q
+ended SIGNOFF PASS, with the low-range noise, a stretch row, printed as missed at tt and ff_hot.
 
 The model agrees with the transistors on image rejection within 0.06 dB at every corner. At two
 levels of the two-tone record at tt the model's third-order product lies 0.7 dB above the
@@ -121,37 +123,37 @@ transistors' at 8 uA peak per tone and 0.3 dB below it at 16 uA, with both tones
 so the model's intercept is within about 0.4 dB of the transistors'. The model's cells carry the
 even-order supply current that ripples vreg, and its TIA the third-order terms that it shows at
 7 and 12 MHz. The model's compression comes from the filter cells in both ranges, and the
-transistor channel loses at most 0.36 dB at 400 mVpp in either range at every corner.
+transistor channel loses at most 0.46 dB at 400 mVpp in either range at every corner (run Q).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| image rejection at 2 MHz | equal tones at +2 and -2 MHz, trimmed | 35.72 | 36.25 | 36.25 | dB | extracted |
-| image rejection, 16 mismatch samples | tt, worst sample | 34.86 | | | dB | extracted |
-| wanted over converted image | image tone alone | 57.34 | 58.14 | 59.39 | dB | extracted |
-| centre frequency after trim | mean of the -3 dB edges | 1.947 | 1.949 | 2.085 | MHz | extracted |
-| centre frequency after trim, -40 C and 85 C | each corner | 1.947 | | 2.085 | MHz | extracted |
-| transimpedance at +2 MHz, high range | | 78.84 | 79.93 | 80.86 | dBOhm | extracted |
-| transimpedance at +2 MHz, low range | | 58.54 | 59.68 | 60.59 | dBOhm | extracted |
-| range step | | 20.26 | 20.26 | 20.30 | dB | extracted |
-| input noise at 2 MHz, high range | source noise excluded | 4.59 | 6.05 | 7.61 | pA/rtHz | extracted |
-| input noise at 2 MHz, low range | stretch row of 40, missed | 40.5 | 54.6 | 70.8 | pA/rtHz | extracted |
-| total power | idle, trimmed | | 4.55 | | mW | extracted |
-| total power, 16 mismatch samples | tt, worst sample | | | 4.68 | mW | extracted |
-| start-up, output common mode within 1% | from en rising | 0.82 | 1.03 | 1.22 | us | extracted |
-| lowest vreg after enable | trimmed code and code 7 | -9.4 | -6.8 | -4.9 | mV | extracted |
-| TIA phase margin, high range | | 74.9 | 78.3 | 80.0 | deg | extracted |
-| TIA phase margin, low range | | 64.8 | 68.3 | 68.9 | deg | extracted |
-| TIA common-mode phase margin | both ranges | 70.6 | 71.9 | 71.9 | deg | extracted |
-| gain loss at 400 mVpp out, high range | 2 MHz complex tone against a tenth of it | 0.09 | 0.13 | 0.36 | dB | extracted |
-| gain loss at 400 mVpp out, low range | the same; negative where the gain rises | -0.19 | -0.12 | 0.09 | dB | extracted |
-| TIA output current, low range | 250 uA peak input, source and sink | 250 | 250 | 250 | uA peak | schematic |
+| image rejection at 2 MHz | equal tones at +2 and -2 MHz, trimmed | 35.73 | 36.27 | 36.27 | dB | extracted |
+| image rejection, 16 mismatch samples | tt, worst sample | 34.90 | | | dB | extracted |
+| wanted over converted image | image tone alone | 57.30 | 58.11 | 59.37 | dB | extracted |
+| centre frequency after trim | mean of the -3 dB edges | 1.950 | 1.950 | 2.085 | MHz | extracted |
+| centre frequency after trim, -40 C and 85 C | each corner | 1.946 | | 2.085 | MHz | extracted |
+| transimpedance at +2 MHz, high range | | 78.86 | 79.89 | 80.76 | dBOhm | extracted |
+| transimpedance at +2 MHz, low range | | 58.82 | 59.88 | 60.75 | dBOhm | extracted |
+| range step | | 20.01 | 20.01 | 20.04 | dB | extracted |
+| input noise at 2 MHz, high range | source noise excluded | 4.10 | 5.44 | 6.90 | pA/rtHz | extracted |
+| input noise at 2 MHz, low range | stretch row of 40, met at ss_cold only | 38.1 | 51.2 | 65.9 | pA/rtHz | extracted |
+| total power | idle, trimmed | | 4.57 | | mW | extracted |
+| total power, 16 mismatch samples | tt, worst sample | | | 4.62 | mW | extracted |
+| start-up, output common mode within 1% | from en rising | 0.81 | 1.02 | 1.21 | us | extracted |
+| lowest vreg after enable | trimmed code and code 7 | -4.1 | -2.9 | -1.2 | mV | extracted |
+| TIA phase margin, high range | | 86.9 | 90.3 | 92.5 | deg | extracted |
+| TIA phase margin, low range | | 71.3 | 73.7 | 73.7 | deg | extracted |
+| TIA common-mode phase margin | both ranges | 73.1 | 75.9 | 75.9 | deg | extracted |
+| gain loss at 400 mVpp out, high range | 2 MHz complex tone against a tenth of it | 0.10 | 0.18 | 0.46 | dB | extracted |
+| gain loss at 400 mVpp out, low range | the same; negative where the gain rises | -0.05 | 0.04 | 0.32 | dB | extracted |
+| TIA output current, low range | 250 uA peak input, source and sink | 253 | 253 | 253 | uA peak | schematic |
 | TIA output stage quiescent current | each output | 32 | 49 | 63 | uA | schematic |
-| TIA third harmonic, low range | 250 uA peak input at 2 MHz | -43.8 | -42.5 | -41.6 | dBc | schematic |
-| regulator phase margin | worst of eight codes | 77.4 | 79.1 | 79.6 | deg | extracted |
+| TIA third harmonic, low range | 250 uA peak input at 2 MHz | -48.8 | -47.1 | -46.4 | dBc | schematic |
+| regulator phase margin | worst of eight codes | 76.4 | 78.1 | 78.7 | deg | extracted |
 | Nauta cell G at the trimmed supply | | | 60 | | uS | schematic |
 | Nauta cell DC gain | at the supply of the unit G | 35.0 | 37.1 | 39.5 | dB | schematic |
 | trim step | smallest and largest of seven | 68.9 | 69.0 | 69.2 | mV | schematic |
-| model less transistors, image rejection | magnitude | 0.033 | 0.033 | 0.055 | dB | model, extracted |
+| model less transistors, image rejection | magnitude | 0.026 | 0.026 | 0.050 | dB | model, extracted |
 | image rejection of the model alone | schematic cells | 35.42 | 36.12 | 36.12 | dB | model |
 | rejection at +7 MHz (adjacent) | relative to +2 MHz | 41.17 | 43.51 | 43.51 | dB | model |
 | rejection at -3 MHz (adjacent) | relative to +2 MHz | 41.36 | 42.30 | 42.30 | dB | model |
@@ -159,10 +161,38 @@ transistor channel loses at most 0.36 dB at 400 mVpp in either range at every co
 | rejection at -8 MHz (alternate) | relative to +2 MHz | 59.38 | 60.66 | 60.66 | dB | model |
 | input third-order intercept | tones at +7 and +12 MHz, per tone | 376 | 376 | 411 | uA peak | model |
 | wanted gain loss, blocker 30 dB stronger | wanted 1 uA peak, blocker at +7, -3, +12 or -8 MHz | -0.08 | 0.13 | 0.19 | dB | model |
-| output 1 dB compression, high range | stretch row of 400 | 500 | 632 | 815 | mVpp | model |
-| output 1 dB compression, low range | stretch row of 400 | 597 | 730 | 884 | mVpp | model |
+| output 1 dB compression, high range | stretch row of 400 | 463 | 543 | 613 | mVpp | model |
+| output 1 dB compression, low range | stretch row of 400 | 482 | 550 | 617 | mVpp | model |
 
-The transistor curves come from the raw files of run S (`make datasheet`):
+### Noise
+
+The noise bench prints each block's share of the output noise power at 2 MHz: a one-point noise
+analysis keeps each device's own output noise density, and the powers are added over the devices
+of each block (run Q; the README's table has every block). The regulator through vreg and the
+bias give less than 1e-6 %.
+
+| Share of the output noise at 2 MHz | high, tt | high, ss_cold | high, ff_hot | low, tt | low, ss_cold | low, ff_hot |
+|---|---|---|---|---|---|---|
+| both TIAs | 12.7% | 15.0% | 10.4% | 1.0% | 1.1% | 0.8% |
+| filter input cells | 5.1% | 5.0% | 5.1% | 5.8% | 5.9% | 5.7% |
+| three sections and the inductor-node cells | 82.1% | 79.9% | 84.5% | 93.2% | 93.0% | 93.5% |
+| input noise | 5.44 | 4.10 | 6.90 | 51.2 | 38.1 | 65.9 pA/rtHz |
+
+In the low range the channel's output noise is nearly all the filter's, and the transimpedance is
+a tenth of the high range's, so the stretch row of 40 pA/rtHz asks for less output noise, not a
+quieter TIA: at most 27.9, 30.9 and 24.7 nV/rtHz at tt, ss_cold and ff_hot (40 pA/rtHz times the
+low range's 59.9, 60.7 and 58.8 dBOhm over the square root of two), against 35.6, 29.3 and 40.6
+nV/rtHz in run Q. The filter's noise power scales as one over its size when every cell's current
+and every capacitor scale together at the same centre, so the filter would need 1.6 times its size
+at tt and 2.8 times at ff_hot. Its cells draw most of the 1.13 mA that the channel takes from vdd33
+at tt (power bench, run Q), so 2.8 times costs about 6 mW more, against a power row of 6 mW for the
+whole channel (4.57 mW now), and the drawn sections' 125,385 um2 would grow to about 350,000 um2.
+The range step is a row of the specification (19 to 21 dB), so the low range's transimpedance
+can't rise to lower its input noise. The stretch row is met at ss_cold only; the three attempts that the project records for a
+missed row have not been made yet.
+
+The transistor curves come from the raw files of run S (`make datasheet`), before the TIA and the
+filter's input cells changed (bf267d8); they have not been drawn again:
 
 ![Complex response at the three corners in both ranges](response.png)
 
@@ -181,17 +211,19 @@ The model's selectivity and its two-tone product at the three corners, from run 
 | Block | Count | Area each (um2) | Area (um2) | Source |
 |---|---|---|---|---|
 | okefa_section | 3 | 41,795 | 125,385 | drawn |
-| okefa_filter outside its sections | 1 | 41,795 | 41,795 | estimate |
-| okefa_tia | 2 | 9,836 | 19,673 | estimate |
+| okefa_filter outside its sections | 1 | 40,771 | 40,771 | estimate |
+| okefa_tia | 2 | 16,905 | 33,811 | estimate |
 | okefa_regulator | 1 | 14,977 | 14,977 | estimate |
-| okefa_bias | 1 | 429 | 429 | estimate |
+| okefa_bias | 1 | 440 | 440 | estimate |
 | replica | 1 | 128 | 128 | estimate |
-| channel | | | 202,387 | estimate |
+| channel | | | 215,512 | estimate |
 
 The section's area is its bounding box in layout/okefa_section.tcl. Each estimate is the block's
 device area (MOS W (L + 1 um), rppd and cap_cmim W L) times 3.28, the ratio of the drawn section
-to its own device area counted the same way (`python3 -m okefa.area` on 7f72871). The filter outside its
-sections holds one section's worth of cells and capacitors.
+to its own device area counted the same way (`python3 -m okefa.area` on bf267d8). The filter outside
+its sections holds the inductor node's cells and capacitors and one input cell a branch. The TIA
+grew from 9,836 um2 with its Miller capacitors of twice the area, its first stage of twice the
+width and Rf twice as long (bf267d8).
 
 ![Layout of okefa_section](okefa_section.png)
 

@@ -124,6 +124,13 @@ out; the TIA, on vdd, was the lever. Each attempt below is one run at ff_hot unl
   tia_pair_headroom 307 mV and tia_low_range_loss -0.19 dB at ss_cold, startup at ss_cold met with
   the TIA's output common mode 13 mV from vcm, and irr at tt 36.27 dB. A project row,
   noise_high_margin, holds noise_high at 7.2 pA/rtHz or less at every corner.
+Run Q (`.ci/run` of bf267d8, SIGNOFF PASS, every row met): noise_high 5.44, 4.10 and 6.90 pA/rtHz
+at tt, ss_cold and ff_hot, the TIAs 12.7, 15.0 and 10.4% of it; noise_low 51.2, 38.1 and 65.9;
+power 4.573 mW at tt and at most 4.62 mW over the samples, servo power at most 5.556 mW; TIA
+margins of at least 86.9, 71.3 and 73.1 degrees (high, low, common mode); compression loss at most
+0.46 dB; the TIA's output common mode within 15.6 mV of vcm, against 6.6 mV before. At the
+crossings (`make crossings` on bf267d8) noise_high reads 4.04 to 7.03 pA/rtHz, the highest at the
+fast, hot, low-supply crossing.
 
 ## Regulator and bias
 
@@ -552,7 +559,9 @@ for its 26.45 us against 70 for 31.05 us in run Y. The benches started in the or
 corners, whose rows come last, ran alone for the last six minutes. The servo transients, whose
 steps are set by the phases' edges and whose time by the number of transistors, stay near half of
 the spec rows' CPU time, and no change that keeps the rows' meaning was found to halve them; the
-time stands in signoff/pending.
+time stands in signoff/pending. Since then the project's rows of the longest benches come first
+in signoff/okefa.toml: run Q (`.ci/run` of bf267d8) spent 43.5 minutes on 343 CPU-minutes of spec
+rows, within a minute of an even spread over 8 cores, and 50.6 minutes in all.
 
 **Blank after a decision longer than the replica and vreg need.** With SETTLE 1 the blank lasted
 0.875 us, against about 0.15 us for the replica's pole and 0.3 us for vreg to settle to 0.04 mV
