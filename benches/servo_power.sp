@@ -13,9 +13,9 @@ alterparam fine_on = 1
 alterparam replica_on = 1
 alterparam drive_on = 1
 * the detector's enable rises at 20 ns, as the logic raises it before a search, so that the
-* comparator's set-reset stage starts cleared: from the operating point it sat at its balance point
-* and drifted, 51 uA more at 2.7 us at tt; cleared, the supply current over 0.5-1.5, 1-2, 2-3 and
-* 3-4 us agrees to 0.01%
+* comparator's set-reset stage starts cleared: started from the operating point it moved to its
+* balance point at 2.73 us at tt and drew 51 uA more; cleared, the supply current over 0.5-1.5,
+* 1-2, 2-3 and 3-4 us agrees to 0.01%
 alterparam detector_clear = 1
 reset
 option method=gear
