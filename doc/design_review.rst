@@ -212,6 +212,12 @@ a six-node model of the ladder with ideal transconductors.
        current and capacitance, about 6 mW more at ff_hot against a power row of 6 mW. Not mended;
        the three recorded attempts are not made yet.
      - noise_low (stretch, printed as missed), the noise bench's shares
+   * - 29
+     - Supplies rising in 1 us with en low lift vreg to 1.82 V at tt, as the pass gate's pull-up
+       lags. No sequence was given.
+     - serious
+     - en low until both supplies settle, each rising over 10 us.
+     - power_up_vreg_peak, power_up_vreg_low
 
 Servo mode
 ----------

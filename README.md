@@ -51,7 +51,9 @@ low after enable the channel is exactly the trimmed channel, with the servo bloc
 The product's datasheet is [doc/datasheet.md](doc/datasheet.md), and the long records on the
 model are in [doc/records.md](doc/records.md). The records were made on 70dc09e and 7f72871,
 before the TIA's Rf and first stage were doubled and the filter's input cells halved (bf267d8),
-and have not been run again since.
+and have not been run again since. The change doubled the swing at the input cells for the same
+input current, so the records' two-tone and blocking figures do not describe the present design,
+and the datasheet gives none.
 
 Every figure in the tables below was made by run Q, the `.ci/run` of commit bf267d8 in a fresh
 clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 59 rows of the
@@ -115,9 +117,9 @@ The project holds figures of its own, so that the faults found in the design rev
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | transimpedance, high range, every corner | 78 to 82 dBOhm | 79.89 dBOhm | 80.76 dBOhm | 78.86 dBOhm | ac |
-| centre frequency after trim at -40 C | 1.8 to 2.2 MHz | 2.053 MHz | 2.085 MHz | 2.017 MHz | ac |
-| centre frequency after trim at 85 C | 1.8 to 2.2 MHz | 2.038 MHz | 1.946 MHz | 1.950 MHz | ac |
-| AC image rejection at -40 C and 85 C, worst | at least 30 dB | 35.63 dB | 35.53 dB | 35.87 dB | ac |
+| centre frequency after trim at -40 C, code chosen at that temperature | 1.8 to 2.2 MHz | 2.053 MHz | 2.085 MHz | 2.017 MHz | ac |
+| centre frequency after trim at 85 C, code chosen at that temperature | 1.8 to 2.2 MHz | 2.038 MHz | 1.946 MHz | 1.950 MHz | ac |
+| AC image rejection at -40 C and 85 C, worst, code chosen at that temperature | at least 30 dB | 35.63 dB | 35.53 dB | 35.87 dB | ac |
 | wanted over converted image | at least 30 dB | 58.1 dB | 59.4 dB | 57.3 dB | irr |
 | wanted over converted image, worst of 16 mismatch samples | at least 26 dB | 44.4 dB (sample 15) | | | irr |
 | total power, worst of 16 mismatch samples | at most 5.7 mW | 4.62 mW (sample 2) | | | power |
@@ -215,12 +217,12 @@ attempt.
 |---|---|---|---|
 | iinp, iinn, qinp, qinn | input | about vcm | mixer currents, I and Q |
 | ioutp, ioutn, qoutp, qoutn | output | about vcm | filter outputs to the ADC |
-| vdd | supply | 1.08 to 1.32 V | core supply of the TIAs and the bias |
-| vdd33 | supply | 3.0 to 3.6 V | regulator supply |
+| vdd | supply | 1.08 to 1.32 V | core supply of the TIAs and the bias, rising from 0 V over at least 10 us |
+| vdd33 | supply | 3.0 to 3.6 V | regulator supply, rising from 0 V over at least 10 us |
 | vss | ground | 0 V | |
 | vref | input | 1.1 V | regulator reference, draws no DC current (gates only) |
 | ibias | input | below vdd - 0.3 V | bias current of 10 uA into the pin |
-| en | input | 0 or vdd | high enables the channel |
+| en | input | 0 or vdd | high enables the channel, held low at power-up until vdd and vdd33 have both settled |
 | range | input | 0 or vdd | high selects the high range (80 dBOhm), low the low range (60 dBOhm) |
 | trim2, trim1, trim0 | input | 0 or vdd | trim code 0 to 7, a higher code gives a higher vreg and centre frequency |
 | vreg | output | 0.94 to 1.42 V (trim mode), 0.90 to 1.46 V (servo mode) | filter supply, for observation only |

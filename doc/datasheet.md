@@ -46,12 +46,12 @@ regulator on the 3.3 V rail sets from a 3-bit trim code.
 |---|---|---|---|
 | iinp, iinn, qinp, qinn | input | about vcm | mixer currents, I and Q, pushed into the p pin and drawn from the n pin |
 | ioutp, ioutn, qoutp, qoutn | output | about vcm | filter outputs to the ADC, 1 pF per side |
-| vdd | supply | 1.08 to 1.32 V | TIAs and bias |
-| vdd33 | supply | 3.0 to 3.6 V | regulator |
+| vdd | supply | 1.08 to 1.32 V | TIAs and bias, rising from 0 V over at least 10 us |
+| vdd33 | supply | 3.0 to 3.6 V | regulator, rising from 0 V over at least 10 us |
 | vss | ground | 0 V | |
 | vref | input | 1.1 V | regulator reference, gates only |
 | ibias | input | below vdd - 0.3 V | bias current of 10 uA into the pin |
-| en | input | 0 or vdd | high enables the channel |
+| en | input | 0 or vdd | high enables the channel, held low at power-up until vdd and vdd33 have both settled |
 | range | input | 0 or vdd | high selects 80 dBOhm, low 60 dBOhm |
 | trim2, trim1, trim0 | input | 0 or vdd | trim code 0 to 7 |
 | vreg | output | 0.94 to 1.42 V | filter supply, for observation only |
@@ -69,26 +69,37 @@ from each pin to a floating common node and 1 pF from each pin to ground.
 | junction temperature | -40 | 27 | 85 | C |
 | vref | | 1.1 | | V |
 | ibias, into the pin | | 10 | | uA |
+| vdd and vdd33 rise time, each from 0 V | 10 | | | us |
 | vreg, every code and during start-up | | | 1.5 | V |
 
 The filter cells are thin-oxide (lv) devices on vreg, so vreg must stay below their 1.5 V
 drain-source rating. Code 7 gives 1.42 V at every corner, and the peak of vreg at enable is
-1.42 V at code 7. The corners of the tables below are tt (tt, 1.2 V, 3.3 V, 27 C, typical
-passives), ss_cold (ss, 1.08 V, 3.0 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 3.6 V, 85 C,
-bcs passives).
+1.42 V at code 7. During power-up vreg stays below 1.5 V only when en is held low until both
+supplies have settled and each supply rises over at least 10 us (see Start-up). The corners of
+the tables below are tt (tt, 1.2 V, 3.3 V, 27 C, typical passives), ss_cold (ss, 1.08 V, 3.0 V,
+-40 C, wcs passives) and ff_hot (ff, 1.32 V, 3.6 V, 85 C, bcs passives).
 
 ## Start-up
 
-With en low every bias current stops, the pass device of the regulator is held off and vreg
-falls to 0 V through the divider. When en rises, vreg reaches its code's voltage and the filter
-output common mode settles to within 1% of its final value in 0.82 to 1.22 us. The output common
-mode then sits 0.3 to 2.4 mV from vcm, and each TIA output common mode 2.2 to 6.6 mV from it.
+At power-up en must be held low until vdd and vdd33 have both settled, and each supply must rise
+from 0 V over at least 10 us. The supplies may rise in either order or together. Once vdd33 has
+settled, en low stops every bias current, holds the pass device of the regulator off, and lets
+vreg fall to 0 V through the divider.
+
+A faster rise, or vdd33 rising while en is high, can lift vreg above 1.5 V. While the bias is
+off, only the 1 MOhm pull-up holds the pass device's gate up, and with the Miller capacitor the
+gate lags a fast vdd33, so the pass device conducts and charges vreg. With en high, vdd33 rising
+takes the regulator out of dropout with its loop far from balance, and vreg overshoots.
+
+When en rises, vreg reaches its code's voltage and the filter output common mode settles to
+within 1% of its final value in 0.81 to 1.21 us. The output common mode then sits 0.3 to 2.4 mV
+from vcm, and each TIA output common mode 13.0 to 15.6 mV from it (run Q).
 
 Just after en rises, the regulator's Miller capacitor couples the falling pass gate into vreg
 before the pass device conducts. A copy of the regulator's tail device feeds vreg the tail current
-while vreg sits near 0 V, so the lowest vreg after enable is -6.7 mV at tt, -9.4 mV at ss_cold
-and -3.4 mV at ff_hot at the trimmed code (-6.8, -9.4 and -4.9 mV at code 7), and no n-well of
-the filter is forward biased.
+while vreg sits near 0 V, so the lowest vreg after enable is -2.9 mV at tt, -4.1 mV at ss_cold
+and 0.2 mV at ff_hot at the trimmed code (-2.8, -3.9 and -1.2 mV at code 7, run Q), and no n-well
+of the filter is forward biased.
 
 ![Start-up of vreg and of the output common mode, run S](startup.png)
 
@@ -117,10 +128,11 @@ and the output compression come from run Q, and the other model figures from run
 before the TIA and the filter's input cells changed (bf267d8) and has not been run again. Run Q
 ended SIGNOFF PASS, with the low-range noise, a stretch row, printed as missed at tt and ff_hot.
 
-The model agrees with the transistors on image rejection within 0.06 dB at every corner. At two
-levels of the two-tone record at tt the model's third-order product lies 0.7 dB above the
-transistors' at 8 uA peak per tone and 0.3 dB below it at 16 uA, with both tones within 0.3 dB,
-so the model's intercept is within about 0.4 dB of the transistors'. The model's cells carry the
+The model agrees with the transistors on image rejection within 0.06 dB at every corner. The
+datasheet gives no third-order intercept or blocking figure, because the records that made them
+were run before the TIA's Rf was doubled and the filter's input cells halved (bf267d8), which
+doubled the swing at the input cells for the same input current, and have not been run since.
+The model's cells carry the
 even-order supply current that ripples vreg, and its TIA the third-order terms that it shows at
 7 and 12 MHz. The model's compression comes from the filter cells in both ranges, and the
 transistor channel loses at most 0.46 dB at 400 mVpp in either range at every corner (run Q).
@@ -131,7 +143,7 @@ transistor channel loses at most 0.46 dB at 400 mVpp in either range at every co
 | image rejection, 16 mismatch samples | tt, worst sample | 34.90 | | | dB | extracted |
 | wanted over converted image | image tone alone | 57.30 | 58.11 | 59.37 | dB | extracted |
 | centre frequency after trim | mean of the -3 dB edges | 1.950 | 1.950 | 2.085 | MHz | extracted |
-| centre frequency after trim, -40 C and 85 C | each corner | 1.946 | | 2.085 | MHz | extracted |
+| centre frequency after trim, -40 C and 85 C | code chosen at that temperature, each corner | 1.946 | | 2.085 | MHz | extracted |
 | transimpedance at +2 MHz, high range | | 78.86 | 79.89 | 80.76 | dBOhm | extracted |
 | transimpedance at +2 MHz, low range | | 58.82 | 59.88 | 60.75 | dBOhm | extracted |
 | range step | | 20.01 | 20.01 | 20.04 | dB | extracted |
@@ -159,8 +171,6 @@ transistor channel loses at most 0.46 dB at 400 mVpp in either range at every co
 | rejection at -3 MHz (adjacent) | relative to +2 MHz | 41.36 | 42.30 | 42.30 | dB | model |
 | rejection at +12 MHz (alternate) | relative to +2 MHz | 59.30 | 61.28 | 61.28 | dB | model |
 | rejection at -8 MHz (alternate) | relative to +2 MHz | 59.38 | 60.66 | 60.66 | dB | model |
-| input third-order intercept | tones at +7 and +12 MHz, per tone | 376 | 376 | 411 | uA peak | model |
-| wanted gain loss, blocker 30 dB stronger | wanted 1 uA peak, blocker at +7, -3, +12 or -8 MHz | -0.08 | 0.13 | 0.19 | dB | model |
 | output 1 dB compression, high range | stretch row of 400 | 463 | 543 | 613 | mVpp | model |
 | output 1 dB compression, low range | stretch row of 400 | 482 | 550 | 617 | mVpp | model |
 
@@ -200,11 +210,9 @@ filter's input cells changed (bf267d8); they have not been drawn again:
 
 ![Input-referred noise density](noise.png)
 
-The model's selectivity and its two-tone product at the three corners, from run R:
+The model's selectivity at the three corners, from run R:
 
 ![Complex response of the model](selectivity.png)
-
-![Two-tone product referred to the input](two_tone.png)
 
 ## Area
 
@@ -242,8 +250,12 @@ At test each code is applied in turn with quadrature currents at the inputs (Q l
 90 degrees), and the complex response abs(Z(+f)) is taken from 1 kHz to 8 MHz. The centre is the
 mean of the two outermost frequencies where it is 3 dB below its peak, and the code whose centre
 lies nearest 2 MHz is kept. The search chooses code 3 at tt, 4 at ss_cold and 2 at ff_hot, and
-the centre then lies from 1.947 to 2.085 MHz over the corners and from -40 to 85 C, so a code
-chosen once at test holds over temperature.
+the centre then lies from 1.950 to 2.085 MHz over the corners. The figures at -40 C and 85 C
+(1.946 to 2.085 MHz) are with the code chosen again at that temperature. A code chosen at 27 C
+does not hold over temperature, because at a held code the centre falls by 0.25 to 0.28% per
+kelvin as the die warms (see Servo mode), about 15% between 27 and 85 C and 17% between 27 and
+-40 C. A code chosen at 27 C therefore leaves 1.8 to 2.2 MHz at -40 C and at 85 C, and in trim
+mode the code must be chosen again once the die's temperature has moved, or servo mode used.
 
 ### Servo mode
 
@@ -297,6 +309,7 @@ parallel for 60 dBOhm. The pin is static, and a change needs no trim.
 
 ### Enable
 
-en high enables the channel. With en low the bias input is pulled to ground and every bias
-current stops, the regulator's pass device is held off, and vreg falls to 0 V through its
-divider, so the filter draws no current either.
+en high enables the channel. Once vdd33 has settled, en low pulls the bias input to ground and
+stops every bias current, holds the regulator's pass device off, and lets vreg fall to 0 V
+through its divider, so the filter draws no current either. en must stay low at power-up until
+both supplies have settled (see Start-up).

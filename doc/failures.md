@@ -178,6 +178,23 @@ code 7 (`signoff run signoff/okefa.toml` on 7f72871). The vreg peaks and the fin
 common-mode settling moves by at most 3 ns, the phase margins by at most 0.01 degree, and the
 trim steps, ibias headroom and power not at all.
 
+**vreg above 1.5 V when a supply rises fast.** Neither the datasheet nor the README gave a supply
+sequence or a rise time, en may be tied to vdd, and the startup bench raised en with both supplies
+already up. On e678f4f, with vdd and vdd33 rising from 0 V in 1 us together and en held low at
+code 7, vreg reached 1.82 V at tt and 2.04 V at ff_hot; with en tied to vdd and vdd33 rising after
+vdd it reached 1.50 V at code 7 even with a 50 us rise (whole channel with ramped supplies, a deck
+that was not kept). With the bias off only the 1 MOhm pull-up holds the pass gate up, and with the
+3.75 pF Miller capacitor and the gate's own capacitance the gate lags vdd33. At tt, code 7, en low
+and a 1 us rise the gate ended the ramp 1.23 V below vdd33 and the pass device carried 4.9 mA.
+With en high, vdd33 rising takes the regulator out of dropout, and vreg overshoots while the loop
+recovers. The power_up bench with a 1 us rise, run once at tt through `signoff sim`, read 1.81 to
+1.82 V in all three orders. Fix: the circuit, which misses no row, is unchanged. The datasheet and
+the pin tables require en low until both supplies have settled and each supply to rise over at
+least 10 us, and the power_up bench holds that sequence at code 7 with vdd first, vdd33 first and
+both together (rows power_up_vreg_peak and power_up_vreg_low). With 10 us rises and en low, vreg
+reached 1.01 to 1.02 V at tt, 0.88 to 0.92 V at ss_cold and 1.08 to 1.11 V at ff_hot before en
+rose, and 1.422, 1.424 and 1.428 V after it (`signoff sim` of power_up at each corner).
+
 ## Benches
 
 **The cell bench printed zero when its search found no supply.** With no vreg from 1.10 to 1.50 V
@@ -573,6 +590,29 @@ sim` run at tt the loop found code 238 and 1.9975 MHz, and the whole channel cod
 2.0021 MHz and 35.97 dB of rejection (at -40 C code 152, 1.9993 MHz; at 85 C code 342, 2.0050
 MHz). Tune now falls at 17.9 us in both servo benches, after the ninth decision and before a tenth
 window could start.
+
+## Datasheet
+
+**A trim code said to hold over temperature.** The datasheet said that the centre after trim lay
+from 1.947 to 2.085 MHz over the corners and from -40 to 85 C, so that a code chosen once at test
+held over temperature. The figures at -40 C and 85 C come from centre_frequency_temperature, which
+runs the trim search again at each temperature. On e678f4f a code chosen at 27 C and held gave
+2.382 to 2.397 MHz at -40 C and 1.625 to 1.747 MHz at 85 C, over tt, ss with wcs passives and ff
+with bcs passives at both ends of the supply ranges (not rerun). That is the drift at a held code
+that the servo section gives. Fix: the datasheet says that the code is chosen again at each
+temperature, and that in trim mode the code must be chosen again once the die's temperature has
+moved, or servo mode used. The rows at -40 C and 85 C are marked in the datasheet and the README.
+
+**Two-tone and blocker figures from before the TIA change.** The datasheet gave the model's
+intercept (376 to 411 uA peak), the wanted tone's loss beside a blocker 30 dB stronger, and the
+model's agreement with the transistors' intercept, all from the records of run R. Run R was made
+before bf267d8 doubled Rf and left one input cell a branch, so that the input cells now see twice
+the swing for the same input current. On e678f4f the transistor channel's intercept, from two
+complex tones at +7 and +12 MHz of 5 and 10 uA peak, was 216 to 217 uA at tt and 231 to 233 uA at
+ff_hot, 4.8 dB below the datasheet's 376, against 399 uA at tt on eaa4ff0; the wanted tone lost
+0.12 to 0.19 dB at tt and 0.33 to 0.54 dB at ff_hot beside a blocker (not rerun). Fix: the rows,
+the agreement sentence and the two-tone plot are withdrawn from the datasheet, and the records have
+not been run on the present design.
 
 ## Checks made on the way
 
