@@ -55,8 +55,8 @@ and have not been run again since. The change doubled the swing at the input cel
 input current, so the records' two-tone and blocking figures do not describe the present design,
 and the datasheet gives none.
 
-Every figure in the tables below was made by run Q, the `.ci/run` of commit bf267d8 in a fresh
-clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 59 rows of the
+Every figure in the tables below was made by run T, the `.ci/run` of commit 418d19d in a fresh
+clone with an empty HOME (report in build/signoff/okefa/spec/table.md). All 61 rows of the
 specification and the project passed there, all ten planted faults were caught, and both
 configurations ended SIGNOFF PASS. The mismatch figures come from its 16 fixed-seed samples at
 tt. Each channel figure is from transistors, with the
@@ -79,7 +79,7 @@ as missed.
 | TIA phase margin, high range | at least 50 deg | 90.3 deg | 92.5 deg | 86.9 deg | tia_loop |
 | TIA phase margin, low range | at least 50 deg | 73.7 deg | 71.3 deg | 72.7 deg | tia_loop |
 | TIA common-mode phase margin, both ranges | at least 50 deg | 75.9 deg | 73.1 deg | 74.4 deg | tia_loop |
-| regulator phase margin, worst code | at least 50 deg | 78.2 deg | 76.4 deg | 78.9 deg | regulator_loop |
+| regulator phase margin, worst code | at least 50 deg | 78.1 deg | 76.4 deg | 78.7 deg | regulator_loop |
 | output common mode settled after enable | at most 5 us | 1.02 us | 1.21 us | 0.81 us | startup |
 | total power | at most 6 mW at tt | 4.57 mW | | | power |
 | model less transistors, image rejection | at most 2 dB | 0.026 dB | 0.035 dB | 0.050 dB | model |
@@ -91,7 +91,7 @@ the transimpedance keeps it above 40 pA/rtHz at tt and ff_hot (it is met at ss_c
 output compression, the other stretch row, is met at every corner in both ranges, and the
 compression rows below hold the same on the transistors.
 
-Each block's share of the output noise power at 2 MHz, as the noise bench prints it (run Q). The
+Each block's share of the output noise power at 2 MHz, as the noise bench prints it (run T). The
 bench runs a one-point noise analysis at 2 MHz in which ngspice keeps each device's own output
 noise density, and okefa/channel.py adds their powers over the devices of each block; the shares
 add up to the total within 1% or the bench fails. The regulator through vreg, the bias, the vcm
@@ -126,9 +126,11 @@ The project holds figures of its own, so that the faults found in the design rev
 | gain loss at 400 mVpp out against a tenth of it, high range | -1 to 1 dB | 0.18 dB | 0.10 dB | 0.46 dB | compression |
 | gain loss at 400 mVpp out against a tenth of it, low range | -1 to 1 dB | 0.04 dB | -0.05 dB | 0.32 dB | compression |
 | vreg peak at enable, trimmed code | at most 1.5 V | 1.147 V | 1.218 V | 1.077 V | startup |
-| vreg peak at enable, code 7 | at most 1.5 V | 1.421 V | 1.423 V | 1.418 V | startup |
+| vreg peak at enable, code 7 | at most 1.5 V | 1.421 V | 1.424 V | 1.418 V | startup |
 | lowest vreg after enable, trimmed code | at least -50 mV | -2.9 mV | -4.1 mV | 0.2 mV | startup |
 | lowest vreg after enable, code 7 | at least -50 mV | -2.8 mV | -3.9 mV | -1.2 mV | startup |
+| vreg peak from power-up, code 7, supplies rising in 10 us in either order or together, en low until both have settled | at most 1.5 V | 1.422 V | 1.424 V | 1.428 V | power_up |
+| lowest vreg from power-up, code 7, the same sequences | at least -50 mV | 0.0 mV | 0.0 mV | 0.0 mV | power_up |
 | filter output common mode against vcm | at most 50 mV | 1.0 mV | 2.4 mV | 0.3 mV | startup |
 | TIA output common mode against vcm, both ranges | at most 50 mV | 14.7 mV | 13.0 mV | 15.6 mV | startup |
 | Nauta cell DC gain at the unit-G supply | at least 34 dB | 37.1 dB | 39.5 dB | 35.0 dB | nauta_cell |
@@ -142,8 +144,8 @@ The project holds figures of its own, so that the faults found in the design rev
 | input noise, high range, with margin | at most 7.2 pA/rtHz | 5.44 | 4.10 | 6.90 | noise |
 | image rejection of the model alone | at least 30 dB | 36.12 dB | 35.42 dB | 35.95 dB | model_alone |
 
-A gain that rises with level counts as a negative loss in the compression rows. Run Q follows
-the change of the TIA and the filter's input cells for the noise margin (doc/failures.md): Rf twice
+A gain that rises with level counts as a negative loss in the compression rows. The figures
+follow the change of the TIA and the filter's input cells for the noise margin (doc/failures.md): Rf twice
 as long with one input cell a branch, and the TIA's first stage at twice its current with Miller
 capacitors of twice the area. Against run P (the `.ci/run` of 9d20b3c, before the change),
 noise_high fell from 6.05, 4.59 and 7.61 pA/rtHz to 5.44, 4.10 and 6.90, noise_low from 54.6,
@@ -151,42 +153,43 @@ noise_high fell from 6.05, 4.59 and 7.61 pA/rtHz to 5.44, 4.10 and 6.90, noise_l
 4.573 mW at tt. The TIA's output common mode moved from within 6.6 mV of vcm to within 15.6 mV, and
 the model's output compression fell from 500 to 463 mVpp at ff_hot, still above its stretch row.
 
-The servo mode's rows are the project's own. Their figures also come from run Q. Since run P
+The servo mode's rows are the project's own. Their figures also come from run T. Since run P
 (9d20b3c) the search takes 15.28 us against 19.28 us in run Z, after the blank between decisions
 was cut from 0.875 to 0.375 us.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.11 to 0.05% | -0.28 to 0.18% | -0.34 to -0.04% | Q, servo_tracking |
-| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.53% (sample 14), 0.37% | | | Q, servo_tracking |
-| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 1.9975 MHz (code 238) | 1.9897 MHz (code 272) | 2.0181 MHz (code 180) | Q, servo_loop |
-| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9919 (sample 11) to 2.0098 MHz (sample 5) | | | Q, servo_loop |
-| search time from tune rising | at most 100 us | 15.28 us | 15.28 us | 15.28 us | Q, servo_loop |
-| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | Q, servo_loop |
-| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0034 MHz (code 238) | 1.9975 MHz (code 272) | 2.0125 MHz (code 178) | Q, servo_channel |
-| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 2.0016, 2.0055 MHz | 1.9975, 2.0019 MHz | 2.0115, 2.0125 MHz | Q, servo_channel |
-| image rejection in hold after the search | at least 30 dB | 35.98 dB | 36.20 dB | 35.77 dB | Q, servo_channel |
-| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.89 dB | 36.20, 35.99 dB | 35.96, 35.77 dB | Q, servo_channel |
-| power in servo mode, 16 mismatch samples | at most 6 mW | 5.481 to 5.556 mW | | | Q, servo_power |
-| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | Q, tune_alone |
-| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | Q, tune_alone |
-| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | Q, tune_alone |
-| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | Q, tune_alone |
-| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | Q, tune_alone |
-| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | Q, tune_alone |
-| failures found by the tune logic's testbench | 0 | 0 | | | Q, tune_logic |
-| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | Q, tune_logic |
+| channel centre over replica f0, eight coarse codes | -1.5 to 1.5% | -0.11 to 0.05% | -0.28 to 0.18% | -0.34 to -0.04% | T, servo_tracking |
+| the same, worst of 16 mismatch samples | -1.5 to 1.5% | -0.53% (sample 14), 0.37% | | | T, servo_tracking |
+| replica f0 at the code the loop found | 1.98 to 2.02 MHz | 1.9975 MHz (code 238) | 1.9897 MHz (code 272) | 2.0181 MHz (code 180) | T, servo_loop |
+| the same, 16 mismatch samples | 1.98 to 2.02 MHz | 1.9919 (sample 11) to 2.0098 MHz (sample 5) | | | T, servo_loop |
+| search time from tune rising | at most 100 us | 15.28 us | 15.28 us | 15.28 us | T, servo_loop |
+| vreg peak from tune rising | at most 1.5 V | 1.216 V | 1.319 V | 1.215 V | T, servo_loop |
+| channel centre at the code its own search found | 1.94 to 2.06 MHz | 2.0034 MHz (code 238) | 1.9975 MHz (code 272) | 2.0125 MHz (code 178) | T, servo_channel |
+| the same at -40 C and 85 C | 1.94 to 2.06 MHz | 2.0016, 2.0055 MHz | 1.9975, 2.0019 MHz | 2.0115, 2.0125 MHz | T, servo_channel |
+| image rejection in hold after the search | at least 30 dB | 35.98 dB | 36.20 dB | 35.77 dB | T, servo_channel |
+| the same at -40 C and 85 C | at least 30 dB | 36.09, 35.89 dB | 36.20, 35.99 dB | 35.96, 35.77 dB | T, servo_channel |
+| power in servo mode, 16 mismatch samples | at most 6 mW | 5.481 to 5.556 mW | | | T, servo_power |
+| detector offset, as a share of f0 | -0.25 to 0.25% | -0.082% | -0.082% | -0.082% | T, tune_alone |
+| overlap of neighbouring coarse codes through the fine range | at least 0 mV | 5.38 mV | 4.94 mV | 5.84 mV | T, tune_alone |
+| fine step, largest and smallest | 0.5 to 1.25 mV | 1.182 mV | 1.177 mV | 1.188 mV | T, tune_alone |
+| vreg at code 511 | at most 1.5 V | 1.460 V | 1.462 V | 1.458 V | T, tune_alone |
+| fine DAC current into the tap with fine_en low | -100 to 100 pA | 0.06 pA | 0.004 pA | 18.9 pA | T, tune_alone |
+| tune block power in hold | at most 40 uW | 24.9 uW | 21.3 uW | 29.1 uW | T, tune_alone |
+| failures found by the tune logic's testbench | 0 | 0 | | | T, tune_logic |
+| toggles of the tune logic in 500 us of hold with clk running | 0 | 0 | | | T, tune_logic |
 
-In run Q, as in run P, ngspice stopped one whole-channel run (tt at -40 C in Q, ff_hot at -40 C in
-P) with a timestep too small; it finished on its second attempt, with 0.7 of the largest step (okefa/servo.py, doc/failures.md). The loop, replica and tune-block figures are on schematics;
+In runs T and Q, as in run P, ngspice stopped one whole-channel run (tt at -40 C in T and Q, ff_hot
+at -40 C in P) with a timestep too small; it finished on its second attempt, with 0.7 of the
+largest step (okefa/servo.py, doc/failures.md). The loop, replica and tune-block figures are on schematics;
 the channel figures (servo_channel, servo_tracking, servo_power) are on the transistor channel with
 the extracted section. The detector offset and the coarse-code overlap were also run once over 16
 mismatch samples at tt on commit 5d3813f, with the windows of four periods that the logic then
 used (offset -0.19 to +0.08%, overlap at least 3.43 mV); that run has not been repeated with the
 present two-period windows, and tune_alone is not sampled in CI.
 
-The drawn section is signed off on its own in signoff/okefa_section.toml. Run Q ended SIGNOFF
-PASS there, and the figures below are run Q's: zero DRC errors in the kit's KLayout deck, an LVS
+The drawn section is signed off on its own in signoff/okefa_section.toml. Run T ended SIGNOFF
+PASS there, and the figures below are run T's: zero DRC errors in the kit's KLayout deck, an LVS
 match and a capacitance-only extraction for the section and the Nauta cell it places, and the
 planted layout fault caught.
 
@@ -207,7 +210,7 @@ to 2.04 MHz. The lowest vreg after enable there is -4.1 mV, at ss_bcs. The TIA a
 loss runs from -0.10 to -0.31 dB. The servo loop bench, with the blank of three quarters of a
 period, found a replica f0 from 1.993 MHz (ss_hot, code 500) to 2.018 MHz (ff_hot_low, code 180),
 and its highest vreg peak was 1.481 V, at ss_hot; all six loop runs finished on their first
-attempt.
+attempt. The power_up bench has not been run at the crossings.
 
 ![Layout of okefa_section](doc/okefa_section.png)
 
@@ -258,8 +261,9 @@ imports (numpy, pytest and matplotlib) first.
 
 `make check` is the test command that CI runs (`.ci/run`). It takes longer than the 30 minutes
 on 8 cores that CI aims at: run P took 50.2 minutes on 8 cores (spec rows 43.7 minutes, planted
-faults 6.0) and run Q 50.6 (43.6 and 6.4), against 56.5 for the `.ci/run` of ec10609, 57.2 for
-run Z and 77.5 for run X. Of run P's 319 CPU-minutes of spec rows (each run timed from its
+faults 6.0), run Q 50.6 (43.6 and 6.4) and run T 50.9 (44.8 and 5.4), against 56.5 for the
+`.ci/run` of ec10609, 57.2 for run Z and 77.5 for run X. Run T added the power_up bench, about
+3 CPU-minutes a corner. Of run P's 319 CPU-minutes of spec rows (each run timed from its
 folder), the whole-channel servo transient took 74 (about 8 minutes a run at nine conditions), the
 loop bench 44 over its 19 runs, the acceptance transient 39 over its 19 runs, the servo power bench
 26 over its 16 samples and the tracking bench 22. In run P the benches started in the order of the

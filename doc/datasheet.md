@@ -82,9 +82,11 @@ the tables below are tt (tt, 1.2 V, 3.3 V, 27 C, typical passives), ss_cold (ss,
 ## Start-up
 
 At power-up en must be held low until vdd and vdd33 have both settled, and each supply must rise
-from 0 V over at least 10 us. The supplies may rise in either order or together. Once vdd33 has
-settled, en low stops every bias current, holds the pass device of the regulator off, and lets
-vreg fall to 0 V through the divider.
+from 0 V over at least 10 us, in either order or together. Once vdd33 has settled, en low stops
+every bias current, holds the pass device of the regulator off, and lets vreg fall to 0 V through
+the divider. With 10 us rises and en low, vreg reaches 0.88 to 1.11 V while vdd33 rises, and
+after en rises it peaks at 1.422 to 1.428 V at code 7 and never falls below 0 V (power_up bench,
+run T).
 
 A faster rise, or vdd33 rising while en is high, can lift vreg above 1.5 V. While the bias is
 off, only the 1 MOhm pull-up holds the pass device's gate up, and with the Miller capacitor the
@@ -92,8 +94,8 @@ gate lags a fast vdd33, so the pass device conducts and charges vreg. With en hi
 takes the regulator out of dropout with its loop far from balance, and vreg overshoots.
 
 When en rises, vreg reaches its code's voltage and the filter output common mode settles to
-within 1% of its final value in 0.81 to 1.21 us. The output common mode then sits 0.3 to 2.4 mV
-from vcm, and each TIA output common mode 13.0 to 15.6 mV from it (run Q).
+within 1% of its final value in 0.81 to 1.21 us. The output common mode then sits within 2.4 mV
+of vcm, and each TIA output common mode within 15.6 mV of it (run Q).
 
 Just after en rises, the regulator's Miller capacitor couples the falling pass gate into vreg
 before the pass device conducts. A copy of the regulator's tail device feeds vreg the tail current
@@ -119,22 +121,23 @@ corner. Mismatch rows give the worst of 16 fixed-seed samples at tt.
 
 | Run | Command | Commit |
 |---|---|---|
+| T | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS, report in build/signoff/okefa/spec | 418d19d |
 | Q | `.ci/run` in a fresh clone with an empty HOME, SIGNOFF PASS, report in build/signoff/okefa/spec | bf267d8 |
 | S | `signoff run signoff/okefa.toml`, report in build/signoff/okefa/spec | 7f72871 |
 | R | `make records`, doc/records.md | 7f72871 at tt, 70dc09e at ss_cold and ff_hot, which changes only documents |
 
 Every extracted and schematic figure, the model's agreement with the transistors, the model alone
-and the output compression come from run Q, and the other model figures from run R, which was made
-before the TIA and the filter's input cells changed (bf267d8) and has not been run again. Run Q
-ended SIGNOFF PASS, with the low-range noise, a stretch row, printed as missed at tt and ff_hot.
+and the output compression come from run Q, but for the power-up rows, which come from run T, and
+the other model figures from run R, which was made before the TIA and the filter's input cells
+changed (bf267d8) and has not been run again. Runs Q and T ended SIGNOFF PASS, with the low-range
+noise, a stretch row, printed as missed at tt and ff_hot.
 
 The model agrees with the transistors on image rejection within 0.06 dB at every corner. The
 datasheet gives no third-order intercept or blocking figure, because the records that made them
 were run before the TIA's Rf was doubled and the filter's input cells halved (bf267d8), which
 doubled the swing at the input cells for the same input current, and have not been run since.
-The model's cells carry the
-even-order supply current that ripples vreg, and its TIA the third-order terms that it shows at
-7 and 12 MHz. The model's compression comes from the filter cells in both ranges, and the
+The model's cells carry the even-order supply current that ripples vreg, and its TIA the
+third-order terms that it shows at 7 and 12 MHz. The model's compression comes from the filter cells in both ranges, and the
 transistor channel loses at most 0.46 dB at 400 mVpp in either range at every corner (run Q).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -153,6 +156,8 @@ transistor channel loses at most 0.46 dB at 400 mVpp in either range at every co
 | total power, 16 mismatch samples | tt, worst sample | | | 4.62 | mW | extracted |
 | start-up, output common mode within 1% | from en rising | 0.81 | 1.02 | 1.21 | us | extracted |
 | lowest vreg after enable | trimmed code and code 7 | -4.1 | -2.9 | -1.2 | mV | extracted |
+| vreg peak from power-up | code 7, supplies from 0 V in 10 us in either order or together, en low until both have settled | 1.422 | 1.422 | 1.428 | V | extracted |
+| lowest vreg from power-up | the same sequences | 0.0 | 0.0 | 0.0 | mV | extracted |
 | TIA phase margin, high range | | 86.9 | 90.3 | 92.5 | deg | extracted |
 | TIA phase margin, low range | | 71.3 | 73.7 | 73.7 | deg | extracted |
 | TIA common-mode phase margin | both ranges | 73.1 | 75.9 | 75.9 | deg | extracted |

@@ -193,7 +193,8 @@ the pin tables require en low until both supplies have settled and each supply t
 least 10 us, and the power_up bench holds that sequence at code 7 with vdd first, vdd33 first and
 both together (rows power_up_vreg_peak and power_up_vreg_low). With 10 us rises and en low, vreg
 reached 1.01 to 1.02 V at tt, 0.88 to 0.92 V at ss_cold and 1.08 to 1.11 V at ff_hot before en
-rose, and 1.422, 1.424 and 1.428 V after it (`signoff sim` of power_up at each corner).
+rose, and 1.422, 1.424 and 1.428 V after it (`signoff sim` of power_up at each corner). Run T
+(`.ci/run` of 418d19d) printed the same peaks, and a lowest vreg of 0 mV at every corner.
 
 ## Benches
 
